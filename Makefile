@@ -1,0 +1,45 @@
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist channel pytest test lane lane-short clean
+
+all: netlist
+
+# MAIN JOB
+# The typical lane on the long channel, with its figures.
+lane: netlist
+	signoff sim signoff/lane.toml lane --corner tt --out build/lane-tt
+
+lane-short: netlist
+	LANE_CHANNEL=short signoff sim signoff/lane.toml lane --corner tt --out build/lane-short
+
+# TESTS
+test: netlist pytest
+	signoff run signoff/lane.toml
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# CHANNELS
+# The channel netlists are generated and committed; tests/test_channel.py makes them again and compares.
+channel:
+	$(PYTHON) channel/rlgc.py
+	$(PYTHON) channel/plot_loss.py
+
+# NETLISTS
+# xschem runs started together need their own undo store, or some exit with no netlist.
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@
+
+clean:
+	rm -rf build

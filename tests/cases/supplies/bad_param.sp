@@ -1,0 +1,4 @@
+corner value overridden
+.param vcc = 2.5
+vcc vcc 0 {vcc}
+.end

@@ -1,0 +1,94 @@
+import contextlib
+import io
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import InputError  # noqa: E402
+from measure.return_loss import (  # noqa: E402
+    main as return_loss_main, return_loss_db, return_loss_figures,
+)
+
+CASES = ROOT / "tests" / "cases"
+
+
+def run_cli(*args, process=False):
+    # In-process by default for speed; process=True goes through python3 -m and its exit code.
+    argv = [str(arg) for arg in args]
+    if process:
+        result = subprocess.run([sys.executable, "-m", "measure.return_loss", *argv],
+                                cwd=ROOT, capture_output=True, text=True)
+    else:
+        out, err = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            try:
+                code = return_loss_main(argv)
+            except SystemExit as exit_:
+                code = exit_.code
+        result = subprocess.CompletedProcess(argv, code, out.getvalue(), err.getvalue())
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result, {name: float(value) for name, value in figures.items()}
+
+
+# KNOWN ANSWERS
+
+def test_single_values():
+    # 150 ohm reflects 0.2, 50 ohm reflects 1/3, 100 + j100 reflects 1/sqrt(5)
+    assert return_loss_db(150.0) == pytest.approx(13.9794, abs=1e-4)
+    assert return_loss_db(50.0) == pytest.approx(9.5424, abs=1e-4)
+    assert return_loss_db(100 + 100j) == pytest.approx(6.9897, abs=1e-4)
+    assert return_loss_db(100.0) == pytest.approx(240.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_in_either_order(reverse):
+    freq = np.array([1e9, 4e9, 6e9])
+    zre = np.array([150.0, 50.0, 110.0])
+    if reverse:
+        freq, zre = freq[::-1], zre[::-1]
+    figures = return_loss_figures(freq, zre, np.zeros(3))
+    assert figures["min_db"] == pytest.approx(9.5424, abs=1e-4)
+    assert figures["freq_at_min_hz"] == 4e9
+    assert figures["points"] == 3
+
+
+def test_no_point_in_band_fails():
+    with pytest.raises(InputError, match="no point"):
+        return_loss_figures([9e9, 10e9], [100.0, 100.0], [0.0, 0.0])
+
+
+# CLI
+
+def test_cli_case_file():
+    # The 8 GHz row counts, the worse 9 GHz row does not.
+    result, figures = run_cli(CASES / "return_loss.txt", process=True)
+    assert result.returncode == 0, result.stderr
+    assert figures["min_db"] == pytest.approx(6.9897, abs=1e-4)
+    assert figures["freq_at_min_hz"] == 8e9
+    assert figures["points"] == 3
+
+
+def test_cli_fmax_option():
+    result, figures = run_cli(CASES / "return_loss.txt", "--fmax", "1e10")
+    assert result.returncode == 0, result.stderr
+    assert figures["min_db"] == pytest.approx(6.0206, abs=1e-4)
+    assert figures["points"] == 4
+
+
+def test_cli_missing_file(tmp_path):
+    result, figures = run_cli(tmp_path / "absent.txt", process=True)
+    assert result.returncode == 1 and not figures
+
+
+def test_cli_garbled_file(tmp_path):
+    path = tmp_path / "rl.txt"
+    path.write_text("# freq_hz zre zim\n1e9 100 0\n2e9 100 NaN\n")
+    result, figures = run_cli(path)
+    assert result.returncode == 1 and not figures
+    assert "NaN" in result.stderr
