@@ -36,11 +36,17 @@ foreach file [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
 }
 
 # TIMING
-# Bit k leaves the source in [k UI, (k+1) UI). rstn is released once the bias and the AC
-# coupling have settled, so every divider starts from the same phase at every corner.
+# Bit k leaves the source in [k UI, (k+1) UI).
 set ui_ps 62.5
 set edge_ps 15.0
-set rstn_ns 1.0
+set compare_ns 10.0
+set word_compare_ns 14.0
+
+# BRANCH MAP
+# Branch b of the demux carries bits 8n + order(b); each error bit is paired with the data
+# bit of one branch. Both follow from the demux wiring in spice/rx_demux.spice.
+set branch_order 0,1,2,3,4,5,6,7
+set error_pairs err_e=6,err_o=7
 set bits [expr {int(ceil($stop_ns * 1000.0 / $ui_ps)) + 2}]
 
 proc prbs7 {count} {
@@ -123,6 +129,14 @@ foreach {time volts} $data_p { lappend data_n $time [expr {-$volts}] }
 set clock_delay_ps [expr {$clock_phase_ps + $ui_ps / 2.0}]
 set clock_swing 0.2
 
+# RESET
+# rstn is released once the bias and the AC coupling have settled, 100 ps after a falling
+# edge of the bench clock. The CML dividers take a release between 45 and 110 ps after a
+# falling edge of the latch clock into the same phase at every corner, and the latch clock
+# lags the bench clock by the clock receiver's delay.
+set rstn_ps [expr {$clock_delay_ps + $edge_ps / 2.0 + $ui_ps + 7 * 125.0 + 100.0 - 25.0}]
+set rstn_ns [expr {$rstn_ps / 1000.0}]
+
 # WORD GEARBOX
 set vvp [file join $folder rx_gearbox.vvp]
 if {[catch {exec iverilog -g2012 -o $vvp [file join $root rtl rx_gearbox.sv]} message]} {
@@ -174,7 +188,8 @@ cclkp clkdp clkp 100n
 cclkn clkdn clkn 100n
 
 * RESET
-vrstn rstn 0 pwl(0 0 [format %.3fn $rstn_ns] 0 [format %.3fn [expr {$rstn_ns + 0.05}]] {vdd})
+vrstn rstn_src 0 pwl(0 0 [format %.2fp $rstn_ps] 0 [format %.2fp [expr {$rstn_ps + 50.0}]] {vdd})
+rrstn rstn_src rstn 200
 
 * CODES
 $code_lines
@@ -200,6 +215,9 @@ aword_out \[w0 w1 w2 w3 w4 w5 w6 w7 w64 w65 w66 w67 w68 w69 w70 w71 word_clk_d\]
 
 .tran 1p [format %.1fp $stop_ps] 0 2p
 .control
+* The whole lane has no operating point that Newton finds from zero, so it is reached by a
+* 50 ns transient with the sources at their start values; the bias cell needs that long to start.
+optran 0 0 0 50p 50n 0
 run
 set wr_singlescale
 set wr_vecnames
@@ -233,8 +251,8 @@ foreach line [split $text \n] {
 
 # MEASURE
 set measure [list python3 -m measure.lane --wave [file join $folder lane_wave.txt] \
-    --sent [file join $folder sent_bits.txt] --ui-ps $ui_ps --rstn-ns $rstn_ns \
-    --clock-delay-ps $clock_delay_ps --vcc $env(SIGNOFF_VCC) --vdd $env(SIGNOFF_VDD)]
+    --sent [file join $folder sent_bits.txt] --ui-ps $ui_ps --start-ns $compare_ns --word-start-ns $word_compare_ns \
+    --order $branch_order --error-pairs $error_pairs --vcc $env(SIGNOFF_VCC) --vdd $env(SIGNOFF_VDD)]
 if {[catch {exec {*}$measure 2>@1} figures]} {
     puts stderr "lane.tcl: measurement failed: $figures"
     exit 1

@@ -142,7 +142,7 @@ def cursors(t, v, t0, ui, bits, sent, k):
 
 # ALL FIGURES
 
-def lane_figures(table, sent, ui, order, start, stop, vcc, vdd, error_pairs):
+def lane_figures(table, sent, ui, order, start, stop, vcc, vdd, error_pairs, word_start=None):
     t = table["time"]
     figures = {}
 
@@ -151,7 +151,7 @@ def lane_figures(table, sent, ui, order, start, stop, vcc, vdd, error_pairs):
     figures.update(branch_figures)
 
     word = compare_word(t, [table[f"v(word{bit})"] for bit in WORD_BITS], table["v(word_clk)"],
-                        sent, ui, order[0], start, stop, vdd)
+                        sent, ui, order[0], start if word_start is None else word_start, stop, vdd)
     figures["errors"] += word["word_errors"]
     figures.update(word)
 
@@ -232,6 +232,7 @@ def main(argv=None):
     parser.add_argument("--sent", required=True)
     parser.add_argument("--ui-ps", type=float, default=62.5)
     parser.add_argument("--start-ns", type=float, required=True, help="start of the compare window")
+    parser.add_argument("--word-start-ns", type=float, help="start of the word compare (default: --start-ns)")
     parser.add_argument("--vcc", type=float, required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--order", default="0,1,2,3,4,5,6,7", help="branch b carries bits 8n + order[b]")
@@ -241,8 +242,9 @@ def main(argv=None):
         table = read_table(args.wave, required=("time",))
         sent = read_sent(args.sent)
         t = table["time"]
+        word_start = None if args.word_start_ns is None else args.word_start_ns * 1e-9
         return lane_figures(table, sent, args.ui_ps * 1e-12, parse_order(args.order), args.start_ns * 1e-9,
-                            t[-1], args.vcc, args.vdd, parse_pairs(args.error_pairs))
+                            t[-1], args.vcc, args.vdd, parse_pairs(args.error_pairs), word_start)
 
     return cli("measure.lane", parser, compute, argv)
 

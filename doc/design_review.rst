@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading, hand calculation and small stand-in
+circuits, and was fixed where it failed. The table keeps each failing case with its
+severity, the fix (or why there is none) and the test or run that covers it now. A row
+whose cover is not built yet says so, and the item stands on the pending list
+(``signoff/pending``).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - high
+     - VGA as two degenerated transconductors: at code 0 and 1000 mVppd the cancelling pair's
+       transconductance is 0.97 of the main pair's, so its delay difference is amplified 28 to
+       60 times (AM-to-PM fails), or the range falls to 12.4 dB with scaled degeneration.
+     - Folded Gilbert gain cell with predistortion diodes and quad tails ``ia`` = Ix + k Iu,
+       ``ib`` = (63 - k) Iu, Ix at least 86 Iu.
+     - ``vga_gain`` prints every code's gain and the deviation from a straight line in k
+       (``linearity_pct``). ``ampm`` covers code 0 at 1000 mVppd and code 63 at 200 mVppd in
+       both ``att`` settings.
+   * - R2
+     - high
+     - The main cursor moves about 23 dB over swing, channels and boost, against a 16.9 dB
+       fine range, so the fine code rails and AGC never settles.
+     - 10 dB ``att`` step at taps of the termination, chosen by steering the VGA input tail.
+       The logic flips ``att`` and jumps to the equal-gain code when the fine code rails.
+     - ``vga_gain`` prints ``att_step_db``. The logic cases at 200 and 1000 mVppd are not
+       built yet (pending).
+   * - R3
+     - high
+     - A CTLE pick from gains settled at the lowest and highest boost separates the channels
+       by about 1 dB, inside one code of dither.
+     - Two AGC passes at the middle boost on run (111) and isolated (010) error samples. The
+       gain difference measures loss at Nyquist against DC.
+     - Logic bench, not built yet (pending).
+   * - R4
+     - high
+     - Error bits held 500 ps by ``err_retime`` enter the 250 MHz logic directly, so the capture
+       pairs e with a bit 8 UI away at some corner.
+     - Error bits go through c2c and flops on the tree clocks, so each arrives with the word at
+       a fixed position.
+     - Lane bench with ``dlev`` at zero prints ``error_bit_mismatches`` (each error bit against
+       its paired data bit) at every corner.
+   * - R5
+     - high
+     - CAL with only the summer inputs shorted leaves h1 applied, which injects about 90 mV,
+       past the trim range.
+     - CAL sets ``mute`` and zeroes h1 and ``dlev`` by steering their currents to dummies.
+     - ``offset`` runs with the CTLE muted and h1 and ``dlev`` at zero. The retrain case of the
+       logic bench is not built yet (pending).
+   * - R6
+     - high
+     - Every CML latch at cold: data CM VCC - 0.2 V and a clock one Vbe lower leave 0.19 to
+       0.235 V across the tail.
+     - Clock CM is the data CM less 0.75 V, from a replica, 100 mV per side.
+     - ``dfe_timing`` runs at every corner and prints the cold slack beside the slow row.
+       ``lane_prbs`` runs at cold.
+   * - R7
+     - high
+     - DAC and bias outputs on CML emitter nodes put 1.5 to 1.73 V across sg13_lv devices at
+       fast.
+     - npn13G2 cascodes biased from the VCC domain on every such output.
+     - The operating-point rows (largest sg13_lv voltage, largest npn13G2 Vce) are not built
+       yet (pending).
+   * - R8
+     - high
+     - Summer at 2.67 mA and 150 ohm cannot reach 150 mV per side linearly, so ISI is
+       compressed before the h1 subtraction.
+     - ``dlev`` 120 mV differential, summer 3 mA at 150 ohm.
+     - Lane bench prints ``h0_mv`` and ``h1_mv`` at the summer output. The model agreement row
+       is pending with the model.
+   * - R9
+     - medium
+     - CTLE capacitors switched by large NMOS in the emitter network lose the low end of the
+       boost range and add AM-to-PM.
+     - Capacitors from each emitter to ground through sg13_lv switches at their ground ends.
+     - ``ctle_boost`` prints the boost at 8 GHz for every code at every corner.
+   * - R10
+     - medium
+     - Clock followers and the error path put the energy at 11.4 pJ/bit.
+     - Budget carries them (62 mA at 2.5 V, 8 mA at 1.2 V).
+     - ``lane_energy`` at tt. The lane bench prints power by supply group.
+   * - R11
+     - high
+     - The lane costs 50 to 114 CPU s per simulated ns, so a corner takes 17 to 38 minutes.
+     - The lane bench sets ``minutes = 60`` and keeps seven branches ending at their c2c.
+     - The README records the lane's run time a corner and the CI wall time.
+   * - R12
+     - high
+     - A configuration of kind models has no DRC, LVS or extraction, so a drawn ``dfe_core``
+       with a broken LVS would pass.
+     - ``dfe_core`` gets its own configuration of kind analog once drawn.
+     - Not drawn yet (pending).
+   * - R13
+     - medium
+     - Source common mode undefined: a DC-coupled driver pulls the pad to about 1.05 V.
+     - Driver and clock AC-coupled on the board; pads take their CM from ``vterm``.
+     - Lane bench prints ``pad_cm_offset_mv``.
+   * - R14
+     - medium
+     - The first demux stage samples the bare data latch, whose output is valid only 18 to
+       70 ps after its edge.
+     - The 4 GHz stage opens with a latch on the opposite phase to the data latch.
+     - ``demux`` prints the 4 GHz stage's sampling margin at every corner. ``lane_prbs`` at every
+       corner.
+   * - R15
+     - medium
+     - The CML dividers' reset cannot come from the divided-clock logic, and the CMOS dividers
+       have a metastable point, so the latency is unknown.
+     - ``rstn`` reaches the CML dividers through a level shifter and resets the CMOS dividers.
+     - Lane bench releases ``rstn`` after start-up and prints ``latency_ui``.
+   * - R16
+     - medium
+     - A deck with VCC written as a number passes at every corner.
+     - Every deck takes its supplies from ``{vcc}`` and ``{vdd}``.
+     - ``tests/test_supplies.py`` fails any bench deck or upper level that writes a supply as
+       a number.
+   * - R17
+     - low
+     - A fixed bench clock phase drifts over corners by a sizeable part of the half-eye.
+     - The characterisation measures both delays at the corner and the model sets the phase.
+     - The lane bench prints ``clock_phase_ps``. The phase is a committed value from the
+       typical run until the model exists (pending).
+   * - R18
+     - low
+     - The clock c2c toggles at 2 GHz, twice a data c2c's edge rate.
+     - c2c is sized for the 2 GHz clock.
+     - ``c2c`` prints duty cycle and delay of the 2 GHz clock at every corner.
