@@ -137,3 +137,42 @@ Findings on the plan
      - The clock c2c toggles at 2 GHz, twice a data c2c's edge rate.
      - c2c is sized for the 2 GHz clock.
      - ``c2c`` prints duty cycle and delay of the 2 GHz clock at every corner.
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan raised three cases in the logic and its interfaces. None of
+them could be simulated yet, because ``rx_ctrl`` is not written. Their rules are in
+doc/rx_ctrl.rst and each stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - S1
+     - high
+     - With the gain held after AGC, a first postcursor of 0.25 of the main cursor gives ones
+       two levels on either side of ``dlev``, so the two h1 updates cancel and h1 stays near
+       zero.
+     - The VGA loop keeps running during the DFE state, together with the h1 loop.
+     - Logic bench from low and high gain against the model's pulse response, not built yet
+       (pending row ``rx-ctrl-h1-settling``).
+   * - S2
+     - high
+     - The tree's outputs and ``rx_ctrl`` both on the rising edge of ``clk_250``: the clock-tree
+       delay inside ``rx_ctrl`` lets its inputs catch the next cycle's bits at fast.
+     - The tree launches its outputs on the falling edge of ``clk_250`` (built, spice/rx_tree.spice),
+       and the flow is to constrain the inputs with the tree's measured clock-to-output.
+     - The launch edge is built into the tree. The constraint waits for the flow (pending row
+       ``rx-ctrl-input-timing``).
+   * - S3
+     - medium
+     - The register port is synchronous to a 250 MHz clock that the user never receives, so a
+       write from ``word_clk`` has no defined setup or hold.
+     - The register port is synchronous to ``word_clk``, one access per cycle.
+     - Logic bench and flow constraints, not built yet (pending row ``rx-ctrl-register-port``).

@@ -1,0 +1,132 @@
+ilium-rx datasheet
+==================
+
+ilium-rx is a 16 Gb/s NRZ receive lane on IHP SG13G2 with a VGA, one CTLE stage, a
+half-rate one-tap DFE and a deserialiser to a 128-bit word at 125 MHz. This sheet is a
+skeleton: every figure below is from the schematic at the typical corner, from the run
+named, and the lane figures (PRBS, eye, energy, area) are still open.
+
+Supplies and conditions
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - nominal
+     - range
+     - used by
+   * - vcc
+     - 2.5 V
+     - 2.375 to 2.625 V
+     - npn13G2 CML data path, clock, bias
+   * - vdd
+     - 1.2 V
+     - 1.14 to 1.26 V
+     - sg13_lv DACs, c2c outputs, CMOS deserialiser
+   * - junction temperature
+     -
+     - -10 to 105 C
+     -
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - width
+     - direction
+     - function
+   * - padp, padn
+     - 1 each
+     - in
+     - data, AC-coupled on the board; 100 ohm differential termination to ``vterm``
+   * - clkp, clkn
+     - 1 each
+     - in
+     - 8 GHz half-rate clock, AC-coupled, 2 x 50 ohm termination
+   * - rstn
+     - 1
+     - in
+     - active low; releases the CML and CMOS dividers together
+   * - word, word_clk
+     - 128, 1
+     - out
+     - parallel word at 125 MHz; the word changes as ``word_clk`` falls
+
+Codes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - bits
+     - step
+     - function
+   * - ``vga_code``
+     - 6
+     - linear in magnitude
+     - VGA gain, 17.1 dB span at tt (sim vga_gain tt)
+   * - ``att``
+     - 1
+     - 9.5 dB
+     - VGA input from the pads (0) or the -10 dB taps (1)
+   * - ``ctle_code``
+     - 3
+     -
+     - CTLE boost at 8 GHz, 1.8 to 10.5 dB at tt (sim ctle_boost tt)
+   * - ``mute``
+     - 1
+     -
+     - steers the CTLE tail to a dummy pair for offset calibration
+   * - ``h1_code``
+     - 5
+     - about 3 mV
+     - first tap at the summer output
+   * - ``trim_de``, ``trim_do``, ``trim_ee``, ``trim_eo``
+     - 6, signed
+     - 1.07 to 1.14 mV
+     - latch offset trims referred to the summer input
+   * - ``dlev_code``
+     - 6
+     - about 2.6 mV
+     - error latch threshold
+
+Typical figures
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - run
+   * - return loss to 8 GHz
+     - 11.0 dB
+     - sim return_loss tt
+   * - VGA gain, code 0 to 63 (att 0)
+     - -10.6 to 6.5 dB
+     - sim vga_gain tt
+   * - AM-to-PM through VGA and CTLE
+     - 2.27 ps
+     - sim ampm tt
+   * - DFE loop slack
+     - 31.6 ps
+     - sim dfe_timing tt
+   * - 2 GHz clock c2c duty cycle
+     - 51.0 %
+     - sim c2c tt
+   * - PRBS7 errors, long channel, bits compared
+     - not run
+     - lane (pending)
+   * - energy per bit
+     - not run
+     - lane (pending)
+   * - area
+     - not drawn
+     -
+
+``sim B C`` stands for ``signoff sim signoff/lane.toml B --corner C``.
