@@ -148,58 +148,9 @@ set gearbox_outputs {}
 for {set i 0} {$i < 128} {incr i} { lappend gearbox_outputs w$i }
 lappend gearbox_outputs word_clk_d
 
-# CMOS START STATE
-# Newton finds the CML part and the CMOS part of the lane separately but not together, so the
-# CMOS nodes get nodesets from their own operating point with rstn low, the state they hold
-# in reset. The flops without reset take whatever state this run settles in.
-set start_deck [file join $folder cmos_start.sp]
-set start_table [file join $folder cmos_start.txt]
-set fh [open $start_deck w]
-puts $fh "* CMOS part of the lane in reset
-.include $env(SIGNOFF_HEADER)
-.include $env(SIGNOFF_NETLIST)
-.include $root/spice/rx_tree.spice
-.subckt cmos_part b0 err_e err_o ck2 rstn q0 q1 q2 q3 q4 q5 q6 q7 eq_e eq_o clk250 vdd vdd_tree vss
-xclktree ck2 rstn ck1g ck500m clk250 vdd vss rx_clktree
-xtree b0 ck1g ck500m clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd_tree vss rx_tree
-xerr_e err_e ck1g ck500m clk250 eq_e vdd vss rx_err
-xerr_o err_o ck1g ck500m clk250 eq_o vdd vss rx_err
-.ends cmos_part
-vdd vdd 0 {vdd}
-vdd_tree vdd_tree 0 {vdd}
-vrstn rstn 0 0
-vck2 ck2 0 0
-vb0 b0 0 0
-verr_e err_e 0 0
-verr_o err_o 0 0
-xlane b0 err_e err_o ck2 rstn q0 q1 q2 q3 q4 q5 q6 q7 eq_e eq_o clk250 vdd vdd_tree 0 cmos_part
-.control
-op
-print all > $start_table
-.endc
-.end"
-close $fh
-file delete -force $start_table
-if {[catch {exec ngspice -b $start_deck > [file join $folder cmos_start.log] 2>@1} message]
-    || ![file exists $start_table]} {
-    puts stderr "lane.tcl: CMOS start state failed; see [file join $folder cmos_start.log]"
-    exit 1
-}
-set driven {b0 err_e err_o ck2 rstn vdd vdd_tree}
-set nodesets {}
-set fh [open $start_table]
-foreach line [split [read $fh] \n] {
-    if {[regexp {^(\S+) = (\S+)$} $line -> name value]
-        && ![string match *#* $name] && ![string match *branch* $name] && $name ni $driven} {
-        lappend nodesets ".nodeset v($name)=$value"
-    }
-}
-close $fh
-
 set stop_ps [expr {$stop_ns * 1000.0}]
 set deck [file join $folder lane.sp]
-set fh [open $deck w]
-puts $fh "* ilium-rx transistor lane, $channel channel, 800 mVppd PRBS7
+set deck_text "* ilium-rx transistor lane, $channel channel, 800 mVppd PRBS7
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/rx_afe.spice
@@ -261,7 +212,7 @@ aword_out \[w0 w1 w2 w3 w4 w5 w6 w7 w64 w65 w66 w67 w68 w69 w70 w71 word_clk_d\]
 + \[word0 word1 word2 word3 word4 word5 word6 word7 word64 word65 word66 word67 word68 word69 word70 word71 word_clk\] word_dac
 .model word_dac dac_bridge(out_low=0 out_high=1.2 t_rise=20p t_fall=20p)
 
-[join $nodesets \n]
+* START STATE
 
 .tran 1p [format %.1fp $stop_ps] 0 2p
 .control
@@ -276,6 +227,45 @@ wrdata lane_wave.txt v(padp) v(padn) v(vterm) v(sum_ep) v(sum_en) v(sum_op) v(su
 + i(vcc_afe) i(vcc_dfe) i(vcc_dmx) i(vcc_c2c) i(vdd) i(vdd_tree)
 .endc
 .end"
+
+# START STATE
+# Newton does not find the lane's operating point from zero, and a transient start would leave
+# the 100 nF coupling capacitors uncharged. The start deck is the lane as DC sees it, without
+# the coupling capacitors and the gearbox, powered up by a transient with the supplies ramped
+# over 10 ns. Its final node voltages become nodesets for the real operating point.
+set start_deck [file join $folder lane_start.sp]
+set start_table [file join $folder lane_start.txt]
+set start_lines {}
+set keep 1
+foreach line [split $deck_text \n] {
+    if {[regexp {^c(ac|clk)[pn] } $line]} { continue }
+    if {$line eq "* WORD GEARBOX"} { set keep 0 }
+    if {[string match .tran* $line]} {
+        lappend start_lines .control "optran 1 0 0 20p 50n 10n" op "print all > $start_table" .endc .end
+        break
+    }
+    if {$keep} { lappend start_lines $line }
+}
+set fh [open $start_deck w]
+puts $fh [join $start_lines \n]
+close $fh
+file delete -force $start_table
+set start_log [file join $folder lane_start.log]
+if {[catch {exec ngspice -b $start_deck > $start_log 2>@1} message] || ![file exists $start_table]} {
+    puts stderr "lane.tcl: the start deck failed; see $start_log"
+    exit 1
+}
+set nodesets {}
+set fh [open $start_table]
+foreach line [split [read $fh] \n] {
+    if {[regexp {^(\S+) = (\S+)$} $line -> name value]
+        && ![string match *#* $name] && ![string match *branch* $name]} {
+        lappend nodesets ".nodeset v($name)=$value"
+    }
+}
+close $fh
+set fh [open $deck w]
+puts $fh [string map [list "* START STATE\n" "* START STATE\n[join $nodesets \n]\n"] $deck_text]
 close $fh
 
 # RUN

@@ -1,0 +1,75 @@
+import sys
+from schgen import emit
+P4=dict(w='4u',l='1u')
+def pm(m,**k): d=dict(P4); d.update(k); d['m']=m; return d
+groups=[
+ ('REFERENCE CORE', [
+  ('sg13_lv_pmos','MD',['mirror','mirror','vcc','vcc'],pm(5),'PTAT leg and Vbe/R1 leg summed here. The sum is flat over temperature, so only the rppd spread of about 10% is left'),
+  ('sg13_lv_pmos','MA',['leg_a','mirror','vcc','vcc'],pm(2)),
+  ('sg13_lv_pmos','MC',['ctat_drive','mirror','vcc','vcc'],pm(1)),
+  ('npn13G2','DA',['leg_a','leg_a','base_ref','vss'],dict(Nx=1),'level diodes keep every Vce under 1.6 V'),
+  ('npn13G2','Q1',['base_ref','base_ref','vss','vss'],dict(Nx=1)),
+  ('npn13G2','DB',['mirror','mirror','ptat_col','vss'],dict(Nx=1)),
+  ('npn13G2','Q2',['ptat_col','base_ref','ptat_emit','vss'],dict(Nx=8),'Nx=8 sets the PTAT step across R2'),
+  ('rppd','R2',['ptat_emit','vss'],dict(w='1e-6',l='10.4e-6')),
+  ('npn13G2','DW',['ctat_drive','ctat_drive','ctat_col','vss'],dict(Nx=1)),
+  ('npn13G2','Q3',['ctat_col','ctat_emit','vss','vss'],dict(Nx=1)),
+  ('npn13G2','Q4',['mirror','ctat_drive','ctat_emit','vss'],dict(Nx=1)),
+  ('rppd','R1',['ctat_emit','vss'],dict(w='0.5e-6',l='49e-6'),'R1 against R2 trims the temperature slope'),
+  ('cap_cpara','CW1',['mirror','vss'],dict(C='10f')),
+ ]),
+ ('STARTUP AND CASCODE BIAS', [
+  ('rppd','RS',['vcc','casc'],dict(w='0.5e-6',l='100e-6')),
+  ('npn13G2','S1',['casc','casc','string_mid','vss'],dict(Nx=8)),
+  ('npn13G2','S0',['string_mid','string_mid','vss','vss'],dict(Nx=8)),
+  ('rppd','RK',['vcc','start'],dict(w='0.5e-6',l='134e-6')),
+  ('npn13G2','QK',['start','base_ref','sense_emit','vss'],dict(Nx=8),'copy of Q2 pulls start low once the core runs'),
+  ('rppd','RKE',['sense_emit','vss'],dict(w='1e-6',l='10.4e-6')),
+  ('npn13G2','QS',['mirror','start','base_ref','vss'],dict(Nx=1)),
+  ('cap_cpara','CW2',['casc','vss'],dict(C='10f')),
+ ]),
+ ('VBN REPLICA LOOP', [
+  ('sg13_lv_pmos','MV',['replica_top','mirror','vcc','vcc'],pm(50),'0.5 mA, one unit tail'),
+  ('npn13G2','QC',['replica_top','replica_top','replica_col','vss'],dict(Nx=1),'a diode, because the loop with a biased cascode does not converge'),
+  ('npn13G2','QR',['replica_col','vbn','replica_emit','vss'],dict(Nx=1)),
+  ('rppd','RR',['replica_emit','vss'],dict(w='1e-6',l='0.5e-6')),
+  ('npn13G2','QF',['follower_col','replica_top','vbn','vss'],dict(Nx=1)),
+  ('rppd','RF',['vcc','follower_col'],dict(w='1e-6',l='3.6e-6'),'limits QF current while the operating point is searched'),
+  ('rppd','RP',['vbn','vss'],dict(w='0.5e-6',l='19e-6')),
+  ('cap_cmim','CX',['replica_top','vss'],dict(w='25.8e-6',l='25.8e-6'),'dominant pole'),
+  ('cap_cmim','CB',['vbn','vss'],dict(w='36.5e-6',l='36.5e-6')),
+  ('cap_cpara','CW3',['vbn','vss'],dict(C='30f')),
+ ]),
+ ('VGN', [
+  ('sg13_lv_pmos','MG',['gate_shift','mirror','vcc','vcc'],pm(2)),
+  ('npn13G2','DG',['gate_shift','gate_shift','gate_drop','vss'],dict(Nx=1),'drops the pmos drain to keep Vsd under 1.32 V'),
+  ('rppd','RG',['gate_drop','vgn'],dict(w='0.5e-6',l='15e-6')),
+  ('sg13_lv_nmos','MN',['vgn','vgn','vss','vss'],dict(w='1u',l='1u',m=2)),
+  ('cap_cpara','CW4',['vgn','vss'],dict(C='30f')),
+ ]),
+ ('VTERM TARGET', [
+  ('sg13_lv_pmos','MT',['target_shift','mirror','vcc','vcc'],pm(5)),
+  ('npn13G2','DTL',['target_shift','target_shift','target_ref','vss'],dict(Nx=1)),
+  ('npn13G2','DT',['target_ref','target_ref','target_ref_emit','vss'],dict(Nx=1)),
+  ('rppd','RTD',['target_ref_emit','vss'],dict(w='1e-6',l='10e-6')),
+  ('npn13G2','QTS',['target_casc','target_ref','target_sink_emit','vss'],dict(Nx=1)),
+  ('rppd','RTS',['target_sink_emit','vss'],dict(w='1e-6',l='10e-6')),
+  ('npn13G2','QTC',['target','casc','target_casc','vss'],dict(Nx=1)),
+  ('rppd','RT',['vcc','target'],dict(w='0.5e-6',l='31.4e-6'),'0.8 V at 50 uA, set by a ratio of rppd'),
+ ]),
+ ('VTERM BUFFER', [
+  ('sg13_lv_pmos','ML',['ota_mirror','ota_mirror','vcc','vcc'],dict(w='4u',l='0.5u',m=10)),
+  ('sg13_lv_pmos','MO',['vterm','ota_mirror','vcc','vcc'],dict(w='4u',l='0.5u',m=30),'threefold mirror, so the buffer sources more than its tail'),
+  ('npn13G2','QA',['ota_mirror','target','ota_tail','vss'],dict(Nx=1)),
+  ('npn13G2','QB',['vterm','vterm','ota_tail','vss'],dict(Nx=1)),
+  ('npn13G2','QT',['ota_tail','vbn','ota_tail_emit','vss'],dict(Nx=1)),
+  ('rppd','RTT',['ota_tail_emit','vss'],dict(w='1e-6',l='0.5e-6')),
+  ('npn13G2','QPC',['vterm','casc','pull_casc','vss'],dict(Nx=1)),
+  ('npn13G2','QP',['pull_casc','vbn','pull_emit','vss'],dict(Nx=1)),
+  ('rppd','RPE',['pull_emit','vss'],dict(w='1e-6',l='0.5e-6')),
+  ('cap_cmim','CT',['vterm','vss'],dict(w='115e-6',l='115e-6'),'20 pF takes pad common-mode steps'),
+  ('cap_cpara','CW5',['vterm','vss'],dict(C='20f')),
+ ]),
+]
+ports=[('opin','vbn'),('opin','vgn'),('opin','vterm'),('iopin','vcc'),('iopin','vdd'),('iopin','vss')]
+emit(ports,groups,sys.argv[1]+'/bias.sch')

@@ -62,9 +62,10 @@ Two commands do all the set-up on a fresh machine with the IHP kit under `PDK_RO
 | measure/ | measurements that turn simulation tables into figures, with tests |
 | channel/ | the channel generator and its netlists |
 | rtl/ | the word gearbox used by the lane bench |
+| tools/schgen/ | the scripts that write the generated schematics (`python3 tools/schgen/make.py`); tests/test_schematics.py keeps them in step |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, logic rules, design notes, plots |
 
 ## Run time
 
-The block benches take 1 to 3 CPU minutes a corner, and the offset bench about one CPU minute a mismatch sample. The lane's CPU time a corner and the whole CI wall time are not known yet, because the lane transient has not run; both will be recorded here with the run that made them.
+The block benches take 1 to 3 CPU minutes a corner, and the offset bench about one CPU minute a mismatch sample. `signoff run` with every bench but the lane, and the VGA fault, took 12 minutes of wall time on 8 cores. The lane bench stops at its start deck after about 20 CPU minutes a corner (doc/notes/lane-operating-point.md), so the lane's own transient time is not known yet. The whole CI wall time is recorded in the closing note of the run that made it.
