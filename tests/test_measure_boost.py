@@ -1,6 +1,3 @@
-import contextlib
-import io
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,26 +9,13 @@ sys.path.insert(0, str(ROOT))
 
 from measure import InputError  # noqa: E402
 from measure.boost import boost_figures, main as boost_main  # noqa: E402
+from measure_cli import run_cli as shared_run_cli  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
 
 def run_cli(*args, process=False):
-    # In-process by default for speed; process=True goes through python3 -m and its exit code.
-    argv = [str(arg) for arg in args]
-    if process:
-        result = subprocess.run([sys.executable, "-m", "measure.boost", *argv],
-                                cwd=ROOT, capture_output=True, text=True)
-    else:
-        out, err = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-            try:
-                code = boost_main(argv)
-            except SystemExit as exit_:
-                code = exit_.code
-        result = subprocess.CompletedProcess(argv, code, out.getvalue(), err.getvalue())
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
+    return shared_run_cli("measure.boost", boost_main, *args, process=process)
 
 
 # KNOWN ANSWERS

@@ -1,6 +1,3 @@
-import contextlib
-import io
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,26 +11,13 @@ from measure import InputError  # noqa: E402
 from measure.energy import (  # noqa: E402
     energy_figures, figures_from_file, main as energy_main, window_mean,
 )
+from measure_cli import run_cli as shared_run_cli  # noqa: E402
 
 TIME = np.linspace(0, 20e-9, 401)
 
 
 def run_cli(*args, process=False):
-    # In-process by default for speed; process=True goes through python3 -m and its exit code.
-    argv = [str(arg) for arg in args]
-    if process:
-        result = subprocess.run([sys.executable, "-m", "measure.energy", *argv],
-                                cwd=ROOT, capture_output=True, text=True)
-    else:
-        out, err = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-            try:
-                code = energy_main(argv)
-            except SystemExit as exit_:
-                code = exit_.code
-        result = subprocess.CompletedProcess(argv, code, out.getvalue(), err.getvalue())
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
+    return shared_run_cli("measure.energy", energy_main, *args, process=process)
 
 
 def write_currents(path, columns):

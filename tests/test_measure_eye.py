@@ -1,6 +1,3 @@
-import contextlib
-import io
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from measure import InputError  # noqa: E402
 from measure.eye import align_bits, eye_height, eye_span, eye_width, main as eye_main  # noqa: E402
 from measure.prbs import prbs7  # noqa: E402
+from measure_cli import run_cli as shared_run_cli  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 UI = 62.5e-12
@@ -23,21 +21,7 @@ SHIFT = 0.2     # edge displacement after a run, UI
 
 
 def run_cli(*args, process=False):
-    # In-process by default for speed; process=True goes through python3 -m and its exit code.
-    argv = [str(arg) for arg in args]
-    if process:
-        result = subprocess.run([sys.executable, "-m", "measure.eye", *argv],
-                                cwd=ROOT, capture_output=True, text=True)
-    else:
-        out, err = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-            try:
-                code = eye_main(argv)
-            except SystemExit as exit_:
-                code = exit_.code
-        result = subprocess.CompletedProcess(argv, code, out.getvalue(), err.getvalue())
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
+    return shared_run_cli("measure.eye", eye_main, *args, process=process)
 
 
 def nrz(bits, shift=0.0):

@@ -1,6 +1,3 @@
-import contextlib
-import io
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import InputError  # noqa: E402
 from measure.gain import gain_figures, main as gain_main  # noqa: E402
+from measure_cli import run_cli as shared_run_cli  # noqa: E402
 
 CODES = np.arange(64)
 LOW, SLOPE = 0.2, 0.05  # magnitude gain at code 0 and per code
@@ -19,21 +17,7 @@ ATT_DB = 10.0
 
 
 def run_cli(*args, process=False):
-    # In-process by default for speed; process=True goes through python3 -m and its exit code.
-    argv = [str(arg) for arg in args]
-    if process:
-        result = subprocess.run([sys.executable, "-m", "measure.gain", *argv],
-                                cwd=ROOT, capture_output=True, text=True)
-    else:
-        out, err = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-            try:
-                code = gain_main(argv)
-            except SystemExit as exit_:
-                code = exit_.code
-        result = subprocess.CompletedProcess(argv, code, out.getvalue(), err.getvalue())
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
+    return shared_run_cli("measure.gain", gain_main, *args, process=process)
 
 
 def sweep(magnitude):

@@ -1,6 +1,3 @@
-import contextlib
-import io
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,27 +10,14 @@ sys.path.insert(0, str(ROOT))
 from measure.prbs import (  # noqa: E402
     PERIOD, align, branch_figures, decimate, expected_branch_phases, main as prbs_main, prbs7,
 )
+from measure_cli import run_cli as shared_run_cli  # noqa: E402
 
 # First 20 bits from an all-ones register, worked by hand from s[n] = s[n-6] ^ s[n-7].
 FIRST_BITS = [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 0]
 
 
 def run_cli(*args, process=False):
-    # In-process by default for speed; process=True goes through python3 -m and its exit code.
-    argv = [str(arg) for arg in args]
-    if process:
-        result = subprocess.run([sys.executable, "-m", "measure.prbs", *argv],
-                                cwd=ROOT, capture_output=True, text=True)
-    else:
-        out, err = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-            try:
-                code = prbs_main(argv)
-            except SystemExit as exit_:
-                code = exit_.code
-        result = subprocess.CompletedProcess(argv, code, out.getvalue(), err.getvalue())
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: int(value) for name, value in figures.items()}
+    return shared_run_cli("measure.prbs", prbs_main, *args, process=process, number=int)
 
 
 def branch_rows(first_phase, bits_per_branch, order=range(8)):
