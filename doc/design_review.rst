@@ -130,8 +130,8 @@ Findings on the plan
      - low
      - A fixed bench clock phase drifts over corners by a sizeable part of the half-eye.
      - The characterisation measures both delays at the corner and the model sets the phase.
-     - The lane bench prints ``clock_phase_ps``. The phase is a committed value from the
-       typical run until the model exists (pending).
+     - The lane bench prints ``clock_phase_ps``. The committed phase is a placeholder until
+       the lane runs, and the model is to set it per corner (both pending).
    * - R18
      - low
      - The clock c2c toggles at 2 GHz, twice a data c2c's edge rate.
