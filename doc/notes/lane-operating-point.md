@@ -12,6 +12,8 @@ What was seen, on op-only decks at tt with ideal DC sources at the cuts:
 
 The lane bench now takes its start state from a start deck (the lane as DC sees it, without coupling capacitors and gearbox), powered up by a transient with the supplies ramped over 10 ns, whose node voltages become nodesets for a true operating point with the capacitors in place. That start deck still ends in "timestep too small" with NaN on every node, about 20 CPU minutes in, on a device in the bias cell (xs1 or xdb) or in the error-bit c2c input pair. The bias cell is also slow to start (vbn at 0.15 V 2 ns into the ramp).
 
+A start deck of the CML part alone (the lane without the CMOS tree, the coupling capacitors and the gearbox, the eleven c2c kept) fails the same way after 14 minutes at tt with `optran 0 0 0 50p 50n 0`, again on the error-bit c2c (xc2c_err_o.xq2). With ideal demux inputs the demux and the eleven c2c converge, so the error path from the error latches through err_retime, with the clock balanced at DC, is the next place to look.
+
 Checked and cleared: the c2c folding pmos are not forward-biased at the operating point (sources at 0.87 and 1.17 V, below vdd), and with `rstn` low every divider state is defined.
 
 Next: build the start state from pieces that do converge, each fed its lane DC inputs (front end by a short transient, demux and c2c by true gmin stepping, CMOS by dynamic gmin), and nodeset the whole deck from them, since direct Newton converges from self-consistent nodesets on the demux. Find the NaN in the bias cell's start-up.
