@@ -13,7 +13,7 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (not written yet; th
 
 ## Status
 
-This revision holds every leaf cell of the data path as a first-cut xschem schematic on kit devices, the upper levels in SPICE, the two channels, the block benches and the lane bench. Each block works on its own bench. The whole transistor lane does not yet reach an operating point in ngspice, so no PRBS bit has been carried through it (doc/notes/lane-operating-point.md), and the row `lane_prbs_typical` stands on the pending list. The statistical model, the logic, the flow and the drawn `dfe_core` are not built yet. `signoff/pending` lists every open item with its reason.
+This revision holds every leaf cell of the data path as a first-cut xschem schematic on kit devices, the upper levels in SPICE, the two channels, the block benches and the lane bench. Each block works on its own bench. The whole transistor lane reaches its operating point only at the slow corner, where its transient ran for 50 minutes without finishing inside the bench's 60-minute limit; at tt its start deck fails, and at cold and fast its main operating point fails (doc/notes/lane-operating-point.md). So no PRBS bit has been carried through the lane yet, and the row `lane_prbs_typical` stands on the pending list. The statistical model, the logic, the flow and the drawn `dfe_core` are not built yet. `signoff/pending` lists every open item with its reason.
 
 ## Results
 
@@ -68,4 +68,4 @@ Two commands do all the set-up on a fresh machine with the IHP kit under `PDK_RO
 
 ## Run time
 
-The block benches take 1 to 3 CPU minutes a corner, and the offset bench about one CPU minute a mismatch sample. `signoff run` with every bench but the lane, and the VGA fault, took 12 minutes of wall time on 8 cores. The lane bench stops at its start deck after about 20 CPU minutes a corner (doc/notes/lane-operating-point.md), so the lane's own transient time is not known yet. The whole CI wall time is recorded in the closing note of the run that made it.
+The block benches take 1 to 3 CPU minutes a corner, and the offset bench about one CPU minute a mismatch sample. `signoff run` with every bench but the lane, and the VGA fault, took 12 minutes of wall time on 8 cores. In the CI run on a clean clone of commit 81c1617 (`bash .ci/run` with an empty HOME, 8 cores), the whole CI took 3823 s (64 minutes) and ended in `SIGNOFF OPEN`. The lane bench took most of it: its start deck takes 8 to 20 CPU minutes a corner, and the slow corner's transient was stopped by the 60-minute limit, so the lane's CPU time a corner is above 50 minutes and not known exactly.

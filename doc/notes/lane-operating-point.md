@@ -16,6 +16,8 @@ A start deck of the CML part alone (the lane without the CMOS tree, the coupling
 
 Checked and cleared: the c2c folding pmos are not forward-biased at the operating point (sources at 0.87 and 1.17 V, below vdd), and with `rstn` low every divider state is defined.
 
+In the CI run on a clean clone of commit 81c1617 the same bench gave a different picture at each corner. At slow the start deck converged in 8 minutes, the main operating point converged by true gmin stepping (vcc currents 10.6, 20.8, 18.9 and 4.7 mA for the AFE, DFE, demux and c2c groups, vdd 3.1 mA), and the 26 ns transient then ran until the bench's 60-minute limit stopped it. At cold and fast the start deck converged, but the main operating point failed all three stepping methods and the transient operating point. At tt the start deck failed as before.
+
 Next: build the start state from pieces that do converge, each fed its lane DC inputs (front end by a short transient, demux and c2c by true gmin stepping, CMOS by dynamic gmin), and nodeset the whole deck from them, since direct Newton converges from self-consistent nodesets on the demux. Find the NaN in the bias cell's start-up.
 
 Shown by: `signoff sim signoff/lane.toml lane --corner tt --out build/lane-tt`, which stops with "the start deck failed" after about 20 CPU minutes.
