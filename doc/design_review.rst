@@ -51,7 +51,7 @@ Findings on the plan
      - Error bits go through c2c and flops on the tree clocks, so each arrives with the word at
        a fixed position.
      - Lane bench with ``dlev`` at zero prints ``error_bit_mismatches`` (each error bit against
-       its paired data bit) at every corner.
+       its paired data bit) at every corner. The lane transient has not run yet (pending).
    * - R5
      - high
      - CAL with only the summer inputs shorted leaves h1 applied, which injects about 90 mV,
@@ -78,8 +78,8 @@ Findings on the plan
      - Summer at 2.67 mA and 150 ohm cannot reach 150 mV per side linearly, so ISI is
        compressed before the h1 subtraction.
      - ``dlev`` 120 mV differential, summer 3 mA at 150 ohm.
-     - Lane bench prints ``h0_mv`` and ``h1_mv`` at the summer output. The model agreement row
-       is pending with the model.
+     - Lane bench prints ``h0_mv`` and ``h1_mv`` at the summer output, once the lane transient
+       runs (pending). The model agreement row is pending with the model.
    * - R9
      - medium
      - CTLE capacitors switched by large NMOS in the emitter network lose the low end of the
@@ -90,7 +90,8 @@ Findings on the plan
      - medium
      - Clock followers and the error path put the energy at 11.4 pJ/bit.
      - Budget carries them (62 mA at 2.5 V, 8 mA at 1.2 V).
-     - ``lane_energy`` at tt. The lane bench prints power by supply group.
+     - ``lane_energy`` at tt. The lane bench prints power by supply group. Both wait for the
+       lane transient (pending).
    * - R11
      - high
      - The lane costs 50 to 114 CPU s per simulated ns, so a corner takes 17 to 38 minutes.
@@ -106,7 +107,7 @@ Findings on the plan
      - medium
      - Source common mode undefined: a DC-coupled driver pulls the pad to about 1.05 V.
      - Driver and clock AC-coupled on the board; pads take their CM from ``vterm``.
-     - Lane bench prints ``pad_cm_offset_mv``.
+     - Lane bench prints ``pad_cm_offset_mv``, once the lane transient runs (pending).
    * - R14
      - medium
      - The first demux stage samples the bare data latch, whose output is valid only 18 to
@@ -119,7 +120,8 @@ Findings on the plan
      - The CML dividers' reset cannot come from the divided-clock logic, and the CMOS dividers
        have a metastable point, so the latency is unknown.
      - ``rstn`` reaches the CML dividers through a level shifter and resets the CMOS dividers.
-     - Lane bench releases ``rstn`` after start-up and prints ``latency_ui``.
+     - Lane bench releases ``rstn`` after start-up and prints ``latency_ui``, once the lane
+       transient runs (pending). The demux bench holds the release window at every corner.
    * - R16
      - medium
      - A deck with VCC written as a number passes at every corner.
