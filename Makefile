@@ -34,9 +34,10 @@ channel:
 
 # NETLISTS
 # xschem runs started together need their own undo store, or some exit with no netlist.
+# A cell's netlist also holds its sub-schematics, so every netlist follows every drawing.
 netlist: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@

@@ -39,51 +39,30 @@ rrst rstn_s rstn 200
 xdut de_p de_n do_p do_n ee_p ee_n eo_p eo_n ckp ckn rstn b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n
 + ck2_p ck2_n err_e_p err_e_n err_o_p err_o_n vbn vgn vcc vdd 0 rx_demux
 
-* C2C INPUT PAIRS AS LOADS
-xlb0p vcc b0_p lb0_e 0 npn13G2 Nx=1
-xlb0n vcc b0_n lb0_e 0 npn13G2 Nx=1
-xlb0t lb0_e vbn lb0_r 0 npn13G2 Nx=1
-xlb0r lb0_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
-xlb1p vcc b1_p lb1_e 0 npn13G2 Nx=1
-xlb1n vcc b1_n lb1_e 0 npn13G2 Nx=1
-xlb1t lb1_e vbn lb1_r 0 npn13G2 Nx=1
-xlb1r lb1_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
-xlb2p vcc b2_p lb2_e 0 npn13G2 Nx=1
-xlb2n vcc b2_n lb2_e 0 npn13G2 Nx=1
-xlb2t lb2_e vbn lb2_r 0 npn13G2 Nx=1
-xlb2r lb2_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
-xlb3p vcc b3_p lb3_e 0 npn13G2 Nx=1
-xlb3n vcc b3_n lb3_e 0 npn13G2 Nx=1
-xlb3t lb3_e vbn lb3_r 0 npn13G2 Nx=1
-xlb3r lb3_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
-xlb4p vcc b4_p lb4_e 0 npn13G2 Nx=1
-xlb4n vcc b4_n lb4_e 0 npn13G2 Nx=1
-xlb4t lb4_e vbn lb4_r 0 npn13G2 Nx=1
-xlb4r lb4_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
-xlb5p vcc b5_p lb5_e 0 npn13G2 Nx=1
-xlb5n vcc b5_n lb5_e 0 npn13G2 Nx=1
-xlb5t lb5_e vbn lb5_r 0 npn13G2 Nx=1
-xlb5r lb5_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
-xlb6p vcc b6_p lb6_e 0 npn13G2 Nx=1
-xlb6n vcc b6_n lb6_e 0 npn13G2 Nx=1
-xlb6t lb6_e vbn lb6_r 0 npn13G2 Nx=1
-xlb6r lb6_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
-xlb7p vcc b7_p lb7_e 0 npn13G2 Nx=1
-xlb7n vcc b7_n lb7_e 0 npn13G2 Nx=1
-xlb7t lb7_e vbn lb7_r 0 npn13G2 Nx=1
-xlb7r lb7_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
-xlck2p vcc ck2_p lck2_e 0 npn13G2 Nx=1
-xlck2n vcc ck2_n lck2_e 0 npn13G2 Nx=1
-xlck2t lck2_e vbn lck2_r 0 npn13G2 Nx=1
-xlck2r lck2_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
-xlerr_ep vcc err_e_p lerr_e_e 0 npn13G2 Nx=1
-xlerr_en vcc err_e_n lerr_e_e 0 npn13G2 Nx=1
-xlerr_et lerr_e_e vbn lerr_e_r 0 npn13G2 Nx=1
-xlerr_er lerr_e_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
-xlerr_op vcc err_o_p lerr_o_e 0 npn13G2 Nx=1
-xlerr_on vcc err_o_n lerr_o_e 0 npn13G2 Nx=1
-xlerr_ot lerr_o_e vbn lerr_o_r 0 npn13G2 Nx=1
-xlerr_or lerr_o_r 0 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
+* CML-TO-CMOS CONVERTERS AS LOADS
+* As in rx_lane. Each drives about 16 fF, the input of its first CMOS stage and the wire.
+xc2c_b0 b0_p b0_n b0 vbn vgn vcc vdd 0 c2c
+xc2c_b1 b1_p b1_n b1 vbn vgn vcc vdd 0 c2c
+xc2c_b2 b2_p b2_n b2 vbn vgn vcc vdd 0 c2c
+xc2c_b3 b3_p b3_n b3 vbn vgn vcc vdd 0 c2c
+xc2c_b4 b4_p b4_n b4 vbn vgn vcc vdd 0 c2c
+xc2c_b5 b5_p b5_n b5 vbn vgn vcc vdd 0 c2c
+xc2c_b6 b6_p b6_n b6 vbn vgn vcc vdd 0 c2c
+xc2c_b7 b7_p b7_n b7 vbn vgn vcc vdd 0 c2c
+xc2c_ck2 ck2_p ck2_n ck2 vbn vgn vcc vdd 0 c2c
+xc2c_err_e err_e_p err_e_n err_e vbn vgn vcc vdd 0 c2c
+xc2c_err_o err_o_p err_o_n err_o vbn vgn vcc vdd 0 c2c
+cb0 b0 0 16f
+cb1 b1 0 16f
+cb2 b2 0 16f
+cb3 b3 0 16f
+cb4 b4 0 16f
+cb5 b5 0 16f
+cb6 b6 0 16f
+cb7 b7 0 16f
+cck2 ck2 0 16f
+cerr_e err_e 0 16f
+cerr_o err_o 0 16f
 
 .include $ROOT/spice/rx_demux.spice
 

@@ -1,28 +1,29 @@
-dfe_timing: h1 loop of the half-rate DFE, latch clock-to-output plus summer settling
+dfe_timing: h1 loop of the half-rate DFE, latch clock-to-output plus summer settling, and dfe_core headroom
 
 .include ../spice/rx_dfe.spice
 
 * SUPPLIES
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
+vvss vss 0 0
 
 * BIAS
 xbias vbn vgn vterm vcc vdd vss bias
 
 * CODES
-.param h10=0 h11=0 h12=0 h13=0 h14=1
-.param dl0=0 dl1=0 dl2=0 dl3=0 dl4=0 dl5=1
-vh0 h1_0 0 {vdd*h10}
-vh1 h1_1 0 {vdd*h11}
-vh2 h1_2 0 {vdd*h12}
-vh3 h1_3 0 {vdd*h13}
-vh4 h1_4 0 {vdd*h14}
-vdl0 dlev_0 0 {vdd*dl0}
-vdl1 dlev_1 0 {vdd*dl1}
-vdl2 dlev_2 0 {vdd*dl2}
-vdl3 dlev_3 0 {vdd*dl3}
-vdl4 dlev_4 0 {vdd*dl4}
-vdl5 dlev_5 0 {vdd*dl5}
+* h1 code in binary with h1_0 as LSB. The lane runs at code 8, and 31 is full scale.
+.param code=0
+vh0 h1_0 0 {vdd*(code-2*floor(code/2))}
+vh1 h1_1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vh2 h1_2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vh3 h1_3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vh4 h1_4 0 {vdd*floor(code/16)}
+vdl0 dlev_0 0 0
+vdl1 dlev_1 0 0
+vdl2 dlev_2 0 0
+vdl3 dlev_3 0 0
+vdl4 dlev_4 0 0
+vdl5 dlev_5 0 {vdd}
 vtz tz 0 0
 
 * CTLE-LIKE DATA SOURCE
@@ -33,6 +34,8 @@ vsp sp 0 pulse({vcc-0.25+amp} {vcc-0.25-amp} 100p {tr} {tr} {ui-tr} {8*ui})
 vsn sn 0 pulse({vcc-0.25-amp} {vcc-0.25+amp} 100p {tr} {tr} {ui-tr} {8*ui})
 xrsp sp inp 0 rppd w=4e-6 l=2.04e-6 m=1 b=0
 xrsn sn inn 0 rppd w=4e-6 l=2.04e-6 m=1 b=0
+xwire_p inp vss cparasitic C=30f
+xwire_n inn vss cparasitic C=30f
 
 * CLOCK
 * 400 mVppd into 100 ohm, 50 ohm a side, AC-coupled
@@ -49,70 +52,218 @@ xdfe inp inn clkp clkn de_p de_n do_p do_n ee_p ee_n eo_p eo_n ckp ckn sum_ep su
 + h1_0 h1_1 h1_2 h1_3 h1_4
 + tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz
 + dlev_0 dlev_1 dlev_2 dlev_3 dlev_4 dlev_5 vbn vgn vcc vdd vss rx_dfe
-vvss vss 0 0
 
-* DEMUX INPUT REPLICAS
-.subckt dmx_in ip in vbn vcc
-xq1 c1 ip e 0 npn13G2 Nx=1
-xq2 c2 in e 0 npn13G2 Nx=1
-xq3 e vbn et 0 npn13G2 Nx=2
-xr3 et 0 0 rppd w=1e-6 l=0.5e-6 m=2 b=0
-xr1 vcc c1 0 rppd w=4e-6 l=1.27e-6 m=1 b=0
-xr2 vcc c2 0 rppd w=4e-6 l=1.27e-6 m=1 b=0
-cwp ip 0 20f
-cwn in 0 20f
-.ends
-xlde de_p de_n vbn vcc dmx_in
-xldo do_p do_n vbn vcc dmx_in
-xlee ee_p ee_n vbn vcc dmx_in
-xleo eo_p eo_n vbn vcc dmx_in
-
-* CLOCK LOAD
-* two latch clock pairs and the divider input, 1 mA each, plus wire
-xlc1 ckp ckn vbn vcc dmx_in
-xlc2 ckp ckn vbn vcc dmx_in
-xlc3 ckp ckn vbn vcc dmx_in
-cwcp ckp 0 80f
-cwcn ckn 0 80f
+* DEMUX INPUTS
+* The stages of rx_demux that load the DFE outputs and the clock, wired as in the lane: both
+* dividers, both 4 GHz demux stages and both error retimers. The 2 GHz stages are left out.
+vrstn rstn 0 {vdd}
+xdiv8 ckp ckn rstn c4m_p c4m_n c4s_p c4s_n k8_p k8_n vbn vcc vss div2
+xdiv4 c4m_p c4m_n rstn c2m_p c2m_n c2s_p c2s_n ck2_p ck2_n vbn vcc vss div2
+xde de_p de_n ckp ckn c4m_p c4m_n e0_p e0_n e1_p e1_n vbn vcc vss demux2
+xdo do_p do_n ckn ckp c4s_p c4s_n o0_p o0_n o1_p o1_n vbn vcc vss demux2
+xre ee_p ee_n ckp ckn c2s_p c2s_n c2m_p c2m_n err_e_p err_e_n vbn vcc vss err_retime
+xro eo_p eo_n ckn ckp c4s_n c4s_p c2m_p c2m_n err_o_p err_o_n vbn vcc vss err_retime
 
 .control
-* The h1 step is taken as the difference of the odd summer output with h1 on and with
-* h1 steered off, because the input is still settling when the even latch opens.
-tran 0.2p 1.4n
-linearize v(ckp) v(ckn) v(de_p) v(de_n) v(sum_op) v(sum_on) v(xdfe.xcore.lc_e) v(xdfe.xerre.lc)
-set with_h1 = $curplot
-alterparam h14=0
-reset
+set num_threads=1
+
+* REFERENCE
+* The h1 waveform is the odd summer output less its value with the h1 DAC at code 0, so
+* the data and the kickback of the odd latch cancel.
 tran 0.2p 1.4n
 linearize v(sum_op) v(sum_on)
-set without_h1 = $curplot
-setplot $with_h1
-let ck = v(ckp) - v(ckn)
-let de = v(de_p) - v(de_n)
-let h1 = v(sum_op) - v(sum_on) - {$without_h1}.v(sum_op) + {$without_h1}.v(sum_on)
+set reference = $curplot
 
-* EVEN LATCH OPENING EDGE
-meas tran t_open when ck=0 fall=1 from=1.15n
-meas tran t_q when de=0 rise=1 from=$&t_open
-* The step ends at minus its start, because the odd latch kicks the summer back when it
-* opens 62.5 ps after this edge and the settled value is never seen undisturbed.
-meas tran h1_start find h1 at=$&t_open
-let h1_end = -h1_start
-let h1_90 = h1_start + 0.9 * (h1_end - h1_start)
-meas tran t_90 when h1=$&h1_90 cross=1 from=$&t_open
+set failed = 0
+foreach code 8 31
+  alterparam code = $code
+  reset
+  tran 0.2p 1.4n
 
-let clk_to_q_ps = (t_q - t_open) * 1e12
-let settle_ps = (t_90 - t_q) * 1e12
-let slack_ps = 62.5 - (t_90 - t_open) * 1e12
-let h1_step_mv = (h1_end - h1_start) * 1e3
-print clk_to_q_ps settle_ps slack_ps h1_step_mv
+  * HEADROOM OF DFE_CORE
+  * every distinct collector-emitter and base-collector pair, over the whole run
+  let vce_each = vector(30)
+  let vce_each[0] = vecmax(v(sum_en) - v(xdfe.xcore.se_ea))
+  let vce_each[1] = vecmax(v(sum_ep) - v(xdfe.xcore.se_eb))
+  let vce_each[2] = vecmax(v(xdfe.xcore.st_e) - v(xdfe.xcore.te_se))
+  let vce_each[3] = vecmax(v(sum_ep) - v(xdfe.xcore.h1_e))
+  let vce_each[4] = vecmax(v(sum_en) - v(xdfe.xcore.h1_e))
+  let vce_each[5] = vecmax(v(xdfe.xcore.h1_e) - v(xdfe.ih1_e))
+  let vce_each[6] = vecmax(v(xdfe.xcore.lt_e) - v(xdfe.xcore.lc_e))
+  let vce_each[7] = vecmax(v(xdfe.xcore.lh_e) - v(xdfe.xcore.lc_e))
+  let vce_each[8] = vecmax(v(xdfe.xcore.lc_e) - v(xdfe.xcore.te_le))
+  let vce_each[9] = vecmax(v(de_n) - v(xdfe.xcore.lt_e))
+  let vce_each[10] = vecmax(v(de_p) - v(xdfe.xcore.lt_e))
+  let vce_each[11] = vecmax(v(de_n) - v(xdfe.xcore.lh_e))
+  let vce_each[12] = vecmax(v(de_p) - v(xdfe.xcore.lh_e))
+  let vce_each[13] = vecmax(v(de_p) - v(xdfe.itr_dep))
+  let vce_each[14] = vecmax(v(de_n) - v(xdfe.itr_den))
+  let vce_each[15] = vecmax(v(sum_on) - v(xdfe.xcore.se_oa))
+  let vce_each[16] = vecmax(v(sum_op) - v(xdfe.xcore.se_ob))
+  let vce_each[17] = vecmax(v(xdfe.xcore.st_o) - v(xdfe.xcore.te_so))
+  let vce_each[18] = vecmax(v(sum_op) - v(xdfe.xcore.h1_o))
+  let vce_each[19] = vecmax(v(sum_on) - v(xdfe.xcore.h1_o))
+  let vce_each[20] = vecmax(v(xdfe.xcore.h1_o) - v(xdfe.ih1_o))
+  let vce_each[21] = vecmax(v(xdfe.xcore.lt_o) - v(xdfe.xcore.lc_o))
+  let vce_each[22] = vecmax(v(xdfe.xcore.lh_o) - v(xdfe.xcore.lc_o))
+  let vce_each[23] = vecmax(v(xdfe.xcore.lc_o) - v(xdfe.xcore.te_lo))
+  let vce_each[24] = vecmax(v(do_n) - v(xdfe.xcore.lt_o))
+  let vce_each[25] = vecmax(v(do_p) - v(xdfe.xcore.lt_o))
+  let vce_each[26] = vecmax(v(do_n) - v(xdfe.xcore.lh_o))
+  let vce_each[27] = vecmax(v(do_p) - v(xdfe.xcore.lh_o))
+  let vce_each[28] = vecmax(v(do_p) - v(xdfe.itr_dop))
+  let vce_each[29] = vecmax(v(do_n) - v(xdfe.itr_don))
+  let vce_run = vecmax(vce_each)
 
-* TAIL HEADROOM
-let tail_data = v(xdfe.xcore.lc_e)
-let tail_error = v(xdfe.xerre.lc)
-meas tran data_tail_min min tail_data from=1n
-meas tran error_tail_min min tail_error from=1n
-let tail_min_v = (data_tail_min + error_tail_min - abs(data_tail_min - error_tail_min)) / 2
-print tail_min_v
+  let vbc_each = vector(30)
+  let vbc_each[0] = vecmax(v(inp) - v(sum_en))
+  let vbc_each[1] = vecmax(v(inn) - v(sum_ep))
+  let vbc_each[2] = vecmax(v(vbn) - v(xdfe.xcore.st_e))
+  let vbc_each[3] = vecmax(v(do_p) - v(sum_ep))
+  let vbc_each[4] = vecmax(v(do_n) - v(sum_en))
+  let vbc_each[5] = vecmax(v(xdfe.vcas) - v(xdfe.xcore.h1_e))
+  let vbc_each[6] = vecmax(v(ckn) - v(xdfe.xcore.lt_e))
+  let vbc_each[7] = vecmax(v(ckp) - v(xdfe.xcore.lh_e))
+  let vbc_each[8] = vecmax(v(vbn) - v(xdfe.xcore.lc_e))
+  let vbc_each[9] = vecmax(v(sum_ep) - v(de_n))
+  let vbc_each[10] = vecmax(v(sum_en) - v(de_p))
+  let vbc_each[11] = vecmax(v(de_p) - v(de_n))
+  let vbc_each[12] = vecmax(v(de_n) - v(de_p))
+  let vbc_each[13] = vecmax(v(xdfe.vcas_out) - v(de_p))
+  let vbc_each[14] = vecmax(v(xdfe.vcas_out) - v(de_n))
+  let vbc_each[15] = vecmax(v(inp) - v(sum_on))
+  let vbc_each[16] = vecmax(v(inn) - v(sum_op))
+  let vbc_each[17] = vecmax(v(vbn) - v(xdfe.xcore.st_o))
+  let vbc_each[18] = vecmax(v(de_p) - v(sum_op))
+  let vbc_each[19] = vecmax(v(de_n) - v(sum_on))
+  let vbc_each[20] = vecmax(v(xdfe.vcas) - v(xdfe.xcore.h1_o))
+  let vbc_each[21] = vecmax(v(ckp) - v(xdfe.xcore.lt_o))
+  let vbc_each[22] = vecmax(v(ckn) - v(xdfe.xcore.lh_o))
+  let vbc_each[23] = vecmax(v(vbn) - v(xdfe.xcore.lc_o))
+  let vbc_each[24] = vecmax(v(sum_op) - v(do_n))
+  let vbc_each[25] = vecmax(v(sum_on) - v(do_p))
+  let vbc_each[26] = vecmax(v(do_p) - v(do_n))
+  let vbc_each[27] = vecmax(v(do_n) - v(do_p))
+  let vbc_each[28] = vecmax(v(xdfe.vcas_out) - v(do_p))
+  let vbc_each[29] = vecmax(v(xdfe.vcas_out) - v(do_n))
+  let vbc_run = vecmax(vbc_each)
+  * for the log: pair by pair, in the order of the lines above
+  print vce_each vbc_each
+
+  let summer_tail = vecmin(v(xdfe.xcore.st_e) - v(xdfe.xcore.te_se))
+  let summer_tail_o = vecmin(v(xdfe.xcore.st_o) - v(xdfe.xcore.te_so))
+  let cascode = vecmin(v(xdfe.xcore.h1_e) - v(xdfe.ih1_e))
+  let cascode_o = vecmin(v(xdfe.xcore.h1_o) - v(xdfe.ih1_o))
+  let summer_tail_run = summer_tail - (summer_tail - summer_tail_o) * (summer_tail_o lt summer_tail)
+  let cascode_run = cascode - (cascode - cascode_o) * (cascode_o lt cascode)
+  set vce_now = $&vce_run
+  set vbc_now = $&vbc_run
+  set summer_now = $&summer_tail_run
+  set cascode_now = $&cascode_run
+
+  * TIMING
+  linearize v(ckp) v(ckn) v(de_p) v(de_n) v(sum_op) v(sum_on) v(xdfe.xcore.lc_e) v(xdfe.xcore.te_le) v(xdfe.xcore.lc_o) v(xdfe.xcore.te_lo)
+  let ck = v(ckp) - v(ckn)
+  let de = v(de_p) - v(de_n)
+  let h1 = v(sum_op) - v(sum_on) - {$reference}.v(sum_op) + {$reference}.v(sum_on)
+  let vce_even = v(xdfe.xcore.lc_e) - v(xdfe.xcore.te_le)
+  let vce_odd = v(xdfe.xcore.lc_o) - v(xdfe.xcore.te_lo)
+
+  * A failed meas keeps the value it is given here, which no result can take.
+  let t_open = -1e3
+  let t_q = -1e3
+  let t_cross = -1e3
+  let t_90 = -1e3
+  let h1_settled = -1e3
+  meas tran t_open when ck=0 fall=1 from=1.15n
+  meas tran t_cross when ck=0 rise=1 from=$&t_open
+  meas tran t_q when de=0 rise=1 from=$&t_open
+
+  * The settled h1 is the mean over two clock periods in which de has held 1, ending at
+  * the previous opening edge of the even latch, after which it falls to 0.
+  let settled_from = t_open - 375e-12
+  let settled_to = t_open - 125e-12
+  meas tran h1_settled avg h1 from=$&settled_from to=$&settled_to
+  meas tran h1_start find h1 at=$&t_open
+  let h1_90 = h1_start + 0.9 * (h1_settled - h1_start)
+  meas tran t_90 when h1=$&h1_90 cross=1 from=$&t_open
+
+  meas tran vce_e_open find vce_even at=$&t_open
+  meas tran vce_o_open find vce_odd at=$&t_open
+  meas tran vce_e_cross find vce_even at=$&t_cross
+  meas tran vce_o_cross find vce_odd at=$&t_cross
+  let tail_each = vector(4)
+  let tail_each[0] = vce_e_open
+  let tail_each[1] = vce_o_open
+  let tail_each[2] = vce_e_cross
+  let tail_each[3] = vce_o_cross
+  let tail_run = vecmin(tail_each)
+
+  let check = vector(5)
+  let check[0] = t_open
+  let check[1] = t_cross
+  let check[2] = t_q
+  let check[3] = t_90
+  let check[4] = h1_settled
+  if vecmin(check) lt -999
+    echo "dfe_timing: a measurement failed at h1 code $code"
+    set failed = 1
+  else
+    let clk_to_q_ps = (t_q - t_open) * 1e12
+    let settle_ps = (t_90 - t_q) * 1e12
+    let slack_code_ps = 62.5 - (t_90 - t_open) * 1e12
+    let h1_mv = abs(h1_settled) * 1e3
+    let h1_step_mv = abs(h1_settled - h1_start) * 1e3
+    if $code eq 8
+      echo "clk_to_q_code8_ps = $&clk_to_q_ps"
+      echo "settle_code8_ps = $&settle_ps"
+      echo "slack_code8_ps = $&slack_code_ps"
+      echo "h1_code8_mv = $&h1_mv"
+      echo "h1_step_code8_mv = $&h1_step_mv"
+      set slack_a = $&slack_code_ps
+      set tail_a = $&tail_run
+      set vce_a = $vce_now
+      set vbc_a = $vbc_now
+      set summer_a = $summer_now
+      set cascode_a = $cascode_now
+    else
+      echo "clk_to_q_full_ps = $&clk_to_q_ps"
+      echo "settle_full_ps = $&settle_ps"
+      echo "slack_full_ps = $&slack_code_ps"
+      echo "h1_full_mv = $&h1_mv"
+      echo "h1_step_full_mv = $&h1_step_mv"
+      set slack_b = $&slack_code_ps
+      set tail_b = $&tail_run
+      set vce_b = $vce_now
+      set vbc_b = $vbc_now
+      set summer_b = $summer_now
+      set cascode_b = $cascode_now
+    end
+  end
+end
+
+* WORST OVER BOTH CODES
+if $failed eq 0
+  let both = vector(2)
+  let both[0] = $slack_a
+  let both[1] = $slack_b
+  let slack_ps = vecmin(both)
+  let both[0] = $tail_a
+  let both[1] = $tail_b
+  let tail_vce_min_v = vecmin(both)
+  let both[0] = $vce_a
+  let both[1] = $vce_b
+  let vce_max_v = vecmax(both)
+  let both[0] = $vbc_a
+  let both[1] = $vbc_b
+  let vbc_forward_max_v = vecmax(both)
+  let both[0] = $summer_a
+  let both[1] = $summer_b
+  let summer_tail_vce_min_v = vecmin(both)
+  let both[0] = $cascode_a
+  let both[1] = $cascode_b
+  let h1_cascode_vce_min_v = vecmin(both)
+  print slack_ps tail_vce_min_v vce_max_v vbc_forward_max_v summer_tail_vce_min_v h1_cascode_vce_min_v
+end
 .endc
 .end

@@ -8,13 +8,10 @@ vvcc vcc 0 pwl(0 0 1n {vcc})
 vvdd vdd 0 pwl(0 0 1n {vdd})
 vvss vss 0 0
 
-* BIAS REPLICAS
-xrbn vcc vbn 0 rppd w=1e-6 l=2.69e-6 m=1 b=0
-xqbn vbn vbn ebn 0 npn13G2 Nx=4
-xrbe ebn 0 0 rppd w=1e-6 l=0.5e-6 m=4 b=0
-* The DAC gates hang about 8 pF on vgn, so its replica runs at 2 mA to settle within 1 ns.
-xrgn vdd vgn 0 rppd w=1e-6 l=1.06e-6 m=1 b=0
-xmgn vgn vgn 0 0 sg13_lv_nmos w=1e-6 l=1e-6 ng=1 m=200
+* BIAS
+* The bias cell starts with the supplies and settles within about 10 ns (vgn carries the DAC
+* gates), so the sweep starts at 10 ns.
+xbias vbn vgn vterm vcc vdd vss bias
 
 * TRIM CODES
 .param tde0=0 tde1=0 tde2=0 tde3=0 tde4=0 tde5=0
@@ -54,7 +51,7 @@ vteo5 trim_eo_5 0 {vdd*teo5}
 * of the two crossings cancels the delay of summer and latch.
 vci ci 0 {vcc-0.5}
 xctle ci ci inp inn 0 0 0 vdd vbn vcc vdd vss ctle
-iin inp inn pwl(0 0 5n 0 6n -0.5m 8n 0.5m 10n -0.5m)
+iin inp inn pwl(0 0 10n 0 11n -0.5m 13n 0.5m 15n -0.5m)
 
 * CLOCK
 * held static, so one phase tracks while the other holds
@@ -83,10 +80,6 @@ xlde de_p de_n vbn vcc dmx_in
 xldo do_p do_n vbn vcc dmx_in
 xlee ee_p ee_n vbn vcc dmx_in
 xleo eo_p eo_n vbn vcc dmx_in
-
-* The zeroed h1 and dlev outputs leave cascode emitters with no current, so every node
-* gets a 1 Gohm shunt to keep the operating point solvable.
-.options rshunt=1e9
 
 .control
 echo "# latch trim offset_mv" > offset.txt
@@ -138,7 +131,7 @@ while pass lt 4
   foreach phase -0.1 0.1
     alterparam ck = $phase
     reset
-    tran 20p 10n 0 20p uic
+    tran 20p 15n 0 20p uic
     let vin = v(inp) - v(inn)
     if $phase lt 0
       let dd = v(de_p) - v(de_n)
@@ -151,10 +144,10 @@ while pass lt 4
       let k1 = 1
       let k2 = 3
     end
-    meas tran x1 when dd=0 cross=1 from=6n
-    meas tran x2 when ed=0 cross=1 from=6n
-    meas tran y1 when dd=0 cross=1 from=8n
-    meas tran y2 when ed=0 cross=1 from=8n
+    meas tran x1 when dd=0 cross=1 from=11n
+    meas tran x2 when ed=0 cross=1 from=11n
+    meas tran y1 when dd=0 cross=1 from=13n
+    meas tran y2 when ed=0 cross=1 from=13n
     meas tran u1 find vin at=$&x1
     meas tran u2 find vin at=$&x2
     meas tran w1 find vin at=$&y1

@@ -1,107 +1,98 @@
-* return_loss: differential input impedance at the pads, VGA input pairs as load
+* return_loss: differential input impedance at the pads of the whole front end
 
-* SUPPLIES
+* SUPPLIES AND BIAS
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
+xbias vbn vgn vterm vcc vdd 0 bias
 
-* BOARD SOURCE, CASE A
-* Each case has its own termination and bias, so the two never share vterm.
-vsa_p srca_p 0 ac 0.5
-vsa_n srca_n 0 ac -0.5
-rsa_p srca_p cpa_p 50
-rsa_n srca_n cpa_n 50
-cba_p cpa_p pada_p 1u
-cba_n cpa_n pada_n 1u
+* BOARD SOURCE
+* 50 ohm a side, AC-coupled, so the pads keep the vterm common mode
+vsp srcp 0 dc 0 ac 0.5
+vsn srcn 0 dc 0 ac -0.5
+rsp srcp cpp 50
+rsn srcn cpn 50
+cbp cpp padp 1u
+cbn cpn padn 1u
 
-* CASE A: PAD PAIR ON
-xterma pada_p pada_n tapa_p tapa_n vterma vcc 0 rx_term
-xbiasa vbna vgna vterma vcc vdd 0 bias
-xwa_p pada_p 0 cparasitic C=20f
-xwa_n pada_n 0 cparasitic C=20f
-xwta_p tapa_p 0 cparasitic C=10f
-xwta_n tapa_n 0 cparasitic C=10f
-xvina pada_p pada_n tapa_p tapa_n vbna 0 vcc vga_input
+* FRONT END
+* termination, VGA with its DAC tails, and the CTLE, as in the lane
+.include $ROOT/spice/rx_afe.spice
+xafe padp padn k0 k1 k2 k3 k4 k5 att c0 c1 c2 mute ctle_p ctle_n vterm vbn vgn vcc vdd 0 rx_afe
 
-* BOARD SOURCE, CASE B
-vsb_p srcb_p 0 ac 0.5
-vsb_n srcb_n 0 ac -0.5
-rsb_p srcb_p cpb_p 50
-rsb_n srcb_n cpb_n 50
-cbb_p cpb_p padb_p 1u
-cbb_n cpb_n padb_n 1u
+* CTLE LOAD
+* wire to the summers, whose input pairs do not reach back to the pads
+xcw1 ctle_p 0 cparasitic C=30f
+xcw2 ctle_n 0 cparasitic C=30f
 
-* CASE B: TAP PAIR ON
-xtermb padb_p padb_n tapb_p tapb_n vtermb vcc 0 rx_term
-xbiasb vbnb vgnb vtermb vcc vdd 0 bias
-xwb_p padb_p 0 cparasitic C=20f
-xwb_n padb_n 0 cparasitic C=20f
-xwtb_p tapb_p 0 cparasitic C=10f
-xwtb_n tapb_n 0 cparasitic C=10f
-xvinb padb_p padb_n tapb_p tapb_n 0 vbnb vcc vga_input
-
-* VGA INPUT REPLICA
-* Both degenerated pairs with their 1.5 mA tails, collectors on diode loads like the predistortion diodes.
-.subckt vga_input inp inn tapp tapn bias_pad bias_tap vcc
-xqpp colp inp epp 0 npn13G2 Nx=2
-xqpn coln inn epn 0 npn13G2 Nx=2
-xrpp epp tailp 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
-xrpn epn tailp 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
-xqtp colp tapp etp 0 npn13G2 Nx=2
-xqtn coln tapn etn 0 npn13G2 Nx=2
-xrtp etp tailt 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
-xrtn etn tailt 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
-xdp vcc vcc colp 0 npn13G2 Nx=2
-xdn vcc vcc coln 0 npn13G2 Nx=2
-xtp1 tailp bias_pad tep1 0 npn13G2 Nx=1
-xtp2 tailp bias_pad tep2 0 npn13G2 Nx=1
-xtp3 tailp bias_pad tep3 0 npn13G2 Nx=1
-xrep1 tep1 0 0 rppd w=1e-6 l=0.5e-6 m=1 b=0
-xrep2 tep2 0 0 rppd w=1e-6 l=0.5e-6 m=1 b=0
-xrep3 tep3 0 0 rppd w=1e-6 l=0.5e-6 m=1 b=0
-xtt1 tailt bias_tap tet1 0 npn13G2 Nx=1
-xtt2 tailt bias_tap tet2 0 npn13G2 Nx=1
-xtt3 tailt bias_tap tet3 0 npn13G2 Nx=1
-xret1 tet1 0 0 rppd w=1e-6 l=0.5e-6 m=1 b=0
-xret2 tet2 0 0 rppd w=1e-6 l=0.5e-6 m=1 b=0
-xret3 tet3 0 0 rppd w=1e-6 l=0.5e-6 m=1 b=0
-.ends vga_input
+* CODES
+* CTLE at the lane's code 5
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 ba=0
+vk0 k0 0 {vdd*b0}
+vk1 k1 0 {vdd*b1}
+vk2 k2 0 {vdd*b2}
+vk3 k3 0 {vdd*b3}
+vk4 k4 0 {vdd*b4}
+vk5 k5 0 {vdd*b5}
+vatt att 0 {vdd*ba}
+vc0 c0 0 {vdd}
+vc1 c1 0 0
+vc2 c2 0 {vdd}
+vmu mute 0 0
 
 .control
-op
-print v(pada_p) v(vterma) v(padb_p) v(vtermb)
+* the lane's codes first, then both ends of the fine code in each att setting
+compose att_list values 0 0 0 1 1
+compose code_list values 40 0 63 0 63
+echo "# att code freq_hz zre zim" > zin.txt
+foreach case 0 1 2 3 4
+  let a = att_list[$case]
+  let code = code_list[$case]
+  alterparam ba = $&a
+  let rest = code
+  let bit = rest - 2*floor(rest/2)
+  alterparam b0 = $&bit
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alterparam b1 = $&bit
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alterparam b2 = $&bit
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alterparam b3 = $&bit
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alterparam b4 = $&bit
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alterparam b5 = $&bit
+  reset
+  ac dec 30 100meg 8g
 
-ac dec 30 100meg 8g
+  * DIFFERENTIAL IMPEDANCE
+  let i_in = (v(srcp) - v(cpp)) / 50
+  let z = (v(padp) - v(padn)) / i_in
+  let rl = -20 * log10(mag((z - 100) / (z + 100)))
+  let rl_min = vecmin(rl)
+  let att_now = a
+  let code_now = code
+  echo "# case $case: att $&att_now, code $&code_now"
+  echo "rl_case{$case}_db = $&rl_min"
 
-* DIFFERENTIAL IMPEDANCE
-let ia = (v(srca_p) - v(cpa_p)) / 50
-let ib = (v(srcb_p) - v(cpb_p)) / 50
-let za = (v(pada_p) - v(pada_n)) / ia
-let zb = (v(padb_p) - v(padb_n)) / ib
-let rla = -20 * log10(mag((za - 100) / (za + 100)))
-let rlb = -20 * log10(mag((zb - 100) / (zb + 100)))
-let rl_pad_min_db = vecmin(rla)
-let rl_tap_min_db = vecmin(rlb)
-let npts = length(frequency)
-let rl_8g_db = min(rla[npts - 1], rlb[npts - 1])
-print rl_pad_min_db rl_tap_min_db rl_8g_db
-
-* IMPEDANCE TABLE, WORSE CASE
-if rl_pad_min_db <= rl_tap_min_db
-  let zw = za
-else
-  let zw = zb
-end
-let zre = real(zw)
-let zim = imag(zw)
-let fhz = real(frequency)
-echo "# freq_hz zre zim" > zin.txt
-let k = 0
-while k < npts
-  let f_k = fhz[k]
-  let re_k = zre[k]
-  let im_k = zim[k]
-  echo "$&f_k $&re_k $&im_k" >> zin.txt
-  let k = k + 1
+  * IMPEDANCE TABLE
+  let zre = real(z)
+  let zim = imag(z)
+  let fhz = real(frequency)
+  let npts = length(fhz)
+  let k = 0
+  while k < npts
+    let f_k = fhz[k]
+    let re_k = zre[k]
+    let im_k = zim[k]
+    echo "$&att_now $&code_now $&f_k $&re_k $&im_k" >> zin.txt
+    let k = k + 1
+  end
+  destroy all
 end
 .endc
 .end

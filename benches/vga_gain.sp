@@ -18,7 +18,7 @@ ccn cn padn 10n
 * TERMINATION AND VGA
 xterm padp padn tapp tapn vterm vcc 0 rx_term
 xvga padp padn tapp tapn outp outn ta tb tpad ttap vbn vgn vcc vdd 0 vga
-xdac k0 k1 k2 k3 k4 k5 att ta tb tpad ttap vgn vdd 0 vga_dac
+xdac k0 k1 k2 k3 k4 k5 att ta tb tpad ttap vgn vbn vdd 0 vga_dac
 
 * CODES
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 ba=0

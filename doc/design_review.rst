@@ -140,6 +140,111 @@ Findings on the plan
      - c2c is sized for the 2 GHz clock.
      - ``c2c`` prints duty cycle and delay of the 2 GHz clock at every corner.
 
+Findings on the first lane
+--------------------------
+
+The first transistor lane was read as netlists, measured at operating points and in short
+transients at fast, slow and cold, and its start-up was diagnosed at tt. Each finding below
+was repaired in its cell or bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - V1
+     - high
+     - The lane had no operating point: an AC-coupled bench leaves every latch balanced at DC,
+       some nodes had no DC path, and ngspice's global gmin stepping failed on the whole deck.
+       A ramped start died on a NaN in the VBIC model.
+     - Every node has a DC path by design (idac bleeds, CTLE off-tail paths, div2 reset
+       bleeds). The lane starts by a power-up transient from zero, with the bench's common
+       modes ramped with the supplies (doc/notes/lane-power-up.md). The NaN came from the bias
+       cell's vterm pull-down cascode at power-up (doc/notes/bias-power-up-nan.md).
+     - The lane bench at tt, slow, cold and fast in CI. The ``dcpath`` bench converges each
+       cell alone at code 0, full scale and rstn low, without rshunt.
+   * - V2
+     - high
+     - ``vgn`` charged about 1900 um² of gate from a few uA, and the bias took 30 to 60 ns to
+       settle after the supplies.
+     - Reference buses split, an npn follower drives ``vgn``, a start-up bleed on
+       ``base_ref`` (doc/notes/bias-settling.md).
+     - ``bias`` bench, own row ``bias_settle`` (at most 10 ns at every corner) and
+       ``bias_vterm``.
+   * - V3
+     - high
+     - The lane cost 65 to 75 CPU s per simulated ns, so a 26 ns lane was at least 30 CPU
+       minutes.
+     - The lane starts from zero with rstn released once the bias has settled, compares the
+       branches from 2 ns after the release, stops once the first whole word is in, and saves
+       only the nodes it measures.
+     - The lane bench prints ``cpu_seconds`` and ``simulated_ns``. The README records them per
+       corner from the CI run.
+   * - V4
+     - high
+     - Every c2c input pair was saturated, 0.47 to 0.68 V forward base-collector.
+     - Input levels moved down in the c2c cell (doc/notes/ on c2c).
+     - ``oplimit`` row ``max_vbc_fwd_v``; ``c2c`` bench with the real bias cell.
+   * - V5
+     - high
+     - The dlev and trim idac cascode emitters floated to 1.44 to 1.54 V at code 0, over the
+       sg13_lv limit of the off switches.
+     - A small always-on bleed in every idac output, equal on both sides of a signed trim
+       (doc/notes/idac-code-zero-bleed.md).
+     - ``oplimit`` row ``max_lv_v`` at code 0 and full scale; ``dcpath``.
+   * - V6
+     - medium
+     - vga_dac ``tpad`` reached 1.321 V at fast, and the pad pair was 0.35 to 0.40 V forward at
+       1000 mVppd.
+     - See the vga_dac notes in doc/notes/.
+     - ``oplimit`` rows at 1000 mVppd in both ``att`` settings.
+   * - V7
+     - medium
+     - The CTLE overloaded at VGA code 63 and 1000 mVppd, its input pair 0.50 V forward.
+     - See doc/notes/ctle-overload-bridged-caps.md.
+     - ``oplimit`` rows at code 63 and 1000 mVppd.
+   * - V8
+     - medium
+     - The bias cell's vterm pull-down QP sat in saturation.
+     - QPC's base on ``ota_mirror`` through 50 kohm (doc/notes/bias-vterm-pulldown.md,
+       doc/notes/bias-power-up-nan.md).
+     - ``oplimit`` rows.
+   * - V9
+     - high
+     - At cold the latch and demux tails were 0.45 to 0.49 V forward at the clock crossing,
+       because the clock common mode was a fixed divider of VCC.
+     - The clock receiver's loads carry diodes, so the clock level tracks Vbe
+       (doc/notes/clock-common-mode.md).
+     - ``dfe_timing`` prints ``tail_vce_min_v`` at cold; ``clock`` bench rows; ``oplimit``.
+   * - V10
+     - medium
+     - The error latch took ``dlev`` as an unclocked single-ended current into its output.
+     - ``dlev`` is a differential offset at the track pair, switched with the tail
+       (doc/notes/error-latch-threshold.md).
+     - ``errlatch`` bench: threshold against the ``dlev`` code at every corner.
+   * - V11
+     - medium
+     - return_loss, c2c, offset, dfe_timing and demux benches used hand replicas of their
+       neighbours.
+     - Each bench uses the real cells: rx_afe in ``return_loss``, the bias cell in ``c2c`` and
+       ``offset``, the c2c cell behind the demux, the settled h1 measured in ``dfe_timing``.
+     - The benches themselves.
+   * - V12
+     - medium
+     - 15 of 17 leaf schematics were written by generators as rows of devices joined by labels.
+     - Every leaf cell is drawn in xschem with wires and port pins; the generators are gone.
+     - ``tests/test_redraw.py`` runs netgen on each redrawn cell whose circuit did not change
+       against its netlist before the redraw.
+   * - V13
+     - low
+     - The lane's codes and clock phase are first guesses.
+     - Trained codes from the logic on the model, the phase from characterisation.
+     - Pending with the logic and the model (``lane/codes.tcl`` says where its codes came from).
+
 Cases from a second review
 --------------------------
 

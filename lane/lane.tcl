@@ -1,18 +1,17 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh lane/lane.tcl [--channel long|short] [--stop NS]
+# Usage: tclsh lane/lane.tcl [--channel long|short]
 # signoff runs it as the lane bench and sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 # LANE_CHANNEL=short in the environment does what --channel short does (make lane-short).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches bench.tcl]
 source [file join $root lane codes.tcl]
 
 # OPTIONS
 set channel [expr {[info exists env(LANE_CHANNEL)] ? $env(LANE_CHANNEL) : "long"}]
-set stop_ns 26.0
 foreach {option value} $argv {
     switch -- $option {
         --channel { set channel $value }
-        --stop    { set stop_ns $value }
         default   { puts stderr "lane.tcl: unknown option $option"; exit 2 }
     }
 }
@@ -21,44 +20,32 @@ if {$channel ni {long short}} {
     exit 2
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "lane.tcl: $name is not set"
-        exit 2
-    }
-}
-set folder $env(SIGNOFF_DIR)
-foreach file [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
-    if {![file readable $file]} {
-        puts stderr "lane.tcl: cannot read $file"
-        exit 2
-    }
-}
+set folder [signoff_folder lane.tcl]
 
 # TIMING
-# Bit k leaves the source in [k UI, (k+1) UI).
+# Bit k leaves the source in [k UI, (k+1) UI). The lane powers up from zero: supplies and
+# codes ramp over ramp_ns while the bench data and clock already run, and rstn is released
+# reset_cycles bench clock periods later, once the bias has settled (about 9.5 ns at slow).
+# The branches are compared from 2 ns after the release, when the dividers and the demux have
+# made their first full slots. The tree and the gearbox give their first word that holds only
+# bits from after the release at a word_clk rising edge about 17.6 ns after it (13.6 ns for a
+# word still holding bits from before), so the word is compared from 15.5 ns after the release.
+# reset_cycles stays a multiple of four, which keeps the branch order below.
 set ui_ps 62.5
 set edge_ps 15.0
-set compare_ns 10.0
-set word_compare_ns 14.0
+set ramp_ns 1.0
+set reset_cycles 64
+set compare_after_ns 2.0
+set word_after_ns 15.5
+set stop_after_ns 19.0
 
 # BRANCH MAP
 # Branch b of the demux carries bits 8n + order(b); each error bit is paired with the data
-# bit of one branch. Both follow from the demux wiring in spice/rx_demux.spice.
-set branch_order 0,1,2,3,4,5,6,7
+# bit of one branch. The pairs follow from the demux wiring in spice/rx_demux.spice. The
+# order also depends on the divider phase that the reset release sets, and was read off the
+# first lane run that carried bits (doc/notes/lane-power-up.md); a wrong order shows as errors.
+set branch_order 4,5,6,7,0,1,2,3
 set error_pairs err_e=6,err_o=7
-set bits [expr {int(ceil($stop_ns * 1000.0 / $ui_ps)) + 2}]
-
-proc prbs7 {count} {
-    set state 0x7f
-    set out {}
-    for {set i 0} {$i < $count} {incr i} {
-        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
-        set state [expr {(($state << 1) | $bit) & 0x7f}]
-        lappend out $bit
-    }
-    return $out
-}
 
 proc pwl_points {sequence high low ui edge} {
     set points [list 0 [expr {[lindex $sequence 0] ? $high : $low}]]
@@ -76,6 +63,18 @@ proc pwl_points {sequence high low ui edge} {
     return $points
 }
 
+# RESET
+# rstn is released 100 ps after a falling edge of the bench clock. The CML dividers take a
+# release between 45 and 110 ps after a falling edge of the latch clock into the same phase at
+# every corner, and the latch clock lags the bench clock by the clock receiver's delay.
+set clock_delay_ps [expr {$clock_phase_ps + $ui_ps / 2.0}]
+set rstn_ps [expr {$clock_delay_ps + $edge_ps / 2.0 + $ui_ps + ($reset_cycles - 1) * 2 * $ui_ps + 100.0 - 25.0}]
+set rstn_ns [expr {$rstn_ps / 1000.0}]
+set compare_ns [expr {$rstn_ns + $compare_after_ns}]
+set word_compare_ns [expr {$rstn_ns + $word_after_ns}]
+set stop_ns [expr {$rstn_ns + $stop_after_ns}]
+set bits [expr {int(ceil($stop_ns * 1000.0 / $ui_ps)) + 2}]
+
 set sequence [prbs7 $bits]
 set fh [open [file join $folder sent_bits.txt] w]
 puts $fh "# index bit"
@@ -87,11 +86,16 @@ foreach bit $sequence {
 close $fh
 
 # CODE SOURCES
+proc ramp {level} {
+    global ramp_ns
+    return "pwl(0 0 ${ramp_ns}n {$level})"
+}
+
 proc bit_sources {prefix value width} {
     set lines {}
     for {set i 0} {$i < $width} {incr i} {
         set bit [expr {($value >> $i) & 1}]
-        lappend lines "v${prefix}_$i ${prefix}_$i 0 {vdd*$bit}"
+        lappend lines "v${prefix}_$i ${prefix}_$i 0 [ramp "vdd*$bit"]"
     }
     return [join $lines \n]
 }
@@ -102,9 +106,9 @@ proc signed_bits {value width} {
 
 set code_lines [join [list \
     [bit_sources vga_k [dict get $codes vga_code] 6] \
-    "vatt att 0 {vdd*[dict get $codes att]}" \
+    "vatt att 0 [ramp "vdd*[dict get $codes att]"]" \
     [bit_sources ctle_c [dict get $codes ctle_code] 3] \
-    "vmute mute 0 {vdd*[dict get $codes mute]}" \
+    "vmute mute 0 [ramp "vdd*[dict get $codes mute]"]" \
     [bit_sources h1 [dict get $codes h1_code] 5] \
     [bit_sources trim_de [signed_bits [dict get $codes trim_de] 6] 6] \
     [bit_sources trim_do [signed_bits [dict get $codes trim_do] 6] 6] \
@@ -126,16 +130,7 @@ set swing 0.4
 set data_p [pwl_points $sequence $swing [expr {-$swing}] $ui_ps $edge_ps]
 set data_n {}
 foreach {time volts} $data_p { lappend data_n $time [expr {-$volts}] }
-set clock_delay_ps [expr {$clock_phase_ps + $ui_ps / 2.0}]
 set clock_swing 0.2
-
-# RESET
-# rstn is released once the bias and the AC coupling have settled, 100 ps after a falling
-# edge of the bench clock. The CML dividers take a release between 45 and 110 ps after a
-# falling edge of the latch clock into the same phase at every corner, and the latch clock
-# lags the bench clock by the clock receiver's delay.
-set rstn_ps [expr {$clock_delay_ps + $edge_ps / 2.0 + $ui_ps + 7 * 125.0 + 100.0 - 25.0}]
-set rstn_ns [expr {$rstn_ps / 1000.0}]
 
 # WORD GEARBOX
 set vvp [file join $folder rx_gearbox.vvp]
@@ -147,6 +142,57 @@ set gearbox_inputs [concat d_clk250 d_rstn d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_
 set gearbox_outputs {}
 for {set i 0} {$i < 128} {incr i} { lappend gearbox_outputs w$i }
 lappend gearbox_outputs word_clk_d
+
+# START LEVELS
+# The 100 nF coupling capacitors would take microseconds to charge through 50 ohm, and a
+# capacitor given its charge at t=0 puts the pads at their common mode while the supplies are
+# still at zero, which ends in a NaN inside the VBIC model. So the bench sources carry the
+# receivers' common mode as a DC level that ramps with the supplies, and the capacitors stay
+# uncharged. Behind an AC coupling the source's DC level is free, so the receivers see the
+# same signal as from a source at zero. The common modes come from an operating point of the
+# receivers at this corner.
+regsub -all {pwl\(0 0 [0-9.]+n (\{[^\}]*\})\)} $code_lines {\1} dc_code_lines
+set receivers [dict create \
+    pad_cm [list "xafe padp padn [join [lrange $code_ports 0 10] { }] outp outn vterm vbn vgn vcc vdd 0 rx_afe" \
+                padp padn] \
+    clock_cm [list "xclk clkp clkn ckp ckn vcas vcas_out vbn vcc 0 clk_rx" clkp clkn]]
+# One deck a receiver, because ngspice steps gmin over the whole circuit and the two converge
+# only apart.
+dict for {name receiver} $receivers {
+    lassign $receiver instance positive negative
+    set levels_deck [file join $folder lane_$name.sp]
+    set fh [open $levels_deck w]
+    puts $fh "* ilium-rx lane input common mode ($name)
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/spice/rx_afe.spice
+
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+$dc_code_lines
+
+xbias vbn vgn vterm vcc vdd 0 bias
+$instance
+
+.control
+op
+let $name = (v($positive) + v($negative)) / 2
+echo \"$name = \$&$name\"
+.endc
+.end"
+    close $fh
+    set levels_log [file join $folder lane_$name.log]
+    catch {exec ngspice -b $levels_deck > $levels_log 2>@1}
+    set fh [open $levels_log]
+    set text [read $fh]
+    close $fh
+    if {![regexp "\n$name = (\\S+)" $text -> value] || ![string is double -strict $value]
+        || $value <= 0.5 || $value >= $env(SIGNOFF_VCC)} {
+        puts stderr "lane.tcl: no $name from its operating point; see $levels_log"
+        exit 1
+    }
+    set $name $value
+}
 
 set stop_ps [expr {$stop_ns * 1000.0}]
 set deck [file join $folder lane.sp]
@@ -161,18 +207,20 @@ set deck_text "* ilium-rx transistor lane, $channel channel, 800 mVppd PRBS7
 .include $root/channel/$channel.spice
 
 * SUPPLIES
-vcc_afe vcc_afe 0 {vcc}
-vcc_dfe vcc_dfe 0 {vcc}
-vcc_dmx vcc_dmx 0 {vcc}
-vcc_c2c vcc_c2c 0 {vcc}
-vdd vdd 0 {vdd}
-vdd_tree vdd_tree 0 {vdd}
+vcc_afe vcc_afe 0 [ramp vcc]
+vcc_dfe vcc_dfe 0 [ramp vcc]
+vcc_dmx vcc_dmx 0 [ramp vcc]
+vcc_c2c vcc_c2c 0 [ramp vcc]
+vdd vdd 0 [ramp vdd]
+vdd_tree vdd_tree 0 [ramp vdd]
 
 * BENCH DRIVER AND CHANNEL
 vsrcp srcp 0 pwl([join $data_p { }])
 vsrcn srcn 0 pwl([join $data_n { }])
-rsrcp srcp drvp 50
-rsrcn srcn drvn 50
+vcmp cmp srcp [ramp $pad_cm]
+vcmn cmn srcn [ramp $pad_cm]
+rsrcp cmp drvp 50
+rsrcn cmn drvn 50
 cacp drvp chp 100n
 cacn drvn chn 100n
 xchp chp padp chan_$channel
@@ -181,8 +229,10 @@ xchn chn padn chan_$channel
 * BENCH CLOCK
 vclkp clksp 0 pulse(-$clock_swing $clock_swing [format %.3fp $clock_delay_ps] 15p 15p 47.5p 125p)
 vclkn clksn 0 pulse($clock_swing -$clock_swing [format %.3fp $clock_delay_ps] 15p 15p 47.5p 125p)
-rclkp clksp clkdp 50
-rclkn clksn clkdn 50
+vclkcmp clkcmp clksp [ramp $clock_cm]
+vclkcmn clkcmn clksn [ramp $clock_cm]
+rclkp clkcmp clkdp 50
+rclkn clkcmn clkdn 50
 cclkp clkdp clkp 100n
 cclkn clkdn clkn 100n
 
@@ -201,21 +251,32 @@ xlane padp padn clkp clkn rstn [join $code_ports { }]
 + vcc_afe vcc_dfe vcc_dmx vcc_c2c vdd vdd_tree 0 rx_lane
 
 * WORD GEARBOX
-aword_in \[clk250 rstn q0 q1 q2 q3 q4 q5 q6 q7\] \[d_clk250 d_rstn d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7\] word_adc
+* The gearbox's reset is asynchronous, and Verilog applies it only on a falling edge. A rstn
+* that is low from t=0 has none, and clk_250 stands still during reset, so the gearbox's copy
+* of rstn falls once while the supplies are still near zero.
+vrstn_rtl rstn_rtl 0 pwl(0 0 10p {vdd} 20p {vdd} 30p 0 [format %.2fp $rstn_ps] 0 [format %.2fp [expr {$rstn_ps + 50.0}]] {vdd})
+aword_in \[clk250 rstn_rtl q0 q1 q2 q3 q4 q5 q6 q7\] \[d_clk250 d_rstn d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7\] word_adc
 .model word_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 azero d_zero word_low
 .model word_low d_pulldown(load=0)
 agearbox \[[join $gearbox_inputs { }]\]
 + \[[join $gearbox_outputs { }]\] word_gearbox
-.model word_gearbox d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
+.model word_gearbox d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\]
 aword_out \[w0 w1 w2 w3 w4 w5 w6 w7 w64 w65 w66 w67 w68 w69 w70 w71 word_clk_d\]
 + \[word0 word1 word2 word3 word4 word5 word6 word7 word64 word65 word66 word67 word68 word69 word70 word71 word_clk\] word_dac
 .model word_dac dac_bridge(out_low=0 out_high=1.2 t_rise=20p t_fall=20p)
 
-* START STATE
-
-.tran 1p [format %.1fp $stop_ps] 0 2p
+* RUN
+* From zero, with Gear integration (doc/notes/lane-power-up.md).
+.option method=gear
+.tran 1p [format %.1fp $stop_ps] 0 2p uic
 .control
+save v(padp) v(padn) v(vterm) v(sum_ep) v(sum_en) v(sum_op) v(sum_on) v(ckp) v(ckn)
++ v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(err_e) v(err_o) v(ck2)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(clk250)
++ v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
++ v(word64) v(word65) v(word66) v(word67) v(word68) v(word69) v(word70) v(word71) v(word_clk)
++ vcc_afe#branch vcc_dfe#branch vcc_dmx#branch vcc_c2c#branch vdd#branch vdd_tree#branch
 run
 set wr_singlescale
 set wr_vecnames
@@ -228,54 +289,23 @@ wrdata lane_wave.txt v(padp) v(padn) v(vterm) v(sum_ep) v(sum_en) v(sum_op) v(su
 .endc
 .end"
 
-# START STATE
-# Newton does not find the lane's operating point from zero, and a transient start would leave
-# the 100 nF coupling capacitors uncharged. The start deck is the lane as DC sees it, without
-# the coupling capacitors and the gearbox, powered up by a transient with the supplies ramped
-# over 10 ns. Its final node voltages become nodesets for the real operating point.
-set start_deck [file join $folder lane_start.sp]
-set start_table [file join $folder lane_start.txt]
-set start_lines {}
-set keep 1
-foreach line [split $deck_text \n] {
-    if {[regexp {^c(ac|clk)[pn] } $line]} { continue }
-    if {$line eq "* WORD GEARBOX"} { set keep 0 }
-    if {[string match .tran* $line]} {
-        lappend start_lines .control "optran 1 0 0 20p 50n 10n" op "print all > $start_table" .endc .end
-        break
-    }
-    if {$keep} { lappend start_lines $line }
-}
-set fh [open $start_deck w]
-puts $fh [join $start_lines \n]
-close $fh
-file delete -force $start_table
-set start_log [file join $folder lane_start.log]
-if {[catch {exec ngspice -b $start_deck > $start_log 2>@1} message] || ![file exists $start_table]} {
-    puts stderr "lane.tcl: the start deck failed; see $start_log"
-    exit 1
-}
-set nodesets {}
-set fh [open $start_table]
-foreach line [split [read $fh] \n] {
-    if {[regexp {^(\S+) = (\S+)$} $line -> name value]
-        && ![string match *#* $name] && ![string match *branch* $name]} {
-        lappend nodesets ".nodeset v($name)=$value"
-    }
-}
-close $fh
 set fh [open $deck w]
-puts $fh [string map [list "* START STATE\n" "* START STATE\n[join $nodesets \n]\n"] $deck_text]
+puts $fh $deck_text
 close $fh
 
 # RUN
-set started [clock milliseconds]
 set log [file join $folder lane.log]
-if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+set timing [file join $folder lane.cpu]
+# ngspice runs in the run folder and names the gearbox and the wave file without a path,
+# because it lowercases model parameters, paths included.
+if {[catch {exec bash -c "cd '$folder' && TIMEFORMAT='%U %S %R' && { time ngspice -b lane.sp > lane.log 2>&1 ; } 2> lane.cpu"} message]} {
     puts stderr "lane.tcl: ngspice failed: $message; see $log"
     exit 1
 }
-set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set fh [open $timing]
+lassign [read $fh] user system wall
+close $fh
+set cpu_seconds [expr {$user + $system}]
 set fh [open $log]
 set text [read $fh]
 close $fh
@@ -295,5 +325,11 @@ if {[catch {exec {*}$measure 2>@1} figures]} {
     exit 1
 }
 puts $figures
+puts "codes and clock phase from lane/codes.tcl: $codes_origin"
 puts "clock_phase_ps = $clock_phase_ps"
-puts "run_seconds = $seconds"
+puts "reset_release_ns = [format %.3f $rstn_ns]"
+puts "pad_cm_start_v = [format %.4f $pad_cm]"
+puts "clock_cm_start_v = [format %.4f $clock_cm]"
+puts "cpu_seconds = [format %.1f $cpu_seconds]"
+puts "wall_seconds = $wall"
+puts "simulated_ns = [format %.3f $stop_ns]"

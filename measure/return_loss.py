@@ -19,7 +19,8 @@ def return_loss_db(z, z0=Z0):
     return -20.0 * np.log10(np.maximum(gamma, GAMMA_FLOOR))
 
 
-def return_loss_figures(freq_hz, zre, zim, z0=Z0, fmax=FMAX):
+def return_loss_figures(freq_hz, zre, zim, z0=Z0, fmax=FMAX, settings=None):
+    """Worst row at or below fmax, with the settings (att, code) it was measured at."""
     freq_hz = np.asarray(freq_hz, dtype=float)
     inside = freq_hz <= fmax
     if not np.any(inside):
@@ -27,16 +28,22 @@ def return_loss_figures(freq_hz, zre, zim, z0=Z0, fmax=FMAX):
     z = np.asarray(zre, dtype=float)[inside] + 1j * np.asarray(zim, dtype=float)[inside]
     loss = return_loss_db(z, z0)
     worst = int(np.argmin(loss))
-    return {
+    figures = {
         "min_db": float(loss[worst]),
         "freq_at_min_hz": float(freq_hz[inside][worst]),
         "points": int(np.count_nonzero(inside)),
     }
+    for name, values in (settings or {}).items():
+        figures[f"{name}_at_min"] = int(np.asarray(values)[inside][worst])
+    return figures
 
 
 def figures_from_file(path, z0=Z0, fmax=FMAX):
     table = read_table(path, required=("freq_hz", "zre", "zim"))
-    return return_loss_figures(table["freq_hz"], table["zre"], table["zim"], z0, fmax)
+    settings = {name: table.integers(name) for name in ("att", "code") if name in table}
+    return return_loss_figures(
+        table["freq_hz"], table["zre"], table["zim"], z0, fmax, settings
+    )
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ xterm padp padn tapp tapn vterm vcc vss rx_term
 
 * VGA
 xvga padp padn tapp tapn vga_p vga_n ta tb tpad ttap vbn vgn vcc vdd vss vga
-xdac vga_k_0 vga_k_1 vga_k_2 vga_k_3 vga_k_4 vga_k_5 att ta tb tpad ttap vgn vdd vss vga_dac
+xdac vga_k_0 vga_k_1 vga_k_2 vga_k_3 vga_k_4 vga_k_5 att ta tb tpad ttap vgn vbn vdd vss vga_dac
 
 * VGA TO CTLE
 * about 150 um of wire a side

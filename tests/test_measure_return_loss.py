@@ -76,3 +76,36 @@ def test_cli_garbled_file(tmp_path):
     result, figures = run_cli(path)
     assert result.returncode == 1 and not figures
     assert "NaN" in result.stderr
+
+
+# SETTINGS
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_setting_in_either_order(reverse):
+    # att 1 code 63 reflects 1/3 at 4 GHz, every other row 0.2 or less
+    freq = np.array([1e9, 4e9, 1e9, 4e9])
+    zre = np.array([150.0, 110.0, 120.0, 50.0])
+    settings = {"att": np.array([0, 0, 1, 1]), "code": np.array([40, 40, 63, 63])}
+    if reverse:
+        freq, zre = freq[::-1], zre[::-1]
+        settings = {name: values[::-1] for name, values in settings.items()}
+    figures = return_loss_figures(freq, zre, np.zeros(4), settings=settings)
+    assert figures["min_db"] == pytest.approx(9.5424, abs=1e-4)
+    assert figures["att_at_min"] == 1 and figures["code_at_min"] == 63
+    assert figures["points"] == 4
+
+
+def test_cli_settings_file():
+    result, figures = run_cli(CASES / "return_loss_cases.txt", process=True)
+    assert result.returncode == 0, result.stderr
+    assert figures["min_db"] == pytest.approx(9.5424, abs=1e-4)
+    assert figures["freq_at_min_hz"] == 4e9
+    assert figures["att_at_min"] == 1 and figures["code_at_min"] == 63
+    assert figures["points"] == 4
+
+
+def test_cli_fractional_code_fails(tmp_path):
+    path = tmp_path / "rl.txt"
+    path.write_text("# att code freq_hz zre zim\n0 40.5 1e9 100 0\n")
+    result, figures = run_cli(path)
+    assert result.returncode == 1 and not figures

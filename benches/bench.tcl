@@ -1,0 +1,31 @@
+# The run folder that signoff gives a command bench, after checking that the header, the
+# netlist and the folder are all set and readable. A missing one ends the script with 2.
+proc signoff_folder {script} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)]} {
+            puts stderr "$script: $name is not set"
+            exit 2
+        }
+    }
+    foreach file [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
+        if {![file readable $file]} {
+            puts stderr "$script: cannot read $file"
+            exit 2
+        }
+    }
+    file mkdir $env(SIGNOFF_DIR)
+    return $env(SIGNOFF_DIR)
+}
+
+# PRBS7 from the all-ones state, x^7 + x^6 + 1.
+proc prbs7 {count} {
+    set state 0x7f
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {
+        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
+        set state [expr {(($state << 1) | $bit) & 0x7f}]
+        lappend out $bit
+    }
+    return $out
+}

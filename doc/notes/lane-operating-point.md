@@ -21,3 +21,7 @@ In the CI run on a clean clone of commit 81c1617 the same bench gave a different
 Next: build the start state from pieces that do converge, each fed its lane DC inputs (front end by a short transient, demux and c2c by true gmin stepping, CMOS by dynamic gmin), and nodeset the whole deck from them, since direct Newton converges from self-consistent nodesets on the demux. Find the NaN in the bias cell's start-up.
 
 Shown by: `signoff sim signoff/lane.toml lane --corner tt --out build/lane-tt`, which stops with "the start deck failed" after about 20 CPU minutes.
+
+## What replaced it
+
+The lane no longer looks for an operating point. It starts by a power-up transient from zero, with the bench's common modes ramped with the supplies, and the start deck and its nodesets are gone (doc/notes/lane-power-up.md).
