@@ -10,13 +10,13 @@ The clock level cannot fix this alone. The clock pair's forward Vbc is the clock
 
 ## Bench
 
-Each attempt is a deck in `build/tails/` that holds the whole of `rx_dfe` (the real `clk_rx`, both error latches and the idac) with the real `bias` cell. As in `dfe_timing`, the clock is 400 mVppd at 8 GHz from 50 ohm a side through 3 pF, and the data come through the summer's own load resistance (bits 0 1 1 1 1 1 1 1 every 500 ps, h1 at code 8). The latch outputs and the clock carry their lane loads: both dividers, both 4 GHz demux stages and both error retimers. Only the data latch tails (XQ11 and XQ28) are changed, except in attempt 3. A zero-volt source in each tail's collector measures its current. The cell netlists were copied into `build/tails/cells/` at the start, so later edits by other cells do not enter the comparison.
+Each attempt is a deck in `build/tails/` that holds the whole of `rx_dfe` (the real `clk_rx`, both error latches and the idac) with the real `bias` cell. As in `dfe_timing`, the clock is 400 mVppd at 8 GHz from 50 ohm a side through 3 pF, and the data come through the summer's own load resistance (bits 0 1 1 1 1 1 1 1 every 500 ps, h1 at code 8). The latch outputs and the clock carry their lane loads: both dividers, both 4 GHz demux stages and both error retimers. Attempts 1 and 2 change only the data latch tails (XQ11 and XQ28), and attempt 1 also the `bias` cell. Attempt 3 changes `clk_rx` and the summer loads. A zero-volt source in each tail's collector measures its current. The cell netlists were copied into `build/tails/cells/` at the start, so later edits by other cells do not enter the comparison.
 
 Each run is one 1.4 ns transient after an operating point. The figures are taken at the clock crossings after 1.15 ns (`t_open` and `t_cross`, as in `dfe_timing`), or as the maximum over 0.9 to 1.4 ns, and clock-to-output is the even latch's output crossing after its opening edge. The Vbc of the clock pairs is taken over the whole run.
 
 ## Results
 
-| deck, corner | tail forward Vbc at the crossing (max) | data latch clock pair Vbc | error latch clock pair Vbc | tail current mean, at the crossing | tail Vce or Vds at the crossing | clock-to-output | highest sg13_lv terminal voltage |
+| deck, corner | tail forward Vbc at the crossing (max) | data latch clock pair Vbc | error latch clock pair Vbc | tail current mean, at the crossing | tail Vce or Vds at the crossing | clock-to-output | highest terminal voltage of an added sg13_lv device |
 |---|---|---|---|---|---|---|---|
 | product, cold | 0.543 V (0.554 V) | 0.227 V | 0.285 V | 1.76 mA, 1.67 mA | 0.340 V | 7.61 ps | none |
 | product, fast | 0.266 V (0.277 V) | 0.243 V | 0.325 V | 2.20 mA, 2.08 mA | 0.603 V | 4.96 ps | none |
@@ -24,14 +24,14 @@ Each run is one 1.4 ns transient after an operating point. The figures are taken
 | 1, fast | 0.084 V (0.107 V) | 0.252 V | 0.323 V | 2.22 mA, 1.37 mA | 0.721 V | 5.18 ps | 1.00 V |
 | 2, cold | no junction | 0.236 V | 0.284 V | 1.78 mA, 1.17 mA | 0.456 V | 7.85 ps | 0.54 V |
 | 2, fast | no junction | 0.267 V | 0.323 V | 2.54 mA, 1.46 mA | 0.730 V | 5.19 ps | 0.76 V |
-| 2 at l=1u, cold | no junction | A2L_C_CP | A2L_C_ECP | A2L_C_I | A2L_C_VDS | A2L_C_Q | A2L_C_MOS |
-| 2 at l=1u, fast | no junction | A2L_F_CP | A2L_F_ECP | A2L_F_I | A2L_F_VDS | A2L_F_Q | A2L_F_MOS |
+| 2 at l=1u, cold | no junction | 0.236 V | 0.283 V | 1.77 mA, 1.07 mA | 0.462 V | 7.99 ps | 0.54 V |
+| 2 at l=1u, fast | no junction | 0.265 V | 0.322 V | 2.41 mA, 1.16 mA | 0.741 V | 5.39 ps | 0.77 V |
 | 3, cold | 0.455 V (0.463 V) | 0.317 V | 0.375 V | 1.76 mA, 1.69 mA | 0.427 V | 7.61 ps | none |
 | 3, fast | 0.188 V (0.197 V) | 0.323 V | 0.405 V | 2.21 mA, 2.11 mA | 0.681 V | 4.96 ps | none |
-| 3 lowered, cold | A3B_C_T | A3B_C_CP | A3B_C_ECP | A3B_C_I | A3B_C_VCE | A3B_C_Q | none |
-| 3 lowered, fast | A3B_F_T | A3B_F_CP | A3B_F_ECP | A3B_F_I | A3B_F_VCE | A3B_F_Q | none |
+| 3 lowered, cold | 0.612 V (0.625 V) | 0.250 V | 0.309 V | 1.75 mA, 1.66 mA | 0.271 V | 7.67 ps | none |
+| 3 lowered, fast | 0.341 V (0.354 V) | 0.270 V | 0.351 V | 2.19 mA, 2.07 mA | 0.529 V | 5.01 ps | none |
 
-The even and odd latches agree within 1 mV in every run, so one figure is given. `vbn` was 0.976 V at cold and 0.973 V at fast in every run. In all runs except attempt 3 the unchanged error latch tail stayed at 0.557 V and the `clk_rx` XQ6 tail at 0.526 V at cold.
+The even and odd latches agree within 1 mV in every run, so one figure is given. A "none" means that the deck adds no sg13_lv device. `vbn` was 0.976 V at cold and 0.973 V at fast in every run. The unchanged error latch tail stayed at 0.556 to 0.558 V at cold in attempts 1 and 2 (0.467 V with the clock raised, 0.631 V with the levels lowered), and the `clk_rx` XQ6 tail at 0.525 to 0.527 V in every run. Note that the product error latch clock pairs are already forward 0.325 V at fast, over their 0.3 V, with no change at all.
 
 ### Attempt 1: Nx=40 tails on a low replica bias
 
@@ -45,19 +45,19 @@ The tail becomes an sg13_lv_nmos on `vgn`, the gate bias the idac and the c2c ta
 
 At cold the tail has 0.456 V across it at the crossing, above the 0.3 V rule, and the highest terminal voltage is its own gate (0.54 V). The mean current matches the npn tail at cold (1.78 mA) but runs 15% high at fast (2.54 mA against 2.20 mA), because the l=0.5u device is mirrored from the l=1u reference XMNP and sees 0.73 V on its drain rather than the reference's 0.47 V. The drain and gate capacitance of 70 devices (70 um square of gate) pulls the current at the crossing down to 1.17 mA at cold, and clock-to-output grows by 0.24 ps.
 
-The same tail at the reference's own geometry (w=1u l=1u, m=200, 8.7 uA each at cold) A2L_TEXT
+The same tail at the reference's own geometry (w=1u l=1u, m=200, 8.7 uA each at cold) runs 10% high at fast (2.41 mA) instead of 15%, but its 200 um square of gate pulls the crossing current down to 1.07 mA at cold and adds 0.39 ps to clock-to-output. We did not try a cascoded mirror, which would need a second saturation voltage out of the 0.46 V there is at cold.
 
 ### Attempt 3: the clock and data levels
 
 We moved the levels in two ways. First the clock alone was raised by making the second `clk_rx` stage's diode ten times larger (XD2 two devices of Nx=10), which lifts the clock common mode by 89 mV at cold (1.441 V against 1.352 V). The tail's forward Vbc falls by the same 88 mV to 0.455 V, still over the limit, while the data latch clock pair rises to 0.317 V and the error latch clock pair to 0.375 V, both over their 0.3 V. At fast the error latch clock pair reaches 0.405 V.
 
-Then the data and clock levels were both lowered by common load resistors: one rppd of w=10u l=0.88u from VCC over each summer's pair of load resistors, and one of w=20u l=0.88u over the second `clk_rx` stage's load. A3B_TEXT
+Then the data and clock levels were both lowered by common load resistors: one rppd of w=10u l=0.88u from VCC over each summer's pair of load resistors, and one of w=20u l=0.88u over the second `clk_rx` stage's load. At cold they lower the summer outputs by 91 mV and the clock by 71 mV. The tail then rises to 0.612 V forward, its Vce falls to 0.271 V (under the 0.3 V rule), and the clock pairs still rise a little (0.250 V in the data latch, 0.309 V in the error latch) because the data fell further than the clock.
 
-The sum of the two forward voltages stays near 0.77 V in the data latch in every level change, as the cause above predicts, so no level plan within the 0.3 V clock pair limit reaches 0.4 V at the tail.
+At cold the sum of the two forward voltages in the data latch is 0.770 V in the product, 0.772 V with the clock raised and 0.862 V with the data 91 mV lower, as the cause above predicts. No level plan within the 0.3 V clock pair limit brings the tail to 0.4 V, and a lower plan moves it further away.
 
 ## Applying it to every latch
 
-A3_CHOICE
+Attempt 1 is the one we would carry forward. It is the only one that keeps the npn13G2 tails and their replica-tracked current at every corner, and it meets the limit at cold with the smallest loss of speed (0.2 ps). Its margin is thin, 14 mV at the peak in this bench, and the demux and clock tails sit under a different clock level, so each cell has to be checked after the change. Attempt 2 removes the junction altogether and leaves 0.46 V across the tail, but its current no longer follows the npn13G2 tails (10 to 15% high at fast) and its capacitance costs 0.24 to 0.39 ps. Attempt 3 cannot work.
 
 The cells that would change, with the failing tails they hold:
 
@@ -70,7 +70,7 @@ The cells that would change, with the failing tails they hold:
 | `demux2_latch`, `demux2_2g_latch` | XQt | 1 | 10 | about 18 |
 | `demux2_2g` | XQt | 1 | 10 | about 18 |
 
-For attempt 1 the `bias` cell gets the second replica and a `vbt` output, so its port list changes in every instance (spice/ upper levels and every bench that places `bias`), and each cell above gains a `vbt` port routed through `rx_dfe`, `rx_demux` and the clock path. Every Nx=10 must be drawn as its own instance, since the kit symbol drops `m`, so the larger tails add about 60 devices to the lane. The tails of `div2` and `err_retime` were not in the failing list and are not checked here.
+For attempt 1 the `bias` cell gets the second replica and a `vbt` output, so its port list changes in every instance (spice/ upper levels and every bench that places `bias`), and each cell above gains a `vbt` port routed through `rx_dfe`, `rx_demux` and the clock path. Every Nx=10 must be drawn as its own instance, since the kit symbol drops `m`, so the larger tails add some 25 instances to the lane. The tails of `div2` and `err_retime` were not in the failing list and are not checked here.
 
 For attempt 2 the `bias` cell keeps its ports, but `vgn` then drives several hundred square micrometres of gate in the CML cells on top of the idac, which lengthens its start-up, and every cell above gains a `vgn` port.
 
