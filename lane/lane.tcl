@@ -25,19 +25,21 @@ set folder [signoff_folder lane.tcl]
 # TIMING
 # Bit k leaves the source in [k UI, (k+1) UI). The lane powers up from zero: supplies and
 # codes ramp over ramp_ns while the bench data and clock already run, and rstn is released
-# reset_cycles bench clock periods later, once the bias has settled (about 9.5 ns at slow).
-# The branches are compared from 2 ns after the release, when the dividers and the demux have
-# made their first full slots. The tree and the gearbox give their first word that holds only
-# bits from after the release at a word_clk rising edge about 17.6 ns after it (13.6 ns for a
-# word still holding bits from before), so the word is compared from 15.5 ns after the release.
+# reset_cycles bench clock periods later, once the bias has settled (8.1 ns; the bias bench
+# gives 5.5 to 8.5 ns after the ramp). The branches are compared from 2 ns after the release,
+# when the dividers and the demux have made their first full slots. The CMOS tree holds 17
+# branch slots (8.5 ns), and the gearbox's word_clk rises 1 ns after every second clk_250
+# edge, so the first word whose bits all came after the release is sampled 26.6 ns (tt) to
+# 27.3 ns (slow) after it; the word sampled about 8 ns earlier still holds bits from before
+# the release at tt. The word is compared from 21 ns after the release.
 # reset_cycles stays a multiple of four, which keeps the branch order below.
 set ui_ps 62.5
 set edge_ps 15.0
 set ramp_ns 1.0
 set reset_cycles 64
 set compare_after_ns 2.0
-set word_after_ns 15.5
-set stop_after_ns 19.0
+set word_after_ns 21.0
+set stop_after_ns 28.5
 
 # BRANCH MAP
 # Branch b of the demux carries bits 8n + order(b); each error bit is paired with the data
