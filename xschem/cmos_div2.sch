@@ -20,22 +20,11 @@ drains a clock kick on f_m1 back to vdd} -140 480 0 0 0.2 0.2 {}
 T {MFT1P 0.5u: less channel
 charge on f_m1 when
 ck rises} -30 110 0 0 0.2 0.2 {}
-T {MOS caps on f_m1, one for
-each level: clock kicks stay
-under the 1.32 V device limit} -470 410 0 0 0.2 0.2 {}
-T {loads on ckb and ck: the 2 GHz
-input edge kicks them over vdd
-through the buffer's gate-drain
-capacitance} 120 -420 0 0 0.2 0.2 {}
+T {NMOS cap on f_m1, inverted
+while f_m1 is high, when the
+clock kicks push it over vdd} -470 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 160 0 1 {name=MC1 model=sg13_lv_nmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 190 3 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 350 0 1 {name=MC4 model=sg13_lv_pmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -400 320 1 0 {name=l65 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -300 0 0 {name=MC3 model=sg13_lv_nmos w=1u l=0.3u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -270 3 0 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -440 0 0 {name=MC2 model=sg13_lv_nmos w=1u l=0.3u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -40 -440 0 0 {name=l67 lab=ckb}
-C {devices/lab_pin.sym} 0 -410 3 0 {name=l68 lab=vss}
 C {devices/ipin.sym} -460 -300 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} -460 -570 0 0 {name=p2 lab=rstn}
 C {devices/opin.sym} 1040 -250 0 0 {name=p3 lab=q}
@@ -155,11 +144,6 @@ N -180 -250 -140 -250 {lab=vss}
 N -180 -320 -180 -300 {lab=ck}
 N -180 -300 -180 -280 {lab=ck}
 N -180 -300 -100 -300 {lab=ck}
-N -100 -300 -40 -300 {lab=ck}
-N 0 -330 0 -300 {lab=vss}
-N 0 -300 0 -270 {lab=vss}
-N 0 -470 0 -440 {lab=vss}
-N 0 -440 0 -410 {lab=vss}
 N -440 0 -390 0 {lab=qn}
 N -390 -70 -390 0 {lab=qn}
 N -390 0 -390 70 {lab=qn}
@@ -174,9 +158,6 @@ N -280 160 -280 280 {lab=f_m1}
 N -360 160 -280 160 {lab=f_m1}
 N -400 130 -400 160 {lab=vss}
 N -400 160 -400 190 {lab=vss}
-N -360 350 -280 350 {lab=f_m1}
-N -400 320 -400 350 {lab=vdd}
-N -400 350 -400 380 {lab=vdd}
 N -180 -60 -200 -60 {lab=f_m1}
 N -200 -60 -200 0 {lab=f_m1}
 N -200 0 -200 60 {lab=f_m1}
