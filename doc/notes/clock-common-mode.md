@@ -37,3 +37,9 @@ The figures come from these runs, with the `clock` and `clock_start` benches add
     signoff sim build/clock/try.toml clock --corner cold --out build/clock/final-cold
     signoff sim build/clock/try.toml clock_start --corner tt --out build/clock/start-tt
     signoff sim build/clock/try.toml clock_start_ref --corner cold --out build/clock/startref-cold
+
+## The start bench was dropped
+
+`clock_start` ramped the supplies in 2 ns and looked at the clock 5 ns later. At cold the bias was still coming up then (`vbn` 0.70 V), so the clock had not started, and its settling time still read 7 ns, because the common mode had settled at VCC with no current. The bench no longer stands for the lane's start, which ramps in 1 ns and releases `rstn` at 8.1 ns, so it is gone. The lane bench itself shows the clock starting at every corner: every branch decides from 2 ns after the release.
+
+    signoff sim signoff/lane.toml clock_start --corner cold --out build/lead/cs-cold   (commit df35eb0, before the bench was removed)
