@@ -29,3 +29,17 @@ proc prbs7 {count} {
     }
     return $out
 }
+
+# The kit's .spiceinit, written into a run folder with absolute paths and one ngspice thread,
+# for decks that a bench runs there by hand.
+proc write_spiceinit {folder} {
+    global env
+    set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set fh [open [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set init [string map [list {$PDK_ROOT/$PDK} $pdk_root/ihp-sg13g2 {$PDK_ROOT} $pdk_root] [read $fh]]
+    close $fh
+    set fh [open [file join $folder .spiceinit] w]
+    puts $fh $init
+    puts $fh "set num_threads=1"
+    close $fh
+}

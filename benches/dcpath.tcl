@@ -146,14 +146,7 @@ proc has_codes {cell} {
 }
 
 # SPICEINIT
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set fh [open [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit]]
-set init [string map [list {$PDK_ROOT/$PDK} $pdk_root/ihp-sg13g2 {$PDK_ROOT} $pdk_root] [read $fh]]
-close $fh
-set fh [open [file join $folder .spiceinit] w]
-puts $fh $init
-puts $fh "set num_threads=1"
-close $fh
+write_spiceinit $folder
 
 # RUN
 set failures {}

@@ -187,8 +187,11 @@ was repaired in its cell or bench.
    * - V4
      - high
      - Every c2c input pair was saturated, 0.47 to 0.68 V forward base-collector.
-     - Input levels moved down in the c2c cell (doc/notes/ on c2c).
-     - ``oplimit`` row ``max_vbc_fwd_v``; ``c2c`` bench with the real bias cell.
+     - The input bases hang on a divider from each follower to a shared diode, so they sit a
+       Vbe plus a fixed share above ground and track the pair's own Vbe
+       (doc/notes/c2c-level-plan.md). 0.15 to 0.20 V forward now.
+     - ``oplimit`` row ``oplimit_vbc``; ``c2c`` bench with the real bias cell and a real
+       demux2_2g and div2 chain as drivers.
    * - V5
      - high
      - The dlev and trim idac cascode emitters floated to 1.44 to 1.54 V at code 0, over the
@@ -200,13 +203,17 @@ was repaired in its cell or bench.
      - medium
      - vga_dac ``tpad`` reached 1.321 V at fast, and the pad pair was 0.35 to 0.40 V forward at
        1000 mVppd.
-     - See the vga_dac notes in doc/notes/.
+     - npn13G2 tails switched at their bases replace the sg13_lv tail switches, so no MOS
+       touches ``tpad`` or ``ttap`` (doc/notes/vga-dac-idle-tail.md). The pad pair stays
+       0.386 V forward at cold and 1000 mVppd, inside the 0.4 V limit with little margin.
      - ``oplimit`` rows at 1000 mVppd in both ``att`` settings.
    * - V7
      - medium
      - The CTLE overloaded at VGA code 63 and 1000 mVppd, its input pair 0.50 V forward.
-     - See doc/notes/ctle-overload-bridged-caps.md.
-     - ``oplimit`` rows at code 63 and 1000 mVppd.
+     - Each boost bit is one switch between the bottom plates of its two capacitors, so the
+       capacitors carry only differential current (doc/notes/ctle-overload-bridged-caps.md).
+       The input pair is at most 0.28 V forward.
+     - ``ctle_headroom`` rows and ``oplimit`` rows at code 63 and 1000 mVppd.
    * - V8
      - medium
      - The bias cell's vterm pull-down QP sat in saturation.
@@ -218,14 +225,22 @@ was repaired in its cell or bench.
      - At cold the latch and demux tails were 0.45 to 0.49 V forward at the clock crossing,
        because the clock common mode was a fixed divider of VCC.
      - The clock receiver's loads carry diodes, so the clock level tracks Vbe
-       (doc/notes/clock-common-mode.md).
-     - ``dfe_timing`` prints ``tail_vce_min_v`` at cold; ``clock`` bench rows; ``oplimit``.
+       (doc/notes/clock-common-mode.md). Tail Vce at the crossing is now at least 0.34 V at
+       cold, but the tails stay 0.43 to 0.56 V forward base to collector there. Three attempts
+       are recorded (doc/notes/latch-tail-cold-forward-bias.md); a low-density tail on its own
+       lower bias met 0.4 V on one data latch and is not applied to the latches yet (pending).
+     - ``dfe_timing`` rows ``dfe_tail_vce`` and ``dfe_core_vbc``; ``clock`` bench rows;
+       ``oplimit_vbc`` (pending at cold).
    * - V10
      - medium
      - The error latch took ``dlev`` as an unclocked single-ended current into its output.
      - ``dlev`` is a differential offset at the track pair, switched with the tail
-       (doc/notes/error-latch-threshold.md).
-     - ``errlatch`` bench: threshold against the ``dlev`` code at every corner.
+       (doc/notes/error-latch-threshold.md). The threshold is linear and monotonic, but reaches
+       only 58 to 82 mV at code 63, and a near-threshold one holds 132 mV at slow against the
+       139 mV that err_retime needs (both pending).
+     - ``errlatch`` bench: threshold against the ``dlev`` code at every corner, rows
+       ``errlatch_monotonic``, ``errlatch_linearity``, ``errlatch_zero``, ``errlatch_levels``
+       and ``errlatch_range``.
    * - V11
      - medium
      - return_loss, c2c, offset, dfe_timing and demux benches used hand replicas of their
