@@ -3,8 +3,8 @@ ilium-rx datasheet
 
 ilium-rx is a 16 Gb/s NRZ receive lane on IHP SG13G2 with a VGA, one CTLE stage, a
 half-rate one-tap DFE and a deserialiser to a 128-bit word at 125 MHz. This sheet is a
-skeleton: every figure below is from the schematic at the typical corner, from the run
-named, and the lane figures (PRBS, eye, energy, area) are still open.
+skeleton: every figure below is from the schematic at the typical corner, from the CI run
+of commit 0bb943d unless another run is named. The area is still open.
 
 Supplies and conditions
 -----------------------
@@ -69,7 +69,7 @@ Codes
    * - ``vga_code``
      - 6
      - linear in magnitude
-     - VGA gain, 17.1 dB span at tt (sim vga_gain tt)
+     - VGA gain, 17.1 dB span at tt
    * - ``att``
      - 1
      - 9.5 dB
@@ -77,7 +77,7 @@ Codes
    * - ``ctle_code``
      - 3
      -
-     - CTLE boost at 8 GHz, 1.8 to 10.5 dB at tt (sim ctle_boost tt)
+     - CTLE boost at 8 GHz, 1.7 to 10.5 dB at tt
    * - ``mute``
      - 1
      -
@@ -92,8 +92,8 @@ Codes
      - latch offset trims referred to the summer input
    * - ``dlev_code``
      - 6
-     - about 2.6 mV
-     - error latch threshold
+     - 1.1 mV at tt
+     - error latch threshold, a differential offset at its track pair
 
 Typical figures
 ---------------
@@ -105,26 +105,29 @@ Typical figures
      - tt
      - run
    * - return loss to 8 GHz
-     - 11.0 dB
+     - 11.9 dB
      - sim return_loss tt
-   * - VGA gain, code 0 to 63 (att 0)
-     - -10.6 to 6.5 dB
+   * - VGA gain, code 0 to 63
+     - -10.7 to 6.4 dB
      - sim vga_gain tt
    * - AM-to-PM through VGA and CTLE
-     - 2.27 ps
+     - 2.48 ps
      - sim ampm tt
    * - DFE loop slack
-     - 31.6 ps
+     - 28.6 ps
      - sim dfe_timing tt
    * - 2 GHz clock c2c duty cycle
-     - 51.0 %
+     - 50.8 %
      - sim c2c tt
-   * - PRBS7 errors, long channel, bits compared
-     - not run
-     - lane (pending)
-   * - energy per bit
-     - not run
-     - lane (pending)
+   * - PRBS7 through the long channel, transistor lane
+     - 0 errors in 424 branch bits; 5 errors in 16 word bits before the word-path fix (doc/notes/lane-word-path.md)
+     - sim lane tt
+   * - eye at the summer output (same bits)
+     - 217 mV, 0.77 UI
+     - sim lane tt
+   * - energy per bit (both supplies, clock buffers, eight CMOS trees)
+     - 10.6 pJ/bit (169 mW)
+     - sim lane tt
    * - area
      - not drawn
      -

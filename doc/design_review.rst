@@ -51,7 +51,8 @@ Findings on the plan
      - Error bits go through c2c and flops on the tree clocks, so each arrives with the word at
        a fixed position.
      - Lane bench with ``dlev`` at zero prints ``error_bit_mismatches`` (each error bit against
-       its paired data bit) at every corner. The lane transient has not run yet (pending).
+       its paired data bit) at every corner: 0 at tt, slow, cold and fast in the CI run of
+       commit 0bb943d.
    * - R5
      - high
      - CAL with only the summer inputs shorted leaves h1 applied, which injects about 90 mV,
@@ -71,15 +72,16 @@ Findings on the plan
      - DAC and bias outputs on CML emitter nodes put 1.5 to 1.73 V across sg13_lv devices at
        fast.
      - npn13G2 cascodes biased from the VCC domain on every such output.
-     - The operating-point rows (largest sg13_lv voltage, largest npn13G2 Vce) are not built
-       yet (pending).
+     - ``oplimit`` rows ``oplimit_lv`` and ``oplimit_vce`` at every corner. The DAC and bias
+       outputs are within limits; ``oplimit_lv`` is pending at fast for the CMOS tree's clock
+       kicks (1.349 V).
    * - R8
      - high
      - Summer at 2.67 mA and 150 ohm cannot reach 150 mV per side linearly, so ISI is
        compressed before the h1 subtraction.
      - ``dlev`` 120 mV differential, summer 3 mA at 150 ohm.
-     - Lane bench prints ``h0_mv`` and ``h1_mv`` at the summer output, once the lane transient
-       runs (pending). The model agreement row is pending with the model.
+     - Lane bench prints ``h0_mv`` and ``h1_mv`` at the summer output (227 and -6 mV at tt in the
+       CI run of commit 0bb943d). The model agreement row is pending with the model.
    * - R9
      - medium
      - CTLE capacitors switched by large NMOS in the emitter network lose the low end of the
@@ -90,13 +92,15 @@ Findings on the plan
      - medium
      - Clock followers and the error path put the energy at 11.4 pJ/bit.
      - Budget carries them (62 mA at 2.5 V, 8 mA at 1.2 V).
-     - ``lane_energy`` at tt. The lane bench prints power by supply group. Both wait for the
-       lane transient (pending).
+     - ``lane_energy`` at tt: 10.59 pJ/bit in the CI run of commit 0bb943d, with power by
+       supply group printed (AFE 31, DFE 61, demux 57, c2c 13 mW at 2.5 V; 7.4 mW at 1.2 V).
    * - R11
      - high
      - The lane costs 50 to 114 CPU s per simulated ns, so a corner takes 17 to 38 minutes.
-     - The lane bench sets ``minutes = 60`` and keeps seven branches ending at their c2c.
-     - The README records the lane's run time a corner and the CI wall time.
+     - The lane bench keeps seven branches ending at their c2c and sets ``minutes = 75`` from
+       its measured CPU time.
+     - The README records the lane's CPU time a corner (41 to 49 minutes in the CI run of commit
+       0bb943d) and the CI wall time.
    * - R12
      - high
      - A configuration of kind models has no DRC, LVS or extraction, so a drawn ``dfe_core``
@@ -107,7 +111,8 @@ Findings on the plan
      - medium
      - Source common mode undefined: a DC-coupled driver pulls the pad to about 1.05 V.
      - Driver and clock AC-coupled on the board; pads take their CM from ``vterm``.
-     - Lane bench prints ``pad_cm_offset_mv``, once the lane transient runs (pending).
+     - Lane bench prints ``pad_cm_offset_mv``: within 0.2 mV of ``vterm`` at every corner in the
+       CI run of commit 0bb943d.
    * - R14
      - medium
      - The first demux stage samples the bare data latch, whose output is valid only 18 to
@@ -120,8 +125,9 @@ Findings on the plan
      - The CML dividers' reset cannot come from the divided-clock logic, and the CMOS dividers
        have a metastable point, so the latency is unknown.
      - ``rstn`` reaches the CML dividers through a level shifter and resets the CMOS dividers.
-     - Lane bench releases ``rstn`` after start-up and prints ``latency_ui``, once the lane
-       transient runs (pending). The demux bench holds the release window at every corner.
+     - Lane bench releases ``rstn`` after start-up and prints ``latency_ui``: 46.0 to 48.8 UI
+       over the corners, the same branch order and word slot at every corner (CI run of commit
+       0bb943d). The demux bench holds the release window at every corner.
    * - R16
      - medium
      - A deck with VCC written as a number passes at every corner.
@@ -132,8 +138,8 @@ Findings on the plan
      - low
      - A fixed bench clock phase drifts over corners by a sizeable part of the half-eye.
      - The characterisation measures both delays at the corner and the model sets the phase.
-     - The lane bench prints ``clock_phase_ps``. The committed phase is a placeholder until
-       the lane runs, and the model is to set it per corner (both pending).
+     - The lane bench prints ``clock_phase_ps`` and where it came from: 15 ps, from a cursor fit
+       at tt. The model is to set it per corner (pending).
    * - R18
      - low
      - The clock c2c toggles at 2 GHz, twice a data c2c's edge rate.

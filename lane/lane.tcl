@@ -136,7 +136,8 @@ set clock_swing 0.2
 
 # WORD GEARBOX
 set vvp [file join $folder rx_gearbox.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp [file join $root rtl rx_gearbox.sv]} message]} {
+if {[catch {exec iverilog -g2012 -s rx_gearbox_bench -o $vvp [file join $root rtl rx_gearbox.sv] \
+        [file join $root lane rx_gearbox_bench.sv]} message]} {
     puts stderr "lane.tcl: iverilog failed: $message"
     exit 1
 }

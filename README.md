@@ -13,28 +13,48 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (not written yet; th
 
 ## Status
 
-This revision holds every leaf cell of the data path as a first-cut xschem schematic on kit devices, the upper levels in SPICE, the two channels, the block benches and the lane bench. Each block works on its own bench. The whole transistor lane reaches its operating point only at the slow corner, where its transient ran for 50 minutes without finishing inside the bench's 60-minute limit; at tt its start deck fails, and at cold and fast its main operating point fails (doc/notes/lane-operating-point.md). So no PRBS bit has been carried through the lane yet, and the row `lane_prbs_typical` stands on the pending list. The statistical model, the logic, the flow and the drawn `dfe_core` are not built yet. `signoff/pending` lists every open item with its reason.
+This revision repairs the faults found in the review of the first lane. The whole transistor lane now starts at tt, slow, cold and fast by a power-up transient from zero (doc/notes/lane-power-up.md), and carries PRBS7 through the long channel: all 424 bits of the eight branches are error-free at every corner in the CI run of commit 0bb943d, but that run counted 4 or 5 errors in the 16 word bits, because the bench's co-simulation dropped the second half of each word (doc/notes/lane-word-path.md). The bench now splits the word into two 64-bit ports; the lane runs that check it were still in progress at this commit. Every node of every cell has a DC path in every code and reset state, the bias settles within 10 ns of the supplies, the headroom faults of the review are fixed in their cells, and every leaf cell is drawn by hand in xschem. What is still open is listed in `signoff/pending` with its reason: the latch tails are 0.43 to 0.56 V forward base to collector at cold, the CMOS tree's clocked nodes ride 20 to 30 mV over the 1.32 V limit at fast, the error-latch threshold falls short of the plan's 120 mV range, and the statistical model, the logic, the flow and the drawn `dfe_core` are not built yet. The lane's codes and clock phase are chosen by hand at tt, not trained.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), from the run named beside it. `sim B C` stands for `signoff sim signoff/lane.toml B --corner C`. The model and the extracted layout have given no figure yet.
+Every figure is from the schematic (no block is drawn yet), from the CI run on a clean clone of commit 0bb943d (`bash .ci/run`, 8 cores) unless another run is named. `sim B C` stands for `signoff sim signoff/lane.toml B --corner C`. The model and the extracted layout have given no figure yet.
 
 | figure | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
-| VGA gain range, dB | at least 16 | 17.13 | 16.91 | 17.37 | 17.21 | sim vga_gain |
+| lane: bits compared at the eight branches, errors | 0 errors in at least 127 | 424, 0 | 424, 0 | 424, 0 | 424, 0 | sim lane |
+| lane: word bits of branch 0 through the tree and gearbox, errors | 0 errors in at least 15 | 16, 5 | 16, 5 | 16, 4 | 16, 5 | sim lane, before the word-path fix |
+| lane: error bits unlike their data bit (dlev 0) | 0 | 0 | 0 | 0 | 0 | sim lane |
+| lane: eye height at the summer output, mV | at least 60 at slow | 216.7 | 95.1 | 145.4 | 267.9 | sim lane |
+| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.773 | 0.675 | 0.682 | 0.774 | sim lane |
+| lane: h0 / h1 at the summer output, mV | | 227 / -6 | 151 / 34 | 205 / 26 | 272 / -49 | sim lane |
+| lane: energy, pJ/bit | at most 12 at tt | 10.59 | 8.89 | 8.92 | 12.58 | sim lane |
+| lane: pad common mode against vterm, mV | within 50 | -0.09 | -0.15 | -0.01 | -0.06 | sim lane |
+| lane: latency found by the compare, UI |  | 47.1 | 48.8 | 48.8 | 46.0 | sim lane |
+| lane: CPU minutes (36.6 ns simulated) |  | 42.5 | 40.9 | 43.2 | 48.8 | sim lane |
+| VGA gain range, dB | at least 16 | 17.12 | 16.89 | 17.35 | 17.20 | sim vga_gain |
 | VGA non-monotonic steps (64 codes, both att) | 0 | 0 | 0 | 0 | 0 | sim vga_gain |
-| VGA deviation from linear in k, % | | 2.34 | 1.69 | 3.09 | 2.58 | sim vga_gain |
-| att step, dB | | 9.46 | 9.55 | 9.37 | 9.41 | sim vga_gain |
-| AM-to-PM through VGA and CTLE, ps | at most 4 | 2.27 | 2.31 | 2.63 | 1.97 | sim ampm |
-| CTLE boost at 8 GHz, codes 0 to 7, dB | | 1.8 to 10.5 | 1.7 to 8.8 | 1.8 to 10.2 | 1.8 to 11.2 | sim ctle_boost |
-| return loss to 8 GHz, dB | at least 8 | 11.04 | 10.03 | 10.09 | 11.98 | sim return_loss |
-| DFE loop slack, ps | at least 10 at slow | 31.6 | 32.0 | 27.1 | 38.2 | sim dfe_timing |
-| residual offset after trim, mV, worst of 20 mismatch samples | at most 8 | 0.63 | | | | sim offset tt --samples 20 |
-| 4 GHz demux sampling margin, ps | own: at least 25 | 46.1 | 40.0 | 43.6 | 50.0 | sim demux |
-| 2 GHz clock duty after c2c, % | own: 45 to 55 | 51.0 | 48.1 | 50.7 | 51.0 | sim c2c |
-| 2 GHz clock c2c delay, ps | | 226 | 300 | 293 | 173 | sim c2c |
-| PRBS7 through the long channel, transistor lane | 0 errors in 127 bits | not run | | | | sim lane (pending) |
-| eye at the summer output, energy per bit | | not run | | | | sim lane (pending) |
+| VGA deviation from linear in k, % |  | 2.31 | 1.64 | 3.03 | 2.56 | sim vga_gain |
+| att step, dB |  | 9.51 | 9.59 | 9.42 | 9.46 | sim vga_gain |
+| AM-to-PM through VGA and CTLE, ps | at most 4 | 2.48 | 2.74 | 2.88 | 2.14 | sim ampm |
+| CTLE boost at 8 GHz, code 0 to code 7, dB | | 1.7 to 10.5 | 1.7 to 8.8 | 1.7 to 10.2 | 1.5 to 11.3 | sim ctle_boost |
+| CTLE mute rejection, dB | own: at least 40 | 51.9 | 51.7 | 50.4 | 51.6 | sim ctle_boost |
+| return loss to 8 GHz, real front end, dB | at least 8 | 11.91 | 10.89 | 10.95 | 12.82 | sim return_loss |
+| DFE loop slack (h1 full scale), ps | at least 10 at slow | 28.6 | 12.9 | 22.8 | 37.3 | sim dfe_timing |
+| residual offset after trim, mV, worst of 20 mismatch samples | at most 8 | 0.66 | | | | sim offset tt --samples 20 |
+| data-latch tail Vce at the clock crossing, V | own: at least 0.3 | 0.526 | 0.514 | 0.339 | 0.603 | sim dfe_timing |
+| 4 GHz demux sampling margin, ps | own: at least 25 | 46.0 | 40.0 | 43.6 | 50.0 | sim demux |
+| 2 GHz clock duty after c2c, % | own: 45 to 55 | 50.8 | 47.9 | 52.9 | 51.5 | sim c2c |
+| 2 GHz clock c2c delay, ps |  | 214 | 282 | 273 | 162 | sim c2c |
+| bias settling after a 1 ns supply ramp, ns | own: at most 10 | 6.71 | 8.50 | 8.23 | 5.51 | sim bias |
+| clock swing per side at the latches, mV | own: at least 80 | 96 | 85 | 93 | 103 | sim clock |
+| error-latch threshold slope, mV per dlev code | own: at least 2.5 | 1.12 | 0.92 | 0.92 | 1.30 | sim errlatch |
+| error-latch held level over what err_retime needs, mV | own: at least 0 | 69.5 | -6.7 | 59.8 | 106.5 | sim errlatch |
+| largest sg13_lv terminal voltage, lane in parts, V | own: at most 1.32 | 1.288 | 1.235 | 1.259 | 1.349 | sim oplimit |
+| largest npn13G2 Vce, V | own: at most 1.6 | 1.456 | 1.387 | 1.525 | 1.553 | sim oplimit |
+| largest npn13G2 forward Vbc, V | own: at most 0.4 | 0.353 | 0.321 | 0.548 | 0.379 | sim oplimit |
+| cell operating points that fail without rshunt | own: 0 | 0 | 0 | 0 | 0 | sim dcpath |
+
+The lane figures come from 36.6 ns of simulated time a corner: 272 PRBS7 bits compared at the first CMOS stage of the eight 2 Gb/s branches and 16 bits of branch 0 through its CMOS tree and the gearbox into the word. Such a run proves no error rate. The eye at the summer output is measured on the same bits (about 136 per half-rate summer).
 
 The channels are the project's own RLGC ladders (channel/rlgc.py): 4.00 dB and 16.00 dB at 8 GHz in ngspice `.ac`, checked by tests/test_channel.py. Their loss is plotted in doc/plots/channel_loss.png. No compliance with a standard is claimed.
 
@@ -55,17 +75,18 @@ Two commands do all the set-up on a fresh machine with the IHP kit under `PDK_RO
 
 | folder | contents |
 |---|---|
-| xschem/ | one schematic a leaf cell |
+| xschem/ | one drawn schematic a leaf cell, and the sub-schematics of the demux latches and the idac bits |
 | spice/ | upper levels: rx_afe, rx_dfe, rx_demux, rx_tree, rx_lane |
-| benches/ | block benches, plain ngspice decks |
+| benches/ | block benches, plain ngspice decks, and the command benches oplimit and dcpath (Tcl) |
 | lane/ | the lane bench (lane.tcl) and the codes it uses (codes.tcl) |
 | measure/ | measurements that turn simulation tables into figures, with tests |
 | channel/ | the channel generator and its netlists |
 | rtl/ | the word gearbox used by the lane bench |
-| tools/schgen/ | the scripts that write the generated schematics (`python3 tools/schgen/make.py`); tests/test_schematics.py keeps them in step |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, logic rules, design notes, plots |
 
 ## Run time
 
-The block benches take 1 to 3 CPU minutes a corner, and the offset bench about one CPU minute a mismatch sample. `signoff run` with every bench but the lane, and the VGA fault, took 12 minutes of wall time on 8 cores. In the CI run on a clean clone of commit 81c1617 (`bash .ci/run` with an empty HOME, 8 cores), the whole CI took 3823 s (64 minutes) and ended in `SIGNOFF OPEN`. The lane bench took most of it: its start deck takes 8 to 20 CPU minutes a corner, and the slow corner's transient was stopped by the 60-minute limit, so the lane's CPU time a corner is above 50 minutes and not known exactly.
+In the CI run on a clean clone of commit 0bb943d (`bash .ci/run` with an empty HOME and CI=true, 8 cores) the whole CI took 3144 s (52 minutes) and 340 CPU minutes. pytest passed 177 tests, and signoff ended in `SIGNOFF FAIL` on `lane_prbs_typical` and `lane_prbs` alone, because the bench's word path lost the second half of each word (doc/notes/lane-word-path.md); every other failing row stood on the pending list. The lane took 41 to 49 CPU minutes a corner for 36.6 ns of simulated time, with the four corners running side by side with the other benches. That is about 70 CPU s a simulated ns, and over the 30-minute aim. The front end and the DFE alone cost about 11 CPU s a ns, so the demux, the eleven c2c and the CMOS tree take most of it, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The bench's `minutes` is 75, about 1.5 times the slowest corner. The errlatch bench takes about 13 CPU minutes a corner, oplimit 3 to 5, and the other block benches 1 to 3.
+
+
