@@ -30,8 +30,9 @@ set folder [signoff_folder lane.tcl]
 # when the dividers and the demux have made their first full slots. The CMOS tree holds 17
 # branch slots (8.5 ns), and the gearbox's word_clk rises 1 ns after every second clk_250
 # edge, so the first word whose bits all came after the release is sampled 26.6 ns (tt) to
-# 27.3 ns (slow) after it; the word sampled about 8 ns earlier still holds bits from before
-# the release at tt. The word is compared from 21 ns after the release.
+# 27.3 ns (slow) after it. The word sampled 8 ns earlier takes its first half from tree
+# outputs launched about 7.6 ns after the release at tt, less than the tree's 17 slots, so
+# it is not compared. The word is compared from 21 ns after the release.
 # reset_cycles stays a multiple of four, which keeps the branch order below.
 set ui_ps 62.5
 set edge_ps 15.0

@@ -26,4 +26,4 @@ The branches carry bits 8n + 4, 8n + 5, ... 8n + 3, not 8n + 0 to 8n + 7 as firs
 
 ## Cost
 
-The front end and the DFE alone cost about 11 CPU s per simulated ns. The whole lane costs about 69 CPU s per ns at tt, so the demux, the eleven c2c and the CMOS tree take most of it. The word needs a whole gearbox word after the release (17.6 ns), so the run is the release, 8.1 ns, plus 19 ns.
+The front end and the DFE alone cost about 11 CPU s per simulated ns. The whole lane costs about 70 CPU s per ns, so the demux, the eleven c2c and the CMOS tree take most of it. The CMOS tree holds 17 branch slots (8.5 ns), and the gearbox assembles a word from two `clk_250` cycles, so the first word whose bits all came after the release is sampled 26.6 to 27.3 ns after it. The run is the release, 8.1 ns, plus 28.5 ns: 41 to 49 CPU minutes a corner in the CI run of commit 0bb943d, over the 30 minutes aimed at.
