@@ -10,4 +10,4 @@ The word bits 64 to 71 stayed at zero for the whole run, while bits 0 to 7 carri
 
 The lane bench compiles the gearbox inside a wrapper (lane/rx_gearbox_bench.sv) that hands the word out as two 64-bit ports, `word_low` and `word_high`. The bench's output vector keeps its order (bits 0 to 127, then `word_clk`), and the gearbox itself is unchanged. The same probe then shows q0 of the second half on bit 64 and q7 of the first half on bit 7.
 
-The lane runs at the four corners with the wrapper were still in progress when this note was written.
+The lane runs at the four corners with the wrapper (`signoff sim signoff/lane.toml lane --corner C` on commit 0ef4076) had not finished when this revision was committed.
