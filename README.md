@@ -13,7 +13,7 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (not written yet; th
 
 ## Status
 
-This revision repairs the faults found in the review of the first lane. The whole transistor lane now starts at tt, slow, cold and fast by a power-up transient from zero (doc/notes/lane-power-up.md), and carries PRBS7 through the long channel: all 424 bits of the eight branches are error-free at every corner in the CI run of commit 0bb943d, but that run counted 4 or 5 errors in the 16 word bits, because the bench's co-simulation dropped the second half of each word (doc/notes/lane-word-path.md). The bench now splits the word into two 64-bit ports, which a probe of the gearbox alone confirmed; the lane runs with the fix (`signoff sim` of the lane at the four corners on commit 0ef4076) had not finished when this revision was committed, so no lane run has yet shown the word error-free. Every node of every cell has a DC path in every code and reset state, the bias settles within 10 ns of the supplies, the headroom faults of the review are fixed in their cells, and every leaf cell is drawn by hand in xschem. What is still open is listed in `signoff/pending` with its reason: the latch tails are 0.43 to 0.56 V forward base to collector at cold, the CMOS tree's clocked nodes ride 20 to 30 mV over the 1.32 V limit at fast, the error-latch threshold falls short of the plan's 120 mV range, and the statistical model, the logic, the flow and the drawn `dfe_core` are not built yet. The lane's codes and clock phase are chosen by hand at tt, not trained.
+This revision repairs the faults found in the review of the first lane. The whole transistor lane now starts at tt, slow, cold and fast by a power-up transient from zero (doc/notes/lane-power-up.md), and carries PRBS7 through the long channel: all 424 bits of the eight branches are error-free at every corner in the CI run of commit 0bb943d, but that run counted 4 or 5 errors in the 16 word bits, because the bench's co-simulation dropped the second half of each word (doc/notes/lane-word-path.md). The bench now splits the word into two 64-bit ports, but the lane at slow with that change still counted 9 errors in 16 word bits (`signoff sim` on commit 0ef4076), so the word path is still wrong and `lane_prbs_typical` and `lane_prbs` stand on the pending list. Every node of every cell has a DC path in every code and reset state, the bias settles within 10 ns of the supplies, the headroom faults of the review are fixed in their cells, and every leaf cell is drawn by hand in xschem. What is still open is listed in `signoff/pending` with its reason: the latch tails are 0.43 to 0.56 V forward base to collector at cold, the CMOS tree's clocked nodes ride 20 to 30 mV over the 1.32 V limit at fast, the error-latch threshold falls short of the plan's 120 mV range, and the statistical model, the logic, the flow and the drawn `dfe_core` are not built yet. The lane's codes and clock phase are chosen by hand at tt, not trained.
 
 ## Results
 
