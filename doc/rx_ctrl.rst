@@ -1,9 +1,148 @@
 rx_ctrl
 =======
 
-``rx_ctrl`` is the lane's SystemVerilog control. It is not written yet. The rules below
-are the ones it must be built to, and each stands on the pending list until the logic
-bench shows it.
+``rx_ctrl`` (``rtl/rx_ctrl.sv``) trains the lane and then keeps it trained. After reset,
+and again after each write to ``retrain``, it calibrates the offsets of the four latches,
+measures the channel with two AGC passes, picks the CTLE code from the result, and then
+adapts the VGA and the first DFE tap until the lane is ready. The VGA and h1 loops keep
+running in READY. A PRBS7 checker on the 64-bit word and a register block on ``word_clk``
+complete the design. All of it runs on ``clk_250`` except the register block.
+
+The clocking and adaptation rules at the end of this page stand on the pending list until
+the logic bench shows them.
+
+Sequence
+--------
+
+The sequencer steps through the states below and drives ``state`` with their codes. Every
+state except READY and FAIL has its own time-out register, in units of 64 ``clk_250``
+cycles. A state that reaches its time-out goes to FAIL with the time-out status of the
+table. A time-out of zero disables it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - code
+     - codes driven
+     - ends when
+     - time-out status
+   * - CAL
+     - 0
+     - ``mute`` = 1, ``h1_code`` = 0, ``dlev_code`` = 0, VGA at its start code
+     - all four trims have crossed one half (or one has failed)
+     - 1
+   * - AGC_RUN
+     - 1
+     - CTLE at ``ctle_middle``, h1 at 0, ``dlev_code`` at ``dlev_target``
+     - 2^``pass_log2`` error samples on runs have been used
+     - 2
+   * - AGC_ISO
+     - 2
+     - as AGC_RUN
+     - 2^``pass_log2`` error samples on isolated ones have been used
+     - 3
+   * - PICK
+     - 3
+     - CTLE code from the gain difference
+     - after one cycle
+     - 4
+   * - AGC
+     - 4
+     - picked CTLE code, h1 at 0
+     - ``agc_cycles`` cycles
+     - 5
+   * - DFE
+     - 5
+     - VGA and h1 loops
+     - ``dfe_cycles`` cycles, then ``ready`` is set
+     - 6
+   * - READY
+     - 6
+     - VGA and h1 loops
+     - a retrain
+     -
+   * - FAIL
+     - 7
+     - codes held, loops stopped
+     - a retrain
+     -
+
+A retrain clears ``status``, ``cal_fail``, ``railed`` and ``ready``, loads ``vga_start``
+and ``att_start``, and starts again from CAL. The trims are kept, so the walks start from
+the values found before. The settled gains and the PRBS7 count are kept until they are
+written again.
+
+Offset calibration
+------------------
+
+With ``mute`` set the summer sees no signal, so each latch decides on its own offset and
+noise. We walk the four trims at the same time: ``trim_de`` on the even data bits,
+``trim_do`` on the odd data bits, ``trim_ee`` on ``err_e`` and ``trim_eo`` on ``err_o``. A
+positive trim code makes its latch decide one more often.
+
+Each step waits 4 cycles for the new code to reach the word, then counts ones over a
+window: 16 cycles of 32 bits for a data latch (half is 256), 64 cycles of one bit for an
+error latch (half is 32). The first window sets the direction, towards fewer ones when
+the count is above half and towards more ones otherwise. The walk moves one step a window
+and stops at the first window whose count is on the other side of half. It then keeps
+whichever of the last two codes had its count nearer to half (the higher one on a tie),
+so a walk from either side ends on the same code and a retrain ends within one step of the
+first calibration. A
+count of exactly half stops the walk at once.
+
+A trim that has to step past -32 or +31 raises ``cal_fail`` and sends the sequencer to
+FAIL with status 8 to 11 (de, do, ee, eo).
+
+Gain and CTLE pick
+------------------
+
+The VGA loop is sign-sign LMS on the error latches, whose threshold is ``dlev``. An error
+bit is used only when its paired data bit is one (``err_e`` with ``data[ERR_E_BIT]``,
+``err_o`` with ``data[ERR_O_BIT]``). An error bit of one means the sample was above
+``dlev``, so it votes the gain down, and zero votes it up. The votes add up in an
+accumulator, and the code moves one step when the sum reaches ``vga_step`` in either
+direction, after which the sum starts again from zero.
+
+AGC_RUN uses only error samples whose paired bit sits in a run (bits before, at and after:
+1 1 1), and AGC_ISO only those on isolated ones (0 1 0). Both run at ``ctle_middle`` with
+h1 at zero. AGC_ISO starts from the code that AGC_RUN reached. Over the last quarter of
+each pass the gain of the current code is summed at every sample used, and the mean is
+stored as ``run_gain`` or ``iso_gain``.
+
+The gain of a code comes from a table in ``rx_ctrl.sv`` (function ``vga_gain``), in 1/8 dB
+above code 0 at ``att`` = 0. It assumes a VGA gain proportional to 23 + 2k for code k, and
+``att`` = 1 takes 10 dB (80) off. The table will be rewritten from the measured VGA.
+
+PICK takes ``iso_gain - run_gain``, the loss at Nyquist against DC with the source swing
+cancelled, and sets ``ctle_code`` to the number of the seven ``pick_threshold`` registers
+that the difference exceeds. The thresholds must be ascending.
+
+When the VGA code would step above 63 with ``att`` = 1, ``att`` goes to 0 and the code
+jumps to ``jump_to_att0``. When it would step below 0 with ``att`` = 0, ``att`` goes to 1
+and the code jumps to ``jump_to_att1``. The default jump codes give equal gain (63 at
+``att`` = 1 is 12 at ``att`` = 0, and 0 at ``att`` = 0 is 25 at ``att`` = 1). A step past a
+rail with no ``att`` change left sets the sticky ``railed`` flag and, if ``status`` is still
+0, status 12 (wants more gain) or 13 (wants less). The code stays at the rail and the
+sequence goes on.
+
+DFE
+---
+
+In AGC every error sample with its paired bit at one is used, without the pattern
+qualification. DFE adds the h1 loop: each sample used votes h1 by +1 when the error bit
+equals the data bit just before the paired bit and by -1 otherwise, which is
++sign(e) sign(d(n-1)). The h1 votes go through their own accumulator of size ``h1_step``,
+and ``h1_code`` saturates at 0 and 31.
+
+PRBS7 checker
+-------------
+
+The checker predicts each bit of the word from the bits 6 and 7 before it
+(x^7 + x^6 + 1), across word boundaries, so it needs no seed. One wrong bit gives three
+mismatches. The lock bit is set after four words without a mismatch and cleared by a word
+with more than 8. Mismatches are added to the saturating ``prbs_errors`` count only while
+locked, and a word that drops the lock is not counted. A write to ``prbs_errors`` clears it.
 
 Clocking
 --------
@@ -18,6 +157,17 @@ Clocking
   to ``word_clk`` at 125 MHz, the clock that the user receives. One access is taken per
   ``word_clk`` cycle, and ``reg_we`` is sampled on its rising edge. The logic bench and
   the flow's constraints drive it from ``word_clk``.
+- ``reg_rdata`` is registered. It shows the register at the ``reg_addr`` sampled on the
+  previous rising edge of ``word_clk``.
+- ``rstn`` resets every flop asynchronously. Each clock domain has its own two-flop
+  synchroniser for the release, so the logic leaves reset on the second rising edge of its
+  clock after ``rstn`` rises. ``word_clk`` may stop during reset.
+- A write to ``retrain`` or ``prbs_errors`` toggles a flop on ``word_clk``, and a
+  three-flop synchroniser on ``clk_250`` turns each toggle into a single pulse, so every
+  such write acts exactly once. Settings and read-back values cross between the domains
+  without synchronisers, because ``word_clk`` is divided from ``clk_250``. The flow must
+  declare ``word_clk`` as a clock generated from ``clk_250`` and time these paths. Settings
+  should be written before a retrain.
 
 Adaptation
 ----------
@@ -28,3 +178,249 @@ Adaptation
   Running both loops gives the pair a single settling point.
 - The logic bench checks the final h1 and main cursor against the model's pulse response,
   starting from both a low and a high gain.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - width
+     - direction
+     - function
+   * - clk_250
+     - 1
+     - in
+     - 250 MHz clock from the CMOS tree
+   * - rstn
+     - 1
+     - in
+     - reset, active low, asynchronous assertion and synchronous release
+   * - data
+     - 64
+     - in
+     - decided bits of one ``clk_250`` cycle, ``data[0]`` the earliest
+   * - err_e, err_o
+     - 1 each
+     - in
+     - error latches of the even and odd phases, paired with ``data[ERR_E_BIT]`` and
+       ``data[ERR_O_BIT]`` (parameters, 2 and 3)
+   * - vga_code
+     - 6
+     - out
+     - VGA fine gain code
+   * - att
+     - 1
+     - out
+     - 1 takes the input from the -10 dB taps
+   * - ctle_code
+     - 3
+     - out
+     - CTLE boost code
+   * - mute
+     - 1
+     - out
+     - 1 steers the CTLE tail to its dummy pair
+   * - h1_code
+     - 5
+     - out
+     - first DFE tap, 0 to 31
+   * - trim_de, trim_do, trim_ee, trim_eo
+     - 6 each, signed
+     - out
+     - latch trims, -32 to +31, positive for more ones
+   * - dlev_code
+     - 6
+     - out
+     - error latch threshold
+   * - word_clk
+     - 1
+     - in
+     - 125 MHz register clock, rising with every second rising edge of ``clk_250``
+   * - reg_addr, reg_wdata, reg_we
+     - 8, 16, 1
+     - in
+     - register access, one a ``word_clk`` cycle
+   * - reg_rdata
+     - 16
+     - out
+     - read data, registered on ``word_clk``
+   * - state
+     - 3
+     - out
+     - sequencer state (table above)
+   * - status
+     - 4
+     - out
+     - 0, or the reason of a failure or of ``railed`` (table below)
+   * - cal_fail, railed, ready
+     - 1 each
+     - out
+     - trim out of range, VGA stayed at a rail, lane trained
+
+Status codes
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - status
+     - meaning
+   * - 0
+     - no failure and no rail
+   * - 1 to 6
+     - time-out in CAL, AGC_RUN, AGC_ISO, PICK, AGC or DFE
+   * - 8 to 11
+     - ``trim_de``, ``trim_do``, ``trim_ee`` or ``trim_eo`` reached its end of range
+   * - 12
+     - VGA at code 63 with ``att`` = 0 and asked for more gain
+   * - 13
+     - VGA at code 0 with ``att`` = 1 and asked for less gain
+
+A failure overwrites a rail status. A rail status is written only over 0.
+
+Registers
+---------
+
+Unlisted addresses read 0 and ignore writes. Gains and thresholds are signed, in 1/8 dB.
+Trims read back as 6-bit two's complement fields.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - bits
+     - reset
+     - access
+     - meaning
+   * - 0x00
+     - control
+     - [0] retrain
+     - 0
+     - W
+     - writing 1 starts training again from CAL; training also starts by itself after reset
+   * - 0x01
+     - status
+     - [2:0] state, [3] ready, [4] cal_fail, [5] railed, [6] prbs_lock, [11:8] status
+     - 0
+     - R
+     - sequencer state and flags
+   * - 0x02
+     - codes
+     - [5:0] vga_code, [6] att, [7] mute, [10:8] ctle_code, [15:11] h1_code
+     - 0x04a0
+     - R
+     - analog codes now driven
+   * - 0x03
+     - dlev
+     - [5:0] dlev_code
+     - 0
+     - R
+     - error latch threshold code now driven
+   * - 0x04
+     - data_trims
+     - [5:0] trim_de, [13:8] trim_do
+     - 0
+     - R
+     - data latch trims
+   * - 0x05
+     - error_trims
+     - [5:0] trim_ee, [13:8] trim_eo
+     - 0
+     - R
+     - error latch trims
+   * - 0x06
+     - run_gain
+     - [15:0]
+     - 0
+     - R
+     - settled gain of AGC_RUN
+   * - 0x07
+     - iso_gain
+     - [15:0]
+     - 0
+     - R
+     - settled gain of AGC_ISO
+   * - 0x08
+     - prbs_errors
+     - [15:0]
+     - 0
+     - R, W clears
+     - PRBS7 mismatches while locked, saturating
+   * - 0x10
+     - dlev_target
+     - [5:0]
+     - 63
+     - RW
+     - ``dlev_code`` from AGC_RUN on
+   * - 0x11
+     - vga_start
+     - [5:0] vga_start, [8] att_start
+     - 32, 0
+     - RW
+     - VGA code and ``att`` loaded at retrain and at the end of CAL
+   * - 0x12
+     - jump
+     - [5:0] jump_to_att0, [13:8] jump_to_att1
+     - 12, 25
+     - RW
+     - equal-gain codes after an ``att`` change
+   * - 0x13
+     - ctle_middle
+     - [2:0]
+     - 4
+     - RW
+     - CTLE code in CAL, AGC_RUN and AGC_ISO
+   * - 0x14
+     - loop_steps
+     - [4:0] vga_step, [12:8] h1_step
+     - 4, 8
+     - RW
+     - accumulator sums that move a code one step (0 counts as 1)
+   * - 0x15
+     - pass_log2
+     - [3:0]
+     - 9
+     - RW
+     - each AGC pass uses 2^pass_log2 error samples (4 to 15; below 4 counts as 4)
+   * - 0x16
+     - agc_cycles
+     - [15:0]
+     - 1024
+     - RW
+     - length of AGC in ``clk_250`` cycles
+   * - 0x17
+     - dfe_cycles
+     - [15:0]
+     - 2048
+     - RW
+     - length of DFE in ``clk_250`` cycles
+   * - 0x18 to 0x1e
+     - pick_threshold 0 to 6
+     - [15:0]
+     - 4, 16, 28, 40, 52, 64, 80
+     - RW
+     - ascending gain differences (0.5 to 10 dB) for the CTLE pick
+   * - 0x20 to 0x25
+     - timeout CAL, AGC_RUN, AGC_ISO, PICK, AGC, DFE
+     - [15:0]
+     - 128, 256, 256, 1, 128, 128
+     - RW
+     - time-out in units of 64 ``clk_250`` cycles, 0 disables it
+
+The time-outs of AGC and DFE must stay above ``agc_cycles`` and ``dfe_cycles``. The CAL
+default covers a walk across the whole trim range of an error latch (64 windows of 68
+cycles).
+
+Checks
+------
+
+``logic/reset.tcl`` (bench ``reset``) compiles ``rx_ctrl`` with ``logic/reset_tb.sv`` in
+Icarus, holds ``rstn`` low for five cycles with both clocks and every input running, and
+then reads every register address in turn. It prints ``unknown_outputs``, the number of
+output bits that were X or Z at any falling edge of ``clk_250`` in the 600 cycles after
+release. ``tests/faults/rx_ctrl_no_reset.patch`` leaves ``h1_code`` out of the reset and
+must give 10. ``tests/faults/rx_ctrl_h1_sign.patch`` flips the sign of the h1 update for
+the logic bench.
