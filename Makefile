@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist channel pytest test lane lane-short clean
+.PHONY: all netlist channel pytest test lane lane-short model-plots clean
 
 all: netlist
 
@@ -18,6 +18,16 @@ lane: netlist
 
 lane-short: netlist
 	LANE_CHANNEL=short signoff sim signoff/lane.toml lane --corner tt --out build/lane-short
+
+# MODEL AND TRAINING PLOTS
+# The statistical eye, the bathtub and the training trace at tt, from the characterisation
+# that the model bench leaves in its run folder.
+MODEL_RUN := build/model-tt
+MODEL_CHAR := $(MODEL_RUN)/spec/model/tt/char
+model-plots: netlist
+	signoff sim signoff/lane.toml model --corner tt --out $(MODEL_RUN)
+	$(PYTHON) -m model.plot --char $(MODEL_CHAR) --out doc/plots
+	$(PYTHON) -m logic.plot_trace --char $(MODEL_CHAR) --work build/trace
 
 # TESTS
 test: netlist pytest

@@ -1,9 +1,11 @@
 rx_ctrl
 =======
 
-``rx_ctrl`` (``rtl/rx_ctrl.sv``) trains the lane and then keeps it trained. After reset,
-and again after each write to ``retrain``, it calibrates the offsets of the four latches,
-measures the channel with two AGC passes, picks the CTLE code from the result, and then
+``rx_ctrl`` (``rtl/rx_ctrl.sv``) trains the lane and then keeps it trained. Training starts
+by itself when reset is released, and again after each write of 1 to bit 0 of register
+0x00 (``retrain``). It calibrates the offsets of the four latches,
+measures the channel with two AGC passes at a common error-latch target, picks the CTLE
+code from the result, and then
 adapts the VGA and the first DFE tap until the lane is ready. The VGA and h1 loops keep
 running in READY. A PRBS7 checker on the 64-bit word and a register block on ``word_clk``
 complete the design. All of it runs on ``clk_250`` except the register block.
@@ -34,13 +36,15 @@ table. A time-out of zero disables it.
      - 1
    * - AGC_RUN
      - 1
-     - CTLE at ``ctle_middle``, h1 at 0, ``dlev_code`` at ``dlev_target``
-     - 2^``pass_log2`` error samples on runs have been used
+     - CTLE at ``ctle_middle``, h1 at 0, ``dlev_code`` at the target in use
+     - 2^``pass_log2`` error samples on runs have been used, or a back-off starts the pass
+       again
      - 2
    * - AGC_ISO
      - 2
      - as AGC_RUN
-     - 2^``pass_log2`` error samples on isolated ones have been used
+     - 2^``pass_log2`` error samples on isolated ones have been used, or a back-off
+       returns to AGC_RUN
      - 3
    * - PICK
      - 3
@@ -68,8 +72,8 @@ table. A time-out of zero disables it.
      - a retrain
      -
 
-A retrain clears ``status``, ``cal_fail``, ``railed`` and ``ready``, loads ``vga_start``
-and ``att_start``, and starts again from CAL. The trims are kept, so the walks start from
+A retrain clears ``status``, ``cal_fail``, ``railed``, ``ready`` and the back-off count,
+loads ``vga_start`` and ``att_start``, and starts again from CAL. The trims are kept, so the walks start from
 the values found before. The settled gains and the PRBS7 count are kept until they are
 written again.
 
@@ -79,12 +83,13 @@ Offset calibration
 With ``mute`` set the summer sees no signal, so each latch decides on its own offset and
 noise. We walk the four trims at the same time: ``trim_de`` on the even data bits,
 ``trim_do`` on the odd data bits, ``trim_ee`` on ``err_e`` and ``trim_eo`` on ``err_o``. A
-positive trim code makes its latch decide one more often.
+positive trim code raises the latch threshold, so the latch decides one less often. At tt
+the data latch threshold moves from -26.4 mV at code -32 to +27.7 mV at code +31.
 
 Each step waits 4 cycles for the new code to reach the word, then counts ones over a
 window: 16 cycles of 32 bits for a data latch (half is 256), 64 cycles of one bit for an
-error latch (half is 32). The first window sets the direction, towards fewer ones when
-the count is above half and towards more ones otherwise. The walk moves one step a window
+error latch (half is 32). The first window sets the direction. A count above half steps
+the trim up (fewer ones), and a count below half steps it down. The walk moves one step a window
 and stops at the first window whose count is on the other side of half. It then keeps
 whichever of the last two codes had its count nearer to half (the higher one on a tie),
 so a walk from either side ends on the same code and a retrain ends within one step of the
@@ -111,20 +116,53 @@ each pass the gain of the current code is summed at every sample used, and the m
 stored as ``run_gain`` or ``iso_gain``.
 
 The gain of a code comes from a table in ``rx_ctrl.sv`` (function ``vga_gain``), in 1/8 dB
-above code 0 at ``att`` = 0. It assumes a VGA gain proportional to 23 + 2k for code k, and
-``att`` = 1 takes 10 dB (80) off. The table will be rewritten from the measured VGA.
+above code 0 at ``att`` = 0. It assumes a VGA gain proportional to 23 + 2k for code k, so
+the table spans 130 (16.2 dB). ``att`` = 1 takes ``att_step`` off, 76 (9.5 dB) by default
+against 9.51 dB characterised at tt.
 
 PICK takes ``iso_gain - run_gain``, the loss at Nyquist against DC with the source swing
 cancelled, and sets ``ctle_code`` to the number of the seven ``pick_threshold`` registers
-that the difference exceeds. The thresholds must be ascending.
+that the difference exceeds. The thresholds are signed and must be ascending. The defaults
+come from a sweep over trace lengths on the model.
 
 When the VGA code would step above 63 with ``att`` = 1, ``att`` goes to 0 and the code
 jumps to ``jump_to_att0``. When it would step below 0 with ``att`` = 0, ``att`` goes to 1
-and the code jumps to ``jump_to_att1``. The default jump codes give equal gain (63 at
-``att`` = 1 is 12 at ``att`` = 0, and 0 at ``att`` = 0 is 25 at ``att`` = 1). A step past a
-rail with no ``att`` change left sets the sticky ``railed`` flag and, if ``status`` is still
-0, status 12 (wants more gain) or 13 (wants less). The code stays at the rail and the
-sequence goes on.
+and the code jumps to ``jump_to_att1``. The default jump codes are 22 (0 at ``att`` = 0
+to 22 at ``att`` = 1) and 16 (63 at ``att`` = 1 to 16 at ``att`` = 0), from the
+characterised att step.
+
+Target back-off
+---------------
+
+The VGA range of 26.6 dB (17 dB fine and the 9.5 dB att step) is about the spread of the
+isolated-one level over the channels and swings, so a single ``dlev`` target cannot serve
+both ends. On the model at tt, the long channel at 200 mVppd runs out of gain at a target
+of 63, and the short channel at 1000 mVppd runs out of attenuation at targets of 32 and
+below.
+
+During AGC_RUN and AGC_ISO the target in use is ``dlev_code``, loaded from ``dlev_target``
+at the end of CAL. When a pass steps past a rail with no ``att`` change left, the target
+moves by ``back_off_step``:
+
+- at code 63 with ``att`` = 0 and still asked for more gain, the target steps down, to no
+  lower than ``target_min``;
+- at code 0 with ``att`` = 1 and still asked for less gain, the target steps up, to no
+  higher than ``target_max``.
+
+The back-off count (register 0x09) is incremented, and the sequencer starts again from
+AGC_RUN with the new target. The VGA code is kept where the loop left it. Both passes are
+measured again because PICK takes the difference of their gains, and it is only valid at
+one target. AGC, DFE and READY keep the target that the passes ended with.
+
+When the target is already at its limit, the pass does not back off. The step past the rail
+then sets the sticky ``railed`` flag and, if ``status`` is still 0, status 12 (wants more
+gain) or 13 (wants less), and the code stays at the rail while the sequence goes on. A step
+past a rail in AGC, DFE or READY is treated the same way.
+
+Back-offs up and down can alternate when the two passes rail at opposite ends, so their
+number is limited by ``back_off_limit``. A back-off that would exceed it sends the
+sequencer to FAIL with status 14. With the defaults (63 down to 16 in steps of 8) a
+one-way back-off takes six steps of the eight allowed.
 
 DFE
 ---
@@ -229,7 +267,7 @@ Ports
    * - trim_de, trim_do, trim_ee, trim_eo
      - 6 each, signed
      - out
-     - latch trims, -32 to +31, positive for more ones
+     - latch trims, -32 to +31, positive raises the threshold (fewer ones)
    * - dlev_code
      - 6
      - out
@@ -274,9 +312,13 @@ Status codes
    * - 8 to 11
      - ``trim_de``, ``trim_do``, ``trim_ee`` or ``trim_eo`` reached its end of range
    * - 12
-     - VGA at code 63 with ``att`` = 0 and asked for more gain
+     - VGA at code 63 with ``att`` = 0 and asked for more gain, with the target at
+       ``target_min`` or after the passes
    * - 13
-     - VGA at code 0 with ``att`` = 1 and asked for less gain
+     - VGA at code 0 with ``att`` = 1 and asked for less gain, with the target at
+       ``target_max`` or after the passes
+   * - 14
+     - ``back_off_limit`` back-offs spent and another one asked for
 
 A failure overwrites a rail status. A rail status is written only over 0.
 
@@ -300,7 +342,8 @@ Trims read back as 6-bit two's complement fields.
      - [0] retrain
      - 0
      - W
-     - writing 1 starts training again from CAL; training also starts by itself after reset
+     - writing 1 starts training again from CAL; training also starts by itself when reset
+       is released
    * - 0x01
      - status
      - [2:0] state, [3] ready, [4] cal_fail, [5] railed, [6] prbs_lock, [11:8] status
@@ -318,7 +361,7 @@ Trims read back as 6-bit two's complement fields.
      - [5:0] dlev_code
      - 0
      - R
-     - error latch threshold code now driven
+     - error latch threshold code now driven, the target in use from AGC_RUN on
    * - 0x04
      - data_trims
      - [5:0] trim_de, [13:8] trim_do
@@ -349,12 +392,18 @@ Trims read back as 6-bit two's complement fields.
      - 0
      - R, W clears
      - PRBS7 mismatches while locked, saturating
+   * - 0x09
+     - back_offs
+     - [3:0]
+     - 0
+     - R
+     - target back-offs since the last retrain
    * - 0x10
      - dlev_target
      - [5:0]
      - 63
      - RW
-     - ``dlev_code`` from AGC_RUN on
+     - first target, loaded into ``dlev_code`` at the end of CAL
    * - 0x11
      - vga_start
      - [5:0] vga_start, [8] att_start
@@ -364,9 +413,9 @@ Trims read back as 6-bit two's complement fields.
    * - 0x12
      - jump
      - [5:0] jump_to_att0, [13:8] jump_to_att1
-     - 12, 25
+     - 16, 22
      - RW
-     - equal-gain codes after an ``att`` change
+     - codes loaded after an ``att`` change
    * - 0x13
      - ctle_middle
      - [2:0]
@@ -400,17 +449,36 @@ Trims read back as 6-bit two's complement fields.
    * - 0x18 to 0x1e
      - pick_threshold 0 to 6
      - [15:0]
-     - 4, 16, 28, 40, 52, 64, 80
+     - -28, 2, 12, 38, 58, 72, 86
      - RW
-     - ascending gain differences (0.5 to 10 dB) for the CTLE pick
+     - ascending signed gain differences (-3.5 to 10.75 dB) for the CTLE pick
    * - 0x20 to 0x25
      - timeout CAL, AGC_RUN, AGC_ISO, PICK, AGC, DFE
      - [15:0]
      - 128, 256, 256, 1, 128, 128
      - RW
      - time-out in units of 64 ``clk_250`` cycles, 0 disables it
+   * - 0x26
+     - back_off
+     - [5:0] back_off_step, [13:8] target_min
+     - 8, 16
+     - RW
+     - target step of a back-off (0 counts as 1) and the lowest target
+   * - 0x27
+     - back_off_limits
+     - [5:0] target_max, [11:8] back_off_limit
+     - 63, 8
+     - RW
+     - highest target and the number of back-offs allowed
+   * - 0x28
+     - att_step
+     - [7:0]
+     - 76
+     - RW
+     - gain taken off by ``att`` = 1 in the code-to-gain table, 1/8 dB
 
-The time-outs of AGC and DFE must stay above ``agc_cycles`` and ``dfe_cycles``. The CAL
+The time-outs of AGC and DFE must stay above ``agc_cycles`` and ``dfe_cycles``. The
+AGC_RUN and AGC_ISO time-outs count from the latest back-off. The CAL
 default covers a walk across the whole trim range of an error latch (64 windows of 68
 cycles).
 

@@ -5,8 +5,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches bench.tcl]
-source [file join $root lane codes.tcl]
 source [file join $root lane gearbox.tcl]
+source [file join $root model characterise.tcl]
 
 # OPTIONS
 set channel [expr {[info exists env(LANE_CHANNEL)] ? $env(LANE_CHANNEL) : "long"}]
@@ -22,6 +22,47 @@ if {$channel ni {long short}} {
 }
 
 set folder [signoff_folder lane.tcl]
+
+# CHARACTERISATION, MODEL AND TRAINING
+# The blocks are characterised at this corner, rx_ctrl trains on the model built from them,
+# and the transistor lane then runs on the codes it settled on, with the clock phase that the
+# model takes from the characterised clock and data paths. dlev goes back to zero in the
+# transistor lane, so each error bit must equal its paired data bit.
+proc run_python {what args} {
+    if {[catch {exec python3 {*}$args 2>@1} output]} {
+        puts stderr "lane.tcl: $what failed: $output"
+        exit 1
+    }
+    return $output
+}
+
+proc figure {text name} {
+    if {![regexp -line "^$name = (\\S+)$" $text -> value] || ![string is double -strict $value]} {
+        puts stderr "lane.tcl: no $name in:\n$text"
+        exit 1
+    }
+    return $value
+}
+
+set char [file join $folder char]
+if {[catch {characterise $root $char} message]} {
+    puts stderr "lane.tcl: characterisation failed: $message"
+    exit 1
+}
+set codes_file [file join $folder codes.txt]
+set training [run_python training -m logic.train --char $char --channel $channel --swing 800 --out $codes_file]
+set codes [dict create]
+foreach name {vga_code att ctle_code h1_code trim_de trim_do trim_ee trim_eo dlev_code} {
+    dict set codes $name [expr {int([figure $training $name])}]
+}
+set trained_dlev [dict get $codes dlev_code]
+dict set codes dlev_code 0
+dict set codes mute 0
+set codes_origin "trained by rx_ctrl on the model at $env(SIGNOFF_CORNER), $channel channel, 800 mVppd (dlev $trained_dlev in training, 0 here)"
+
+set phase [run_python "clock phase" -m model.lane phase --char $char --channel $channel --swing 800 --codes $codes_file]
+set clock_phase_ps [figure $phase clock_phase_ps]
+set phase_origin "from the model's eye centre and the characterised clock path at $env(SIGNOFF_CORNER)"
 
 # TIMING
 # Bit k leaves the source in [k UI, (k+1) UI). The lane powers up from zero: supplies and
@@ -327,8 +368,16 @@ if {[catch {exec {*}$measure 2>@1} figures]} {
     exit 1
 }
 puts $figures
-puts "codes and clock phase from lane/codes.tcl: $codes_origin"
-puts "clock_phase_ps = $clock_phase_ps"
+
+# MODEL AGAINST TRANSISTORS
+set eye_height [figure $figures eye_height_mv]
+set agreement [run_python "model comparison" -m model.lane agree --char $char --channel $channel --swing 800 \
+    --codes $codes_file --sent [file join $folder sent_bits.txt] --eye-height-mv $eye_height]
+puts $agreement
+puts "codes: $codes_origin"
+puts "clock phase: $phase_origin"
+puts $training
+puts $phase
 puts "reset_release_ns = [format %.3f $rstn_ns]"
 puts "pad_cm_start_v = [format %.4f $pad_cm]"
 puts "clock_cm_start_v = [format %.4f $clock_cm]"

@@ -33,12 +33,12 @@ module rx_ctrl #(
                          AGC = 3'd4, DFE = 3'd5, READY = 3'd6, FAIL = 3'd7;
 
   localparam logic [3:0] STATUS_OK = 4'd0, STATUS_TRIM_FAIL = 4'd8,
-                         STATUS_RAILED_HIGH = 4'd12, STATUS_RAILED_LOW = 4'd13;
+                         STATUS_RAILED_HIGH = 4'd12, STATUS_RAILED_LOW = 4'd13,
+                         STATUS_BACK_OFF_LIMIT = 4'd14;
 
   localparam int SETTLE_CYCLES = 4;         // code change to first counted sample
   localparam int DATA_WINDOW   = 16;        // cycles of 32 bits
   localparam int ERROR_WINDOW  = 64;        // cycles of one bit
-  localparam logic signed [10:0] ATT_STEP = 11'sd80;  // 10 dB in 1/8 dB
 
   // VGA gain in 1/8 dB above code 0, from a gain proportional to 23 + 2k.
   function automatic logic [7:0] vga_gain(input logic [5:0] code);
@@ -90,39 +90,48 @@ module rx_ctrl #(
   logic [15:0]        agc_cycles, dfe_cycles;
   logic signed [15:0] pick_threshold [7];
   logic [15:0]        timeout [6];
+  logic [5:0]         back_off_step, target_min, target_max;
+  logic [3:0]         back_off_limit;
+  logic [7:0]         att_step;               // 1/8 dB
   logic               retrain_toggle, prbs_clear_toggle;
 
   logic signed [15:0] run_gain, iso_gain;
   logic [15:0]        prbs_errors;
   logic               prbs_lock;
   logic signed [5:0]  trim [4];
+  logic [3:0]         back_offs;
 
   always_ff @(posedge word_clk or negedge reset_word_n) begin
     if (!reset_word_n) begin
       dlev_target       <= 6'd63;
       vga_start         <= 6'd32;
       att_start         <= 1'b0;
-      jump_to_att0      <= 6'd12;
-      jump_to_att1      <= 6'd25;
+      jump_to_att0      <= 6'd16;
+      jump_to_att1      <= 6'd22;
       ctle_middle       <= 3'd4;
       vga_step          <= 5'd4;
       h1_step           <= 5'd8;
       pass_log2         <= 4'd9;
       agc_cycles        <= 16'd1024;
       dfe_cycles        <= 16'd2048;
-      pick_threshold[0] <= 16'sd4;
-      pick_threshold[1] <= 16'sd16;
-      pick_threshold[2] <= 16'sd28;
-      pick_threshold[3] <= 16'sd40;
-      pick_threshold[4] <= 16'sd52;
-      pick_threshold[5] <= 16'sd64;
-      pick_threshold[6] <= 16'sd80;
+      pick_threshold[0] <= -16'sd28;
+      pick_threshold[1] <= 16'sd2;
+      pick_threshold[2] <= 16'sd12;
+      pick_threshold[3] <= 16'sd38;
+      pick_threshold[4] <= 16'sd58;
+      pick_threshold[5] <= 16'sd72;
+      pick_threshold[6] <= 16'sd86;
       timeout[0]        <= 16'd128;
       timeout[1]        <= 16'd256;
       timeout[2]        <= 16'd256;
       timeout[3]        <= 16'd1;
       timeout[4]        <= 16'd128;
       timeout[5]        <= 16'd128;
+      back_off_step     <= 6'd8;
+      target_min        <= 6'd16;
+      target_max        <= 6'd63;
+      back_off_limit    <= 4'd8;
+      att_step          <= 8'd76;
       retrain_toggle    <= 1'b0;
       prbs_clear_toggle <= 1'b0;
     end else if (reg_we) begin
@@ -150,6 +159,15 @@ module rx_ctrl #(
           pick_threshold[reg_addr[2:0]] <= reg_wdata;
         8'h20, 8'h21, 8'h22, 8'h23, 8'h24, 8'h25:
           timeout[reg_addr[2:0]] <= reg_wdata;
+        8'h26: begin
+          back_off_step <= reg_wdata[5:0];
+          target_min    <= reg_wdata[13:8];
+        end
+        8'h27: begin
+          target_max     <= reg_wdata[5:0];
+          back_off_limit <= reg_wdata[11:8];
+        end
+        8'h28: att_step <= reg_wdata[7:0];
         default: ;
       endcase
     end
@@ -170,6 +188,7 @@ module rx_ctrl #(
         8'h06: reg_rdata <= run_gain;
         8'h07: reg_rdata <= iso_gain;
         8'h08: reg_rdata <= prbs_errors;
+        8'h09: reg_rdata <= {12'd0, back_offs};
         8'h10: reg_rdata <= {10'd0, dlev_target};
         8'h11: reg_rdata <= {7'd0, att_start, 2'd0, vga_start};
         8'h12: reg_rdata <= {2'd0, jump_to_att1, 2'd0, jump_to_att0};
@@ -182,6 +201,9 @@ module rx_ctrl #(
           reg_rdata <= pick_threshold[reg_addr[2:0]];
         8'h20, 8'h21, 8'h22, 8'h23, 8'h24, 8'h25:
           reg_rdata <= timeout[reg_addr[2:0]];
+        8'h26: reg_rdata <= {2'd0, target_min, 2'd0, back_off_step};
+        8'h27: reg_rdata <= {4'd0, back_off_limit, 2'd0, target_max};
+        8'h28: reg_rdata <= {8'd0, att_step};
         default: reg_rdata <= '0;
       endcase
     end
@@ -330,7 +352,7 @@ module rx_ctrl #(
     pass_length    = 16'd1 << pass_shift;
     window_start   = pass_length - (pass_length >> 2);
     second_sample  = {1'b0, pass_samples} + 17'd1;
-    gain_now       = $signed({3'b000, vga_gain(vga_code)}) - (att ? ATT_STEP : 11'sd0);
+    gain_now       = $signed({3'b000, vga_gain(vga_code)}) - (att ? $signed({3'b000, att_step}) : 11'sd0);
     window_samples = 2'd0;
     if (sample_count != 2'd0 && pass_samples >= window_start && pass_samples < pass_length)
       window_samples = window_samples + 2'd1;
@@ -386,6 +408,7 @@ module rx_ctrl #(
     end
   end
 
+  // A positive trim raises the latch threshold, so a window above half steps the trim up.
   // Trims survive a retrain, so the walk starts again from the values found before.
   always_ff @(posedge clk_250 or negedge reset_250_n) begin
     if (!reset_250_n) begin
@@ -422,14 +445,14 @@ module rx_ctrl #(
             walk_last_deviation[i] <= walk_deviation[i];
             if (window_balanced[i]) begin
               walk_done[i] <= 1'b1;
-            end else if (walk_started[i] && walk_up[i] == window_high[i]) begin
+            end else if (walk_started[i] && walk_up[i] != window_high[i]) begin
               // Crossed: keep whichever of the last two codes was nearer to half, the higher
               // one on a tie, so a walk from either side ends on the same code.
               walk_done[i] <= 1'b1;
               if (walk_last_deviation[i] < walk_deviation[i] ||
                   (walk_last_deviation[i] == walk_deviation[i] && !walk_up[i]))
                 trim[i] <= walk_up[i] ? trim[i] - 6'sd1 : trim[i] + 6'sd1;
-            end else if (walk_started[i] ? walk_up[i] : !window_high[i]) begin
+            end else if (walk_started[i] ? walk_up[i] : window_high[i]) begin
               walk_started[i] <= 1'b1;
               walk_up[i]      <= 1'b1;
               if (trim[i] == 6'sd31) walk_failed[i] <= 1'b1;
@@ -459,6 +482,26 @@ module rx_ctrl #(
       if (walk_failed[i]) failed_latch_status = STATUS_TRIM_FAIL + 4'(i);
   end
 
+  // TARGET BACK-OFF
+  // A pass that rails with no att step left moves the dlev target, which is dlev_code itself
+  // from AGC_RUN on, and both passes start again so that PICK compares them at one target.
+  logic [6:0] target_step;
+  logic [5:0] target_next;
+  logic       back_off, back_off_spent;
+
+  always_comb begin
+    target_step = (back_off_step == 6'd0) ? 7'd1 : {1'b0, back_off_step};
+    if (rail_high)
+      target_next = ({1'b0, dlev_code} >= {1'b0, target_min} + target_step)
+                    ? 6'({1'b0, dlev_code} - target_step) : target_min;
+    else
+      target_next = ({1'b0, dlev_code} + target_step <= {1'b0, target_max})
+                    ? 6'({1'b0, dlev_code} + target_step) : target_max;
+    back_off       = (state == AGC_RUN || state == AGC_ISO) &&
+                     ((rail_high && dlev_code > target_min) || (rail_low && dlev_code < target_max));
+    back_off_spent = back_offs >= back_off_limit;
+  end
+
   // SEQUENCER
   logic [21:0] state_cycles;
   logic        timed_out;
@@ -486,6 +529,7 @@ module rx_ctrl #(
       mute         <= 1'b1;
       h1_code      <= '0;
       dlev_code    <= '0;
+      back_offs    <= '0;
       vga_acc      <= '0;
       h1_acc       <= '0;
       pass_samples <= '0;
@@ -505,6 +549,7 @@ module rx_ctrl #(
       mute         <= 1'b1;
       h1_code      <= '0;
       dlev_code    <= '0;
+      back_offs    <= '0;
       vga_acc      <= '0;
       h1_acc       <= '0;
       pass_samples <= '0;
@@ -521,7 +566,7 @@ module rx_ctrl #(
         vga_acc  <= vga_stepped ? 7'sd0 : vga_total;
         vga_code <= vga_next;
         att      <= att_next;
-        if (rail_high || rail_low) begin
+        if ((rail_high || rail_low) && !back_off) begin
           railed <= 1'b1;
           if (status == STATUS_OK) status <= rail_high ? STATUS_RAILED_HIGH : STATUS_RAILED_LOW;
         end
@@ -554,7 +599,17 @@ module rx_ctrl #(
         AGC_RUN, AGC_ISO: begin
           pass_samples <= pass_samples + {14'd0, sample_count};
           gain_sum     <= gain_sum_next;
-          if (pass_end) begin
+          if (back_off && back_off_spent) begin
+            state  <= FAIL;
+            status <= STATUS_BACK_OFF_LIMIT;
+          end else if (back_off) begin
+            state        <= AGC_RUN;
+            state_cycles <= '0;
+            dlev_code    <= target_next;
+            back_offs    <= back_offs + 4'd1;
+            pass_samples <= '0;
+            gain_sum     <= '0;
+          end else if (pass_end) begin
             state        <= (state == AGC_RUN) ? AGC_ISO : PICK;
             state_cycles <= '0;
             pass_samples <= '0;

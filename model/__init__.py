@@ -1,0 +1,2 @@
+class InputError(ValueError):
+    """A characterisation file or a model input that cannot be used."""
