@@ -56,8 +56,8 @@ def test_wrong_header_fails(case, name):
 
 def test_swapped_code_columns_fail(case):
     def swap(lines):
-        out = [lines[0]]
-        for line in lines[1:]:
+        out = lines[:2]
+        for line in lines[2:]:
             att, code, *rest = line.split()
             out.append(" ".join([code, att, *rest]))
         return out
@@ -68,13 +68,13 @@ def test_swapped_code_columns_fail(case):
 
 def test_swapped_frequency_column_fails(case):
     def swap(lines):
-        out = [lines[0]]
-        for line in lines[1:]:
+        out = lines[:2]
+        for line in lines[2:]:
             freq, re, im = line.split()
             out.append(" ".join([re, freq, im]))
         return out
     edit(case / "summer.txt", swap)
-    with pytest.raises(InputError, match="summer.txt:2: frequency"):
+    with pytest.raises(InputError, match="summer.txt:3: frequency"):
         load(case)
 
 
@@ -115,7 +115,7 @@ def test_missing_key_fails(case):
 
 
 def test_falling_h1_fails(case):
-    edit(case / "h1.txt", lambda lines: [lines[0]] + [f"{line.split()[0]} {-float(line.split()[1])}" for line in lines[1:]])
+    edit(case / "h1.txt", lambda lines: lines[:2] + [f"{line.split()[0]} {-float(line.split()[1])}" for line in lines[2:]])
     with pytest.raises(InputError, match="h1.txt"):
         load(case)
 

@@ -39,7 +39,8 @@ def zin_response(freq):
 
 # FILES
 def lines(header, rows):
-    return "\n".join([header] + [" ".join(row) for row in rows]) + "\n"
+    note = "# synthetic, written by tests/cases/model_synthetic/generate.py"
+    return "\n".join([header, note] + [" ".join(row) for row in rows]) + "\n"
 
 
 def complex_rows(keys, freq, values):
