@@ -35,15 +35,21 @@ Findings on the plan
        fine range, so the fine code rails and AGC never settles.
      - 10 dB ``att`` step at taps of the termination, chosen by steering the VGA input tail.
        The logic flips ``att`` and jumps to the equal-gain code when the fine code rails.
-     - ``vga_gain`` prints ``att_step_db``. The logic cases at 200 and 1000 mVppd are not
-       built yet (pending).
+     - ``vga_gain`` prints ``att_step_db``. The logic bench runs the long channel at 200, 800
+       and 1000 mVppd and the short one at 200 and 1000 mVppd: all five reach READY without
+       ``railed`` (``sim logic`` on commit f34e5c0). The model prints the main-cursor spread,
+       28.0 dB at tt against the 26.6 dB of fine range and ``att`` step, so ``rx_ctrl`` also
+       backs its error-latch target off when a pass rails with no ``att`` step left (the long
+       channel at 200 mVppd ends at ``dlev`` 31).
    * - R3
      - high
      - A CTLE pick from gains settled at the lowest and highest boost separates the channels
        by about 1 dB, inside one code of dither.
      - Two AGC passes at the middle boost on run (111) and isolated (010) error samples. The
        gain difference measures loss at Nyquist against DC.
-     - Logic bench, not built yet (pending).
+     - Logic bench: PICK lands on the model's best CTLE code on the long channel at 200, 800
+       and 1000 mVppd (code 4) and the short one at 1000 mVppd (code 0), and one code away on
+       the short one at 200 mVppd (1 against 0), ``sim logic`` on commit f34e5c0.
    * - R4
      - high
      - Error bits held 500 ps by ``err_retime`` enter the 250 MHz logic directly, so the capture
@@ -58,8 +64,9 @@ Findings on the plan
      - CAL with only the summer inputs shorted leaves h1 applied, which injects about 90 mV,
        past the trim range.
      - CAL sets ``mute`` and zeroes h1 and ``dlev`` by steering their currents to dummies.
-     - ``offset`` runs with the CTLE muted and h1 and ``dlev`` at zero. The retrain case of the
-       logic bench is not built yet (pending).
+     - ``offset`` runs with the CTLE muted and h1 and ``dlev`` at zero. The logic bench's
+       retrain case, from READY with data running, ends in READY with every trim within one
+       step of the first calibration (``sim logic`` on commit f34e5c0).
    * - R6
      - high
      - Every CML latch at cold: data CM VCC - 0.2 V and a clock one Vbe lower leave 0.19 to
@@ -81,13 +88,17 @@ Findings on the plan
        compressed before the h1 subtraction.
      - ``dlev`` 120 mV differential, summer 3 mA at 150 ohm.
      - Lane bench prints ``h0_mv`` and ``h1_mv`` at the summer output (227 and -6 mV at tt in the
-       CI run of commit 0bb943d). The model agreement row is pending with the model.
+       CI run of commit 0bb943d). ``model_agreement`` compares the model's eye height at the
+       summer output with the transistors' for the same codes and bits at every corner.
    * - R9
      - medium
      - CTLE capacitors switched by large NMOS in the emitter network lose the low end of the
        boost range and add AM-to-PM.
      - Capacitors from each emitter to ground through sg13_lv switches at their ground ends.
-     - ``ctle_boost`` prints the boost at 8 GHz for every code at every corner.
+     - ``ctle_boost`` prints the boost at 8 GHz for every code at every corner, and so does the
+       model bench from the pads to the summer input (0.9 to 9.6 dB at tt, -0.1 to 6.9 dB at
+       slow, so the low end sits under the 2 dB aim). Its own row ``model_ctle_monotonic``
+       catches the planted CTLE fault.
    * - R10
      - medium
      - Clock followers and the error path put the energy at 11.4 pJ/bit.
@@ -140,8 +151,9 @@ Findings on the plan
      - low
      - A fixed bench clock phase drifts over corners by a sizeable part of the half-eye.
      - The characterisation measures both delays at the corner and the model sets the phase.
-     - The lane bench prints ``clock_phase_ps`` and where it came from: 15 ps, from a cursor fit
-       at tt. The model is to set it per corner (pending).
+     - The lane bench prints ``clock_phase_ps`` and where it came from: the model's eye centre
+       at the trained codes, less the characterised clock path and latch aperture at the same
+       corner (9.5 ps at tt, against the 15 ps that a cursor fit had chosen by hand).
    * - R18
      - low
      - The clock c2c toggles at 2 GHz, twice a data c2c's edge rate.
@@ -267,14 +279,16 @@ was repaired in its cell or bench.
      - low
      - The lane's codes and clock phase are first guesses.
      - Trained codes from the logic on the model, the phase from characterisation.
-     - Pending with the logic and the model (``lane/codes.tcl`` says where its codes came from).
+     - The lane bench characterises the blocks, trains ``rx_ctrl`` on the model at its corner,
+       and runs the transistors on the codes it settled on; it prints the codes and where they
+       and the clock phase came from.
 
 Cases from a second review
 --------------------------
 
-A second reading of the plan raised three cases in the logic and its interfaces. None of
-them could be simulated yet, because ``rx_ctrl`` is not written. Their rules are in
-doc/rx_ctrl.rst and each stands on the pending list.
+A second reading of the plan raised three cases in the logic and its interfaces. Their rules
+are in doc/rx_ctrl.rst. The logic bench covers the first and third, and the input timing of
+the second waits for the flow.
 
 .. list-table::
    :header-rows: 1
@@ -291,8 +305,9 @@ doc/rx_ctrl.rst and each stands on the pending list.
        two levels on either side of ``dlev``, so the two h1 updates cancel and h1 stays near
        zero.
      - The VGA loop keeps running during the DFE state, together with the h1 loop.
-     - Logic bench from low and high gain against the model's pulse response, not built yet
-       (pending row ``rx-ctrl-h1-settling``).
+     - Logic bench case ``h1_from_both_gains``: from VGA codes 4 and 60 the long channel at
+       800 mVppd ends at h1 code 10 both times, against 9 from the model's first postcursor
+       (``sim logic`` on commit f34e5c0).
    * - S2
      - high
      - The tree's outputs and ``rx_ctrl`` both on the rising edge of ``clk_250``: the clock-tree
@@ -306,4 +321,6 @@ doc/rx_ctrl.rst and each stands on the pending list.
      - The register port is synchronous to a 250 MHz clock that the user never receives, so a
        write from ``word_clk`` has no defined setup or hold.
      - The register port is synchronous to ``word_clk``, one access per cycle.
-     - Logic bench and flow constraints, not built yet (pending row ``rx-ctrl-register-port``).
+     - Logic bench case ``registers``: writes in consecutive ``word_clk`` cycles each land once,
+       and one retrain write gives exactly one retrain (``sim logic`` on commit f34e5c0). The
+       flow's constraints on the port wait for the flow.

@@ -10,8 +10,8 @@ adapts the VGA and the first DFE tap until the lane is ready. The VGA and h1 loo
 running in READY. A PRBS7 checker on the 64-bit word and a register block on ``word_clk``
 complete the design. All of it runs on ``clk_250`` except the register block.
 
-The clocking and adaptation rules at the end of this page stand on the pending list until
-the logic bench shows them.
+The logic bench closes these loops around the statistical model and shows the adaptation
+and register rules below. The input timing of the clocking rules waits for the flow.
 
 Sequence
 --------
@@ -492,3 +492,48 @@ output bits that were X or Z at any falling edge of ``clk_250`` in the 600 cycle
 release. ``tests/faults/rx_ctrl_no_reset.patch`` leaves ``h1_code`` out of the reset and
 must give 10. ``tests/faults/rx_ctrl_h1_sign.patch`` flips the sign of the h1 update for
 the logic bench.
+
+The logic bench (``logic/bench.tcl``, bench ``logic``) characterises the blocks at tt with
+``model/characterise.tcl``, builds the model from them and runs ``rx_ctrl`` in Icarus under
+cocotb (``logic/test_rx_ctrl.py``). Every ``clk_250`` cycle ``model/decide.py`` turns the
+current codes into the 64 data bits and the two error bits that the latches would decide:
+the pulse response at those codes, a PRBS7 source, 2 mV rms of seeded noise at the summer
+input, h1 taken off on the decided previous bit, and latch offsets from a fixed set of
+seeded draws at 8.5 mV rms. Each case has its own pass rule from the model. A case that
+fails stays in and is listed.
+
+.. list-table:: Logic bench, ``sim logic`` on commit f34e5c0 (tt characterisation)
+   :header-rows: 1
+
+   * - case
+     - rule
+     - result
+   * - long channel 200, 800, 1000 mVppd; short channel 200, 1000 mVppd
+     - READY without ``railed``, CTLE within one code of the model's best, h1 within two
+       codes of the model's first postcursor
+     - all pass. CTLE 4, 4, 4, 1, 0 against the model's 4, 4, 4, 0, 0. h1 5, 10, 10, 0, 5
+       against 5, 9, 9, 0, 5. The long channel at 200 mVppd backs the target off to
+       ``dlev`` 31
+   * - ``h1_from_both_gains``
+     - the same h1 within two codes from VGA start codes 4 and 60 (long, 800 mVppd)
+     - pass, h1 10 from both
+   * - ``retrain``
+     - retrain from READY with data running, trims within one step of the first calibration
+     - pass, (-4, 13, -1, -16) then (-4, 13, 0, -16)
+   * - ``cal_fail``
+     - a latch offset of 54.9 mV, beyond the 36.6 mV reach of its trim, ends in FAIL with
+       ``cal_fail`` and status 9
+     - pass
+   * - ``registers``
+     - writes in consecutive ``word_clk`` cycles each land once, one retrain write gives one
+       retrain
+     - pass
+
+The bench printed ``cases = 9`` and ``failures = 0``. ``tests/faults/rx_ctrl_h1_sign.patch``
+is a planted fault of the configuration and must make it fail.
+
+.. image:: plots/training_trace.png
+
+The training trace (``make model-plots``) shows the long channel at 800 mVppd on the model
+at tt: CAL, the two AGC passes at CTLE code 4 with their different settled gains, PICK,
+AGC, and DFE with the VGA and h1 loops running together.
