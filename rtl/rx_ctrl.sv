@@ -93,6 +93,7 @@ module rx_ctrl #(
   logic [5:0]         back_off_step, target_min, target_max;
   logic [3:0]         back_off_limit;
   logic [7:0]         att_step;               // 1/8 dB
+  logic [5:0]         att_floor;              // lowest fine code used at att 0
   logic               retrain_toggle, prbs_clear_toggle;
 
   logic signed [15:0] run_gain, iso_gain;
@@ -103,11 +104,11 @@ module rx_ctrl #(
 
   always_ff @(posedge word_clk or negedge reset_word_n) begin
     if (!reset_word_n) begin
-      dlev_target       <= 6'd63;
+      dlev_target       <= 6'd48;
       vga_start         <= 6'd32;
       att_start         <= 1'b0;
       jump_to_att0      <= 6'd16;
-      jump_to_att1      <= 6'd22;
+      jump_to_att1      <= 6'd53;
       ctle_middle       <= 3'd4;
       vga_step          <= 5'd4;
       h1_step           <= 5'd8;
@@ -132,6 +133,7 @@ module rx_ctrl #(
       target_max        <= 6'd63;
       back_off_limit    <= 4'd8;
       att_step          <= 8'd76;
+      att_floor         <= 6'd12;
       retrain_toggle    <= 1'b0;
       prbs_clear_toggle <= 1'b0;
     end else if (reg_we) begin
@@ -167,7 +169,10 @@ module rx_ctrl #(
           target_max     <= reg_wdata[5:0];
           back_off_limit <= reg_wdata[11:8];
         end
-        8'h28: att_step <= reg_wdata[7:0];
+        8'h28: begin
+          att_step  <= reg_wdata[7:0];
+          att_floor <= reg_wdata[13:8];
+        end
         default: ;
       endcase
     end
@@ -203,7 +208,7 @@ module rx_ctrl #(
           reg_rdata <= timeout[reg_addr[2:0]];
         8'h26: reg_rdata <= {2'd0, target_min, 2'd0, back_off_step};
         8'h27: reg_rdata <= {4'd0, back_off_limit, 2'd0, target_max};
-        8'h28: reg_rdata <= {8'd0, att_step};
+        8'h28: reg_rdata <= {2'd0, att_floor, att_step};
         default: reg_rdata <= '0;
       endcase
     end
@@ -307,7 +312,10 @@ module rx_ctrl #(
       end
     end else if (vga_total <= -vga_limit) begin
       vga_stepped = 1'b1;
-      if (vga_code != 6'd0) begin
+      if (!att && vga_code <= att_floor) begin
+        att_next = 1'b1;
+        vga_next = jump_to_att1;
+      end else if (vga_code != 6'd0) begin
         vga_next = vga_code - 6'd1;
       end else if (!att) begin
         att_next = 1'b1;
