@@ -8,30 +8,42 @@ padp/n -> rx_term -> vga -> ctle -+-> summer_e -> latch_de -+-> demux 1:4 -> c2c
            -10 dB taps)           +-> summer_o -> latch_do -+-> demux 1:4 -> c2c x4 -> CMOS 1:8 x4 -+-> word[127:0]
                                         ^ h1 <- latch_de    +-> latch_eo -> err_retime -> c2c -----+   125 MHz
 clkp/n 8 GHz -> clk_rx -> latches, div2 8->4 -> div2 4->2 -> c2c -> CMOS dividers 1 GHz, 500, 250 MHz
-bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (not written yet; the lane bench takes lane/codes.tcl)
+bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (SystemVerilog), trained on the statistical model
 ```
 
 ## Status
 
-This revision repairs the faults found in the review of the first lane. The whole transistor lane now starts at tt, slow, cold and fast by a power-up transient from zero (doc/notes/lane-power-up.md), and carries PRBS7 through the long channel without an error at every corner in the CI run of commit 7d770c7: 424 bits at the eight branches and 16 bits of branch 0 through its CMOS tree and the gearbox into the word, so `lane_prbs_typical` and `lane_prbs` are met. The word had counted errors in earlier runs because of two faults of the bench, the co-simulation's port width and the compare's latency window (doc/notes/lane-word-path.md). Every node of every cell has a DC path in every code and reset state, the bias settles within 10 ns of the supplies, the headroom faults of the review are fixed in their cells, and every leaf cell is drawn by hand in xschem. What is still open is listed in `signoff/pending` with its reason: the latch tails are 0.43 to 0.56 V forward base to collector at cold, the CMOS tree's clocked nodes ride 20 to 30 mV over the 1.32 V limit at fast, the error-latch threshold falls short of the plan's 120 mV range and holds a near decision 6.7 mV short of what err_retime needs at slow, and the statistical model, the logic, the flow and the drawn `dfe_core` are not built yet. The lane's codes and clock phase are chosen by hand at tt, not trained.
+This revision adds the lane's control logic and the statistical model that it trains on. `rx_ctrl` (rtl/rx_ctrl.sv) calibrates the four latch offsets, runs two AGC passes on runs and on isolated ones, picks the CTLE code from their gain difference, and adapts the VGA and the first DFE tap together (doc/rx_ctrl.rst). The model (model/) takes every block from short ngspice decks at the corner and builds pulse responses and a statistical eye at 1e-12. Its logic bench closes `rx_ctrl`'s loops around the model in cocotb on Icarus and passes all nine cases, and the reset test counts no unknown output. The lane bench now characterises the blocks at its corner, trains `rx_ctrl` on the model there, and runs the whole transistor lane on the codes it settled on, with the clock phase from the model's eye centre and the characterised clock path. On those codes the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast.
+
+What is still open is listed in `signoff/pending` with its reason. The model's eye height agrees with the transistors' within 19% at fast but not at the other corners, because the transistors' summer output is still settling in the first part of the compare window (doc/notes/model-agreement.md). The latch tails are 0.43 to 0.56 V forward base to collector at cold, the CMOS tree's clocked nodes ride 20 to 30 mV over the 1.32 V limit at fast, the error-latch threshold falls short of the plan's 120 mV range, and the flow, the short channel run and the drawn `dfe_core` are not built yet.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), from the CI run on a clean clone of commit 7d770c7 (`bash .ci/run`, 8 cores) unless another run is named. Apart from the word row, every figure is the same as in the CI run of commit 0bb943d, whose circuits were the same. `sim B C` stands for `signoff sim signoff/lane.toml B --corner C`. The model and the extracted layout have given no figure yet.
+Every figure is from the schematic (no block is drawn yet). The lane rows are from `sim lane C` on commit ccc68ce (`sim B C` stands for `signoff sim signoff/lane.toml B --corner C`), the block rows from the CI run on a clean clone of commit 7d770c7, whose circuits are the same, unless another run is named. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter and the measured AM-to-PM as deterministic jitter.
 
 | figure | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
 | lane: bits compared at the eight branches, errors | 0 errors in at least 127 | 424, 0 | 424, 0 | 424, 0 | 424, 0 | sim lane |
 | lane: word bits of branch 0 through the tree and gearbox, errors | 0 errors in at least 15 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | sim lane |
-| lane: word latency found by the compare, UI |  | 319.9 | 329.5 | 329.0 | 313.4 | sim lane |
+| lane: trained codes, VGA / att / CTLE / h1 | | 42 / 1 / 4 / 7 | 48 / 1 / 6 / 12 | 37 / 1 / 4 / 10 | 45 / 1 / 3 / 7 | sim lane |
+| lane: clock phase from the model, ps | | 9.5 | 19.2 | 16.0 | 1.4 | sim lane |
+| lane: word latency found by the compare, UI |  | 319.8 | 329.6 | 329.0 | 313.2 | sim lane |
 | lane: error bits unlike their data bit (dlev 0) | 0 | 0 | 0 | 0 | 0 | sim lane |
-| lane: eye height at the summer output, mV | at least 60 at slow | 216.7 | 95.1 | 145.4 | 267.9 | sim lane |
-| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.773 | 0.675 | 0.682 | 0.774 | sim lane |
-| lane: h0 / h1 at the summer output, mV | | 227 / -6 | 151 / 34 | 205 / 26 | 272 / -49 | sim lane |
-| lane: energy, pJ/bit | at most 12 at tt | 10.59 | 8.89 | 8.92 | 12.58 | sim lane |
-| lane: pad common mode against vterm, mV | within 50 | -0.09 | -0.15 | -0.01 | -0.06 | sim lane |
-| lane: latency found by the compare, UI |  | 47.1 | 48.8 | 48.8 | 46.0 | sim lane |
-| lane: CPU minutes (36.6 ns simulated) |  | 43.7 | 41.9 | 44.7 | 47.6 | sim lane |
+| lane: eye height at the summer output, mV | at least 60 at slow | 35.4 | 70.5 | 20.5 | 110.9 | sim lane |
+| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.581 | 0.751 | 0.555 | 0.825 | sim lane |
+| lane: h0 / h1 at the summer output, mV | | 78 / 4 | 74 / 0 | 67 / 0 | 91 / -6 | sim lane |
+| model: eye height for the lane's bits, codes and phase, mV | | 135.5 | 110.0 | 116.5 | 132.0 | sim lane |
+| model against transistors, eye height, % | at most 20 | 283 | 56 | 468 | 19.0 | sim lane |
+| lane: energy, pJ/bit | at most 12 at tt | 10.57 | 8.89 | 8.91 | 12.56 | sim lane |
+| lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | sim lane |
+| lane: latency found by the compare, UI |  | 47.0 | 48.8 | 48.8 | 45.8 | sim lane |
+| lane: CPU minutes of the transistor run (36.6 ns simulated) |  | 38.2 | 38.7 | 39.9 | 43.2 | sim lane |
+| model: long-channel eye width at 1e-12, UI (estimate) | at least 0.20 | 0.628 | | | | sim model tt |
+| model: long-channel eye height at 1e-12, mV (estimate) | | 124.9 | | | | sim model tt |
+| model: short-channel eye width at 1e-12, UI (estimate) | stretch: at least 0.6 | 0.824 | | | | sim model tt |
+| model: main-cursor spread, both channels, CTLE ends, 200 and 1000 mVppd, dB | | 28.0 | | | | sim model tt |
+| logic bench: cases, failures | 0 failures | 9, 0 | | | | sim logic |
+| reset test: outputs unknown after reset | 0 | 0 | | | | sim reset |
 | VGA gain range, dB | at least 16 | 17.12 | 16.89 | 17.35 | 17.20 | sim vga_gain |
 | VGA non-monotonic steps (64 codes, both att) | 0 | 0 | 0 | 0 | 0 | sim vga_gain |
 | VGA deviation from linear in k, % |  | 2.31 | 1.64 | 3.03 | 2.56 | sim vga_gain |
@@ -70,7 +82,9 @@ Two commands do all the set-up on a fresh machine with the IHP kit under `PDK_RO
 | `python3 -m pip install -r requirements.txt && make lane` | netlists the cells and runs the typical lane on the long channel, printing its figures |
 | `bash .ci/run` | installs what the tests use and runs `make test`: the cell netlists, the Python tests and `signoff run signoff/lane.toml`, whose last line is the verdict |
 
-`make test` is the test command. `make lane-short` runs the short channel at typical, and `make channel` regenerates the channel netlists and their plot.
+`make test` is the test command. `make lane-short` runs the short channel at typical, `make channel` regenerates the channel netlists and their plot, and `make model-plots` runs the model bench at tt and redraws the statistical eye, the bathtub and the training trace from its characterisation.
+
+cocotb is installed from requirements.txt. scipy is listed too, because the model's Q-function comes from `scipy.special`; it also arrives with scikit-rf.
 
 ## Layout of the repository
 
@@ -79,10 +93,12 @@ Two commands do all the set-up on a fresh machine with the IHP kit under `PDK_RO
 | xschem/ | one drawn schematic a leaf cell, and the sub-schematics of the demux latches and the idac bits |
 | spice/ | upper levels: rx_afe, rx_dfe, rx_demux, rx_tree, rx_lane |
 | benches/ | block benches, plain ngspice decks, and the command benches oplimit and dcpath (Tcl) |
-| lane/ | the lane bench (lane.tcl), the codes it uses (codes.tcl) and the word gearbox's co-simulation ports (gearbox.tcl, rx_gearbox_bench.sv) |
+| lane/ | the lane bench (lane.tcl) and the word gearbox's co-simulation ports (gearbox.tcl, rx_gearbox_bench.sv) |
+| model/ | the statistical model (Python), the block characterisation (characterise.tcl) and the model bench (bench.tcl) |
+| logic/ | the cocotb bench that closes rx_ctrl's loops around the model, the training entry the lane uses, and the Icarus reset test |
 | measure/ | measurements that turn simulation tables into figures, with tests |
 | channel/ | the channel generator and its netlists |
-| rtl/ | the word gearbox used by the lane bench |
+| rtl/ | rx_ctrl and the word gearbox |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, logic rules, design notes, plots |
 
