@@ -2,9 +2,10 @@ ilium-rx datasheet
 ==================
 
 ilium-rx is a 16 Gb/s NRZ receive lane on IHP SG13G2 with a VGA, one CTLE stage, a
-half-rate one-tap DFE and a deserialiser to a 128-bit word at 125 MHz. This sheet is a
-skeleton: every figure below is from the schematic at the typical corner, from the CI run
-of commit 7d770c7 unless another run is named. The area is still open.
+half-rate one-tap DFE and a deserialiser to a 128-bit word at 125 MHz. Its control logic
+trains the gain, the CTLE code, the first tap and the latch offsets by itself. This sheet is
+a skeleton: every figure below is from the schematic at the typical corner, from the CI run
+of commit 7d770c7 unless a commit is named beside it. The area is still open.
 
 Supplies and conditions
 -----------------------
@@ -55,9 +56,16 @@ Ports
      - 128, 1
      - out
      - parallel word at 125 MHz; the word changes as ``word_clk`` falls
+   * - reg_addr, reg_wdata, reg_we, reg_rdata
+     - 8, 16, 1, 16
+     - in, in, in, out
+     - register port of ``rx_ctrl``, synchronous to ``word_clk``, one access a cycle;
+       the registers are listed in doc/rx_ctrl.rst
 
 Codes
 -----
+
+``rx_ctrl`` drives these codes. They can be read through the register port.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +85,7 @@ Codes
    * - ``ctle_code``
      - 3
      -
-     - CTLE boost at 8 GHz, 1.7 to 10.5 dB at tt
+     - CTLE boost at 8 GHz, 1.7 to 10.5 dB at tt (CTLE alone)
    * - ``mute``
      - 1
      -
@@ -119,17 +127,30 @@ Typical figures
    * - 2 GHz clock c2c duty cycle
      - 50.8 %
      - sim c2c tt
-   * - PRBS7 through the long channel, transistor lane
+   * - codes trained by ``rx_ctrl`` on the model, long channel, 800 mVppd
+     - VGA 42, ``att`` 1, CTLE 4, h1 7
+     - sim lane tt, commit ccc68ce
+   * - PRBS7 through the long channel, transistor lane, trained codes
      - 0 errors in 424 branch bits and in 16 word bits (branch 0 through its CMOS tree and the gearbox)
-     - sim lane tt
+     - sim lane tt, commit ccc68ce
    * - eye at the summer output (same bits)
-     - 217 mV, 0.77 UI
-     - sim lane tt
+     - 35.4 mV, 0.58 UI
+     - sim lane tt, commit ccc68ce
    * - energy per bit (both supplies, clock buffers, eight CMOS trees)
      - 10.6 pJ/bit (169 mW)
-     - sim lane tt
+     - sim lane tt, commit ccc68ce
+   * - model estimate, long channel at 1e-12: eye width, eye height at the summer output
+     - 0.628 UI, 124.9 mV
+     - sim model tt, commit f34e5c0
+   * - model estimate, short channel at 1e-12: eye width, eye height
+     - 0.824 UI, 191.8 mV
+     - sim model tt, commit f34e5c0
    * - area
      - not drawn
      -
 
-``sim B C`` stands for ``signoff sim signoff/lane.toml B --corner C``.
+``sim B C`` stands for ``signoff sim signoff/lane.toml B --corner C``. A model figure is
+an estimate that assumes 2 mV rms noise at the summer input, 0.5 ps rms clock jitter and the
+AM-to-PM of the model's characterisation as deterministic jitter (1.0 ps at tt, from eight
+cases, against 2.48 ps from the full AM-to-PM bench). A transient run of 424 bits proves no
+error rate.

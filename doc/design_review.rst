@@ -37,10 +37,11 @@ Findings on the plan
        The logic flips ``att`` and jumps to the equal-gain code when the fine code rails.
      - ``vga_gain`` prints ``att_step_db``. The logic bench runs the long channel at 200, 800
        and 1000 mVppd and the short one at 200 and 1000 mVppd: all five reach READY without
-       ``railed`` (``sim logic`` on commit f34e5c0). The model prints the main-cursor spread,
+       ``railed`` (``sim logic`` on commit 90f9fb3). The model prints the main-cursor spread,
        28.0 dB at tt against the 26.6 dB of fine range and ``att`` step, so ``rx_ctrl`` also
        backs its error-latch target off when a pass rails with no ``att`` step left (the long
-       channel at 200 mVppd ends at ``dlev`` 31).
+       channel at 200 mVppd ends at ``dlev`` 32), and takes a large swing on the taps below
+       ``att_floor`` (doc/notes/model-agreement.md).
    * - R3
      - high
      - A CTLE pick from gains settled at the lowest and highest boost separates the channels
@@ -48,8 +49,8 @@ Findings on the plan
      - Two AGC passes at the middle boost on run (111) and isolated (010) error samples. The
        gain difference measures loss at Nyquist against DC.
      - Logic bench: PICK lands on the model's best CTLE code on the long channel at 200, 800
-       and 1000 mVppd (code 4) and the short one at 1000 mVppd (code 0), and one code away on
-       the short one at 200 mVppd (1 against 0), ``sim logic`` on commit f34e5c0.
+       and 1000 mVppd (code 4) and on the short one at 200 and 1000 mVppd (code 0), ``sim
+       logic`` on commit 90f9fb3.
    * - R4
      - high
      - Error bits held 500 ps by ``err_retime`` enter the 250 MHz logic directly, so the capture
@@ -58,7 +59,7 @@ Findings on the plan
        a fixed position.
      - Lane bench with ``dlev`` at zero prints ``error_bit_mismatches`` (each error bit against
        its paired data bit) at every corner: 0 at tt, slow, cold and fast in the CI run of
-       commit 0bb943d.
+       commit 66155c8, on codes trained at each corner.
    * - R5
      - high
      - CAL with only the summer inputs shorted leaves h1 applied, which injects about 90 mV,
@@ -66,7 +67,7 @@ Findings on the plan
      - CAL sets ``mute`` and zeroes h1 and ``dlev`` by steering their currents to dummies.
      - ``offset`` runs with the CTLE muted and h1 and ``dlev`` at zero. The logic bench's
        retrain case, from READY with data running, ends in READY with every trim within one
-       step of the first calibration (``sim logic`` on commit f34e5c0).
+       step of the first calibration (``sim logic`` on commit 90f9fb3).
    * - R6
      - high
      - Every CML latch at cold: data CM VCC - 0.2 V and a clock one Vbe lower leave 0.19 to
@@ -108,10 +109,10 @@ Findings on the plan
    * - R11
      - high
      - The lane costs 50 to 114 CPU s per simulated ns, so a corner takes 17 to 38 minutes.
-     - The lane bench keeps seven branches ending at their c2c and sets ``minutes = 75`` from
-       its measured CPU time.
-     - The README records the lane's CPU time a corner (41 to 49 minutes in the CI run of commit
-       0bb943d) and the CI wall time.
+     - The lane bench keeps seven branches ending at their c2c and sets ``minutes = 90`` from
+       its measured CPU time with characterisation and training.
+     - The README records the lane's CPU time a corner (44 to 52 minutes in the CI run of commit
+       66155c8) and the CI wall time (67 minutes, 432 CPU minutes).
    * - R12
      - high
      - A configuration of kind models has no DRC, LVS or extraction, so a drawn ``dfe_core``
@@ -153,7 +154,8 @@ Findings on the plan
      - The characterisation measures both delays at the corner and the model sets the phase.
      - The lane bench prints ``clock_phase_ps`` and where it came from: the model's eye centre
        at the trained codes, less the characterised clock path and latch aperture at the same
-       corner (9.5 ps at tt, against the 15 ps that a cursor fit had chosen by hand).
+       corner (9.5, 19.2, 16.0 and 1.4 ps at tt, slow, cold and fast in the lanes on commit
+       ccc68ce, against the 15 ps that a cursor fit had chosen by hand at tt).
    * - R18
      - low
      - The clock c2c toggles at 2 GHz, twice a data c2c's edge rate.
@@ -203,8 +205,8 @@ was repaired in its cell or bench.
        branches from 2 ns after the release, stops once the first whole word is in, and saves
        only the nodes it measures.
      - The lane bench prints ``cpu_seconds`` and ``simulated_ns``. The README records them per
-       corner from the CI run: 42 to 48 CPU minutes a corner in the CI run of commit 7d770c7,
-       over the 30 minutes aimed at.
+       corner from the CI run: 44 to 52 CPU minutes a corner in the CI run of commit 66155c8,
+       after 4 to 5 minutes of characterisation and training, over the 30 minutes aimed at.
    * - V4
      - high
      - Every c2c input pair was saturated, 0.47 to 0.68 V forward base-collector.
@@ -306,8 +308,8 @@ the second waits for the flow.
        zero.
      - The VGA loop keeps running during the DFE state, together with the h1 loop.
      - Logic bench case ``h1_from_both_gains``: from VGA codes 4 and 60 the long channel at
-       800 mVppd ends at h1 code 10 both times, against 9 from the model's first postcursor
-       (``sim logic`` on commit f34e5c0).
+       800 mVppd ends at h1 code 8 both times, against 7 from the model's first postcursor
+       (``sim logic`` on commit 90f9fb3).
    * - S2
      - high
      - The tree's outputs and ``rx_ctrl`` both on the rising edge of ``clk_250``: the clock-tree
@@ -322,5 +324,5 @@ the second waits for the flow.
        write from ``word_clk`` has no defined setup or hold.
      - The register port is synchronous to ``word_clk``, one access per cycle.
      - Logic bench case ``registers``: writes in consecutive ``word_clk`` cycles each land once,
-       and one retrain write gives exactly one retrain (``sim logic`` on commit f34e5c0). The
+       and one retrain write gives exactly one retrain (``sim logic`` on commit 90f9fb3). The
        flow's constraints on the port wait for the flow.

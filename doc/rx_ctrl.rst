@@ -126,10 +126,13 @@ that the difference exceeds. The thresholds are signed and must be ascending. Th
 come from a sweep over trace lengths on the model.
 
 When the VGA code would step above 63 with ``att`` = 1, ``att`` goes to 0 and the code
-jumps to ``jump_to_att0``. When it would step below 0 with ``att`` = 0, ``att`` goes to 1
-and the code jumps to ``jump_to_att1``. The default jump codes are 22 (0 at ``att`` = 0
-to 22 at ``att`` = 1) and 16 (63 at ``att`` = 1 to 16 at ``att`` = 0), from the
-characterised att step.
+jumps to ``jump_to_att0``. When it would step below ``att_floor`` with ``att`` = 0, ``att``
+goes to 1 and the code jumps to ``jump_to_att1``. A large swing is then taken on the -10 dB
+taps while the taps can still give the gain, because the pads' input pair is designed for
+75 mV a side and compresses the 150 mV a side of 800 mVppd (doc/notes/model-agreement.md).
+The defaults are ``att_floor`` 12 with a jump to 53 (code 11 at ``att`` = 0 and 53 at
+``att`` = 1 give about the same gain), and 16 from 63 at ``att`` = 1. The four codes between
+them keep ``att`` from toggling on the loop's dither.
 
 Target back-off
 ---------------
@@ -161,8 +164,8 @@ past a rail in AGC, DFE or READY is treated the same way.
 
 Back-offs up and down can alternate when the two passes rail at opposite ends, so their
 number is limited by ``back_off_limit``. A back-off that would exceed it sends the
-sequencer to FAIL with status 14. With the defaults (63 down to 16 in steps of 8) a
-one-way back-off takes six steps of the eight allowed.
+sequencer to FAIL with status 14. With the defaults (48 down to 16 or up to 63 in steps of
+8) a one-way back-off takes at most four steps of the eight allowed.
 
 DFE
 ---
@@ -401,7 +404,7 @@ Trims read back as 6-bit two's complement fields.
    * - 0x10
      - dlev_target
      - [5:0]
-     - 63
+     - 48
      - RW
      - first target, loaded into ``dlev_code`` at the end of CAL
    * - 0x11
@@ -413,7 +416,7 @@ Trims read back as 6-bit two's complement fields.
    * - 0x12
      - jump
      - [5:0] jump_to_att0, [13:8] jump_to_att1
-     - 16, 22
+     - 16, 53
      - RW
      - codes loaded after an ``att`` change
    * - 0x13
@@ -471,11 +474,12 @@ Trims read back as 6-bit two's complement fields.
      - RW
      - highest target and the number of back-offs allowed
    * - 0x28
-     - att_step
-     - [7:0]
-     - 76
+     - att
+     - [7:0] att_step, [13:8] att_floor
+     - 76, 12
      - RW
-     - gain taken off by ``att`` = 1 in the code-to-gain table, 1/8 dB
+     - gain taken off by ``att`` = 1 in the code-to-gain table (1/8 dB), and the lowest
+       fine code used at ``att`` = 0
 
 The time-outs of AGC and DFE must stay above ``agc_cycles`` and ``dfe_cycles``. The
 AGC_RUN and AGC_ISO time-outs count from the latest back-off. The CAL
@@ -502,7 +506,7 @@ input, h1 taken off on the decided previous bit, and latch offsets from a fixed 
 seeded draws at 8.5 mV rms. Each case has its own pass rule from the model. A case that
 fails stays in and is listed.
 
-.. list-table:: Logic bench, ``sim logic`` on commit f34e5c0 (tt characterisation)
+.. list-table:: Logic bench, ``sim logic`` on commit 90f9fb3 (tt characterisation)
    :header-rows: 1
 
    * - case
@@ -511,12 +515,12 @@ fails stays in and is listed.
    * - long channel 200, 800, 1000 mVppd; short channel 200, 1000 mVppd
      - READY without ``railed``, CTLE within one code of the model's best, h1 within two
        codes of the model's first postcursor
-     - all pass. CTLE 4, 4, 4, 1, 0 against the model's 4, 4, 4, 0, 0. h1 5, 10, 10, 0, 5
-       against 5, 9, 9, 0, 5. The long channel at 200 mVppd backs the target off to
-       ``dlev`` 31
+     - all pass. CTLE 4, 4, 4, 0, 0, equal to the model's. h1 4, 7, 7, 4, 4 against 5, 7,
+       7, 4, 4. ``att`` 0, 1, 1, 0, 1. The long channel at 200 mVppd backs the target off
+       to ``dlev`` 32
    * - ``h1_from_both_gains``
      - the same h1 within two codes from VGA start codes 4 and 60 (long, 800 mVppd)
-     - pass, h1 10 from both
+     - pass, h1 8 from both
    * - ``retrain``
      - retrain from READY with data running, trims within one step of the first calibration
      - pass, (-4, 13, -1, -16) then (-4, 13, 0, -16)

@@ -19,31 +19,33 @@ What is still open is listed in `signoff/pending` with its reason. The model's e
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). The lane rows are from `sim lane C` on commit ccc68ce (`sim B C` stands for `signoff sim signoff/lane.toml B --corner C`), the block rows from the CI run on a clean clone of commit 7d770c7, whose circuits are the same, unless another run is named. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter and the measured AM-to-PM as deterministic jitter.
+Every figure is from the schematic (no block is drawn yet). Rows marked CI are from the CI run on a clean clone of commit 66155c8. The lane's figures there are the same as in `sim lane C` at each corner on commit ccc68ce, which had the same circuits, RTL and model. `sim B C` stands for `signoff sim signoff/lane.toml B --corner C`, and the block rows marked with it are from the CI run on a clean clone of commit 7d770c7, whose circuits are the same. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter and the measured AM-to-PM as deterministic jitter.
 
 | figure | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
-| lane: bits compared at the eight branches, errors | 0 errors in at least 127 | 424, 0 | 424, 0 | 424, 0 | 424, 0 | sim lane |
-| lane: word bits of branch 0 through the tree and gearbox, errors | 0 errors in at least 15 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | sim lane |
-| lane: trained codes, VGA / att / CTLE / h1 | | 42 / 1 / 4 / 7 | 48 / 1 / 6 / 12 | 37 / 1 / 4 / 10 | 45 / 1 / 3 / 7 | sim lane |
-| lane: clock phase from the model, ps | | 9.5 | 19.2 | 16.0 | 1.4 | sim lane |
-| lane: word latency found by the compare, UI |  | 319.8 | 329.6 | 329.0 | 313.2 | sim lane |
-| lane: error bits unlike their data bit (dlev 0) | 0 | 0 | 0 | 0 | 0 | sim lane |
-| lane: eye height at the summer output, mV | at least 60 at slow | 35.4 | 70.5 | 20.5 | 110.9 | sim lane |
-| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.581 | 0.751 | 0.555 | 0.825 | sim lane |
-| lane: h0 / h1 at the summer output, mV | | 78 / 4 | 74 / 0 | 67 / 0 | 91 / -6 | sim lane |
-| model: eye height for the lane's bits, codes and phase, mV | | 135.5 | 110.0 | 116.5 | 132.0 | sim lane |
-| model against transistors, eye height, % | at most 20 | 283 | 56 | 468 | 19.0 | sim lane |
-| lane: energy, pJ/bit | at most 12 at tt | 10.57 | 8.89 | 8.91 | 12.56 | sim lane |
-| lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | sim lane |
-| lane: latency found by the compare, UI |  | 47.0 | 48.8 | 48.8 | 45.8 | sim lane |
-| lane: CPU minutes of the transistor run (36.6 ns simulated) |  | 38.2 | 38.7 | 39.9 | 43.2 | sim lane |
-| model: long-channel eye width at 1e-12, UI (estimate) | at least 0.20 | 0.628 | | | | sim model tt |
-| model: long-channel eye height at 1e-12, mV (estimate) | | 124.9 | | | | sim model tt |
-| model: short-channel eye width at 1e-12, UI (estimate) | stretch: at least 0.6 | 0.824 | | | | sim model tt |
-| model: main-cursor spread, both channels, CTLE ends, 200 and 1000 mVppd, dB | | 28.0 | | | | sim model tt |
-| logic bench: cases, failures | 0 failures | 9, 0 | | | | sim logic |
-| reset test: outputs unknown after reset | 0 | 0 | | | | sim reset |
+| lane: bits compared at the eight branches, errors | 0 errors in at least 127 | 424, 0 | 424, 0 | 424, 0 | 424, 0 | CI |
+| lane: word bits of branch 0 through the tree and gearbox, errors | 0 errors in at least 15 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | CI |
+| lane: trained codes, VGA / att / CTLE / h1 | | 42 / 1 / 4 / 7 | 48 / 1 / 6 / 12 | 37 / 1 / 4 / 10 | 45 / 1 / 3 / 7 | CI |
+| lane: clock phase from the model, ps | | 9.5 | 19.2 | 16.0 | 1.4 | CI |
+| lane: word latency found by the compare, UI |  | 319.8 | 329.6 | 329.0 | 313.2 | CI |
+| lane: error bits unlike their data bit (dlev 0) | 0 | 0 | 0 | 0 | 0 | CI |
+| lane: eye height at the summer output, mV | at least 60 at slow | 35.4 | 70.5 | 20.5 | 110.9 | CI |
+| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.581 | 0.751 | 0.555 | 0.825 | CI |
+| lane: h0 / h1 at the summer output, mV | | 78 / 4 | 74 / 0 | 67 / 0 | 91 / -6 | CI |
+| model: eye height for the lane's bits, codes and phase, mV | | 135.5 | 110.0 | 116.5 | 132.0 | CI |
+| model against transistors, eye height, % | at most 20 | 283 | 56 | 468 | 19.0 | CI |
+| lane: energy, pJ/bit | at most 12 at tt | 10.57 | 8.89 | 8.91 | 12.56 | CI |
+| lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | CI |
+| lane: latency found by the compare, UI |  | 47.0 | 48.8 | 48.8 | 45.8 | CI |
+| lane: CPU minutes of the transistor run (36.6 ns simulated) |  | 47.6 | 43.8 | 46.5 | 51.8 | CI |
+| model: long-channel eye width at 1e-12, UI (estimate) | at least 0.20 | 0.628 | 0.626 | 0.616 | 0.665 | CI |
+| model: long-channel eye height at 1e-12, mV (estimate) | | 124.9 | 106.1 | 111.6 | 149.2 | CI |
+| model: short-channel eye width at 1e-12, UI (estimate) | stretch: at least 0.6 | 0.824 | 0.803 | 0.809 | 0.840 | CI |
+| model: main-cursor spread, both channels, CTLE ends, 200 and 1000 mVppd, dB | | 28.0 | 27.4 | 28.2 | 28.3 | CI |
+| model: AM-to-PM from its eight cases, ps | | 1.02 | 1.16 | 1.38 | 0.79 | CI |
+| model: CTLE codes whose boost is not above the previous code's | own: 0 | 0 | 0 | 0 | 0 | CI |
+| logic bench: cases, failures | 0 failures | 9, 0 | | | | CI |
+| reset test: outputs unknown after reset | 0 | 0 | | | | CI |
 | VGA gain range, dB | at least 16 | 17.12 | 16.89 | 17.35 | 17.20 | sim vga_gain |
 | VGA non-monotonic steps (64 codes, both att) | 0 | 0 | 0 | 0 | 0 | sim vga_gain |
 | VGA deviation from linear in k, % |  | 2.31 | 1.64 | 3.03 | 2.56 | sim vga_gain |
@@ -68,6 +70,8 @@ Every figure is from the schematic (no block is drawn yet). The lane rows are fr
 | cell operating points that fail without rshunt | own: 0 | 0 | 0 | 0 | 0 | sim dcpath |
 
 The lane figures come from 36.6 ns of simulated time a corner: 424 PRBS7 bits compared at the first CMOS stage of the eight 2 Gb/s branches (53 a branch, from 2 ns after the reset release) and 16 bits of branch 0 through its CMOS tree and the gearbox into the word. Such a run proves no error rate. The eye at the summer output is measured in the same window (about 212 bits a half-rate summer).
+
+The model's statistical eye and bathtub of the long channel at tt (doc/plots/model_eye_long_tt.png, doc/plots/model_bathtub_long_tt.png) and the training trace of `rx_ctrl` on the model, long channel at 800 mVppd (doc/plots/training_trace.png), are drawn by `make model-plots` from the characterisation of `sim model tt` on commit f34e5c0; the trace was redrawn with the RTL of commit ccc68ce from the same characterisation. The model's characterisation leaves some things out, listed in doc/notes/model-characterisation.md: its `dlev` thresholds are static (1.94 mV a code at tt against 1.12 mV clocked), and its AM-to-PM comes from eight cases (1.0 ps at tt against 2.48 ps from the full bench). The lane runs with `dlev` at zero, so the first does not reach the lane's figures.
 
 The channels are the project's own RLGC ladders (channel/rlgc.py): 4.00 dB and 16.00 dB at 8 GHz in ngspice `.ac`, checked by tests/test_channel.py. Their loss is plotted in doc/plots/channel_loss.png. No compliance with a standard is claimed.
 
@@ -104,6 +108,4 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-In the CI run on a clean clone of commit 7d770c7 (`bash .ci/run` with an empty HOME and CI=true, 8 cores) the whole CI took 3008 s (50 minutes) and 347 CPU minutes. pytest passed 182 tests, and signoff ended in `SIGNOFF OPEN`: every failing row stands on the pending list. The lane took 42 to 48 CPU minutes a corner for 36.6 ns of simulated time, with the four corners running side by side with the other benches. That is about 70 CPU s a simulated ns, and over the 30-minute aim. The front end and the DFE alone cost about 11 CPU s a ns, so the demux, the eleven c2c and the CMOS tree take most of it, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The bench's `minutes` is 75, about 1.5 times the slowest corner. The errlatch bench takes about 13 CPU minutes a corner, oplimit 3 to 5, and the other block benches 1 to 3.
-
-
+In the CI run on a clean clone of commit 66155c8 (`bash .ci/run` with an empty HOME and CI=true, 8 cores) the whole CI took 4034 s (67 minutes) and 432 CPU minutes. pytest passed 299 tests, signoff ended in `SIGNOFF OPEN` (every failing row stands on the pending list), and all three planted faults were caught (the VGA's lost Ix, the CTLE capacitor on one emitter, the h1 sign). The lane bench now characterises the blocks (3.8 to 5.2 CPU minutes) and trains `rx_ctrl` on the model (about 10 CPU s) before the transistor run, which took 44 to 52 CPU minutes a corner for 36.6 ns of simulated time with the four corners running side by side with the other benches. That is over the 30-minute aim, and the lane's four corners set the CI's wall time. The front end and the DFE alone cost about 11 CPU s a ns, so the demux, the eleven c2c and the CMOS tree take most of it, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The bench's `minutes` is 90. The model bench takes 4 to 5 CPU minutes a corner, the logic bench about 5 at tt, the errlatch bench about 13 a corner, oplimit 3 to 5, and the other block benches 1 to 3.
