@@ -37,7 +37,7 @@ Findings on the plan
        The logic flips ``att`` and jumps to the equal-gain code when the fine code rails.
      - ``vga_gain`` prints ``att_step_db``. The logic bench runs the long channel at 200, 800
        and 1000 mVppd and the short one at 200 and 1000 mVppd: all five reach READY without
-       ``railed`` (``sim logic`` on commit 90f9fb3). The model prints the main-cursor spread,
+       ``railed`` (CI run of commit 66155c8). The model prints the main-cursor spread,
        28.0 dB at tt against the 26.6 dB of fine range and ``att`` step, so ``rx_ctrl`` also
        backs its error-latch target off when a pass rails with no ``att`` step left (the long
        channel at 200 mVppd ends at ``dlev`` 32), and takes a large swing on the taps below
@@ -49,8 +49,8 @@ Findings on the plan
      - Two AGC passes at the middle boost on run (111) and isolated (010) error samples. The
        gain difference measures loss at Nyquist against DC.
      - Logic bench: PICK lands on the model's best CTLE code on the long channel at 200, 800
-       and 1000 mVppd (code 4) and on the short one at 200 and 1000 mVppd (code 0), ``sim
-       logic`` on commit 90f9fb3.
+       and 1000 mVppd (code 4) and on the short one at 200 and 1000 mVppd (code 0), in the CI
+       run of commit 66155c8.
    * - R4
      - high
      - Error bits held 500 ps by ``err_retime`` enter the 250 MHz logic directly, so the capture
@@ -67,7 +67,7 @@ Findings on the plan
      - CAL sets ``mute`` and zeroes h1 and ``dlev`` by steering their currents to dummies.
      - ``offset`` runs with the CTLE muted and h1 and ``dlev`` at zero. The logic bench's
        retrain case, from READY with data running, ends in READY with every trim within one
-       step of the first calibration (``sim logic`` on commit 90f9fb3).
+       step of the first calibration (CI run of commit 66155c8).
    * - R6
      - high
      - Every CML latch at cold: data CM VCC - 0.2 V and a clock one Vbe lower leave 0.19 to
@@ -309,7 +309,7 @@ the second waits for the flow.
      - The VGA loop keeps running during the DFE state, together with the h1 loop.
      - Logic bench case ``h1_from_both_gains``: from VGA codes 4 and 60 the long channel at
        800 mVppd ends at h1 code 8 both times, against 7 from the model's first postcursor
-       (``sim logic`` on commit 90f9fb3).
+       (CI run of commit 66155c8).
    * - S2
      - high
      - The tree's outputs and ``rx_ctrl`` both on the rising edge of ``clk_250``: the clock-tree
@@ -324,5 +324,5 @@ the second waits for the flow.
        write from ``word_clk`` has no defined setup or hold.
      - The register port is synchronous to ``word_clk``, one access per cycle.
      - Logic bench case ``registers``: writes in consecutive ``word_clk`` cycles each land once,
-       and one retrain write gives exactly one retrain (``sim logic`` on commit 90f9fb3). The
+       and one retrain write gives exactly one retrain (CI run of commit 66155c8). The
        flow's constraints on the port wait for the flow.

@@ -506,7 +506,7 @@ input, h1 taken off on the decided previous bit, and latch offsets from a fixed 
 seeded draws at 8.5 mV rms. Each case has its own pass rule from the model. A case that
 fails stays in and is listed.
 
-.. list-table:: Logic bench, ``sim logic`` on commit 90f9fb3 (tt characterisation)
+.. list-table:: Logic bench in the CI run of commit 66155c8 (tt characterisation)
    :header-rows: 1
 
    * - case
