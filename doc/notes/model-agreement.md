@@ -20,6 +20,8 @@ With that change every corner trains to `att` 1 (VGA codes 37 to 48) and carries
 
 The compare window starts 2 ns after the reset release, about 10 ns after the supplies rise. At tt and cold the summer output is still settling through the first quarter of it, and its lowest one and highest zero come from there. The fitted cursors are close to the model's pulse: a precursor of 9.5 against 8.1 mV and a main cursor of 79 against 90 mV at tt, 67 against 86 mV at cold, 91 against 96 mV at fast. The lane carries its bits regardless, because the latches see the eye at each instant and not the worst over the whole window.
 
+One lead, read from the CI run of commit 66155c8 at tt: `vterm` (and the pads' common mode with it) averages 1.7150 V from 8 to 10 ns, 1.7026 V from 10 to 14 ns and 1.7000 V from 14 ns on, so the front end's operating point is still moving as the window opens at 10.06 ns. The summer outputs' common mode moves by about 1 mV over the same time.
+
 The next attempt belongs with the corners, where the lane's start and run time are taken up: find what settles (the bias and DAC currents after the release, or the thermal nodes of the npn13G2 after the power-up) and either let it settle before the window or measure the eye where it has.
 
     signoff sim signoff/lane.toml lane --corner tt --out build/lane3-tt
