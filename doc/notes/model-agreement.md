@@ -22,6 +22,17 @@ The compare window starts 2 ns after the reset release, about 10 ns after the su
 
 One lead, read from the CI run of commit 66155c8 at tt: `vterm` (and the pads' common mode with it) averages 1.7150 V from 8 to 10 ns, 1.7026 V from 10 to 14 ns and 1.7000 V from 14 ns on, so the front end's operating point is still moving as the window opens at 10.06 ns. The summer outputs' common mode moves by about 1 mV over the same time.
 
+Reading the same waveforms again with the eye measured from later starts (measure/lane.py's `summer_eye` on the CI run's tables, nothing rerun) shows the settling directly. The eye window of the bench opens 2 ns after the reset release:
+
+| corner | from 2 ns after release | from 6 ns | from 10 ns | model |
+|---|---|---|---|---|
+| tt | 35.4 mV | 82.6 mV | 113.9 mV | 135.5 mV |
+| slow | 70.5 mV | 84.5 mV | 92.8 mV | 110.0 mV |
+| cold | 20.5 mV | 37.5 mV | 86.0 mV | 116.5 mV |
+| fast | 110.9 mV | 112.1 mV | 112.1 mV | 132.0 mV |
+
+From 10 ns after the release the model is 16% to 26% above the transistors. A later window also holds fewer bits, and so fewer of the worst patterns, which flatters the transistors a little. The bench's window is not changed here, because the summer-eye rows use it too.
+
 The next attempt belongs with the corners, where the lane's start and run time are taken up: find what settles (the bias and DAC currents after the release, or the thermal nodes of the npn13G2 after the power-up) and either let it settle before the window or measure the eye where it has.
 
     signoff sim signoff/lane.toml lane --corner tt --out build/lane3-tt
