@@ -16,24 +16,7 @@ class MeasureError(Exception):
 
 def read_complex(path):
     """Rows of (freq, re, im) from a wrdata file of one complex vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if number == 1 and not _is_number(words[0]):
-            continue
-        if len(words) != 3 or not all(_is_number(word) for word in words):
-            raise MeasureError(f"{path}:{number}: not three numbers: {line.strip()}")
-        rows.append([float(word) for word in words])
-    if not rows:
-        raise MeasureError(f"{path}: no rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: nan or inf")
+    data = read_real(path, 3)
     freq = data[:, 0]
     expected = FREQ_STEP_HZ * np.arange(1, FREQ_POINTS + 1)
     if len(freq) != FREQ_POINTS or np.max(np.abs(freq - expected)) > 1e-6 * FREQ_STEP_HZ:
