@@ -312,14 +312,12 @@ module rx_ctrl #(
       end
     end else if (vga_total <= -vga_limit) begin
       vga_stepped = 1'b1;
+      // att_floor is unsigned, so code 0 at att 0 always goes to the taps
       if (!att && vga_code <= att_floor) begin
         att_next = 1'b1;
         vga_next = jump_to_att1;
       end else if (vga_code != 6'd0) begin
         vga_next = vga_code - 6'd1;
-      end else if (!att) begin
-        att_next = 1'b1;
-        vga_next = jump_to_att1;
       end else begin
         rail_low = 1'b1;
       end
