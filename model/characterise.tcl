@@ -472,35 +472,41 @@ proc char::dfe {cm} {
     close $fh
 }
 
-# CLOCK
-# The bench clock as in the lane, into clk_rx with the lane's loads on ckp and ckn: the DFE
-# latches and the demux stages, dividers and error retimers of rx_demux. The data are held.
-# The source starts at a crossing, so the coupling capacitors hold no differential charge.
-proc char::clock {cm} {
+# BENCH CLOCK
+# The lane's bench clock from a crossing at t = 0, so the coupling capacitors hold no
+# differential charge, then a crossing every UI from 55 ps on.
+proc char::bench_clock {crossings} {
     variable clock_swing
     set s $clock_swing
     set points [list 0 0 7.5p $s]
-    for {set k 0} {$k < 6} {incr k} {
+    for {set k 0} {$k < $crossings} {incr k} {
         set t [expr {55.0 + $k * 62.5}]
         set level [expr {$k % 2 ? $s : -$s}]
         lappend points [format %.1fp $t] [expr {-$level}] [format %.1fp [expr {$t + 15.0}]] $level
     }
     set negative {}
     foreach {t v} $points { lappend negative $t [expr {-$v}] }
-    set deck "[char::header {clock receiver delay with the lane's clock loads}]
-
-* DATA HELD
-vip inp 0 [expr {$cm + 0.05}]
-vin inn 0 [expr {$cm - 0.05}]
-
-* BENCH CLOCK
+    return "* BENCH CLOCK
 * 50 ohm a side, AC-coupled, 15 ps edges
 vcp cs_p 0 pwl([join $points { }])
 vcn cs_n 0 pwl([join $negative { }])
 rcp cs_p cr_p 50
 rcn cs_n cr_n 50
 ccp cr_p clkp 100n
-ccn cr_n clkn 100n
+ccn cr_n clkn 100n"
+}
+
+# CLOCK
+# The bench clock as in the lane, into clk_rx with the lane's loads on ckp and ckn: the DFE
+# latches and the demux stages, dividers and error retimers of rx_demux. The data are held.
+proc char::clock {cm} {
+    set deck "[char::header {clock receiver delay with the lane's clock loads}]
+
+* DATA HELD
+vip inp 0 [expr {$cm + 0.05}]
+vin inn 0 [expr {$cm - 0.05}]
+
+[char::bench_clock 6]
 
 * CODES
 vtz tz 0 0
@@ -550,21 +556,11 @@ echo \"clock_delay_ps = \$&delay_ps\"
 # effective sampling instant. The clock is the lane's bench clock into rx_dfe alone, without
 # the demux loads, and every offset is taken from this deck's own clock crossing.
 proc char::aperture {cm clock_delay} {
-    variable clock_swing
     variable aperture_input
     variable aperture_first
     variable aperture_step
     variable aperture_periods
-    set s $clock_swing
     set periods [expr {$aperture_periods + 2}]
-    set points [list 0 0 7.5p $s]
-    for {set k 0} {$k < 2 * $periods + 1} {incr k} {
-        set t [expr {55.0 + $k * 62.5}]
-        set level [expr {$k % 2 ? $s : -$s}]
-        lappend points [format %.1fp $t] [expr {-$level}] [format %.1fp [expr {$t + 15.0}]] $level
-    }
-    set negative {}
-    foreach {t v} $points { lappend negative $t [expr {-$v}] }
 
     # input steps, 15 ps edges centred on the step time, low again 45 ps after the decision
     set low [expr {-$aperture_input}]
@@ -585,14 +581,7 @@ vd dd 0 pwl([join $data { }])
 eip inp cm dd 0 0.5
 ein inn cm dd 0 -0.5
 
-* BENCH CLOCK
-* 50 ohm a side, AC-coupled, 15 ps edges
-vcp cs_p 0 pwl([join $points { }])
-vcn cs_n 0 pwl([join $negative { }])
-rcp cs_p cr_p 50
-rcn cs_n cr_n 50
-ccp cr_p clkp 100n
-ccn cr_n clkn 100n
+[char::bench_clock [expr {2 * $periods + 1}]]
 
 * CODES
 vtz tz 0 0
