@@ -31,15 +31,24 @@ capacitors, so they carry differential current only and
 a fast edge cannot draw more than both tails from one
 load; grounded plates let it reach 10 mA, and the input
 pair went 0.68 V forward at fast} -1000 -60 0 0 0.2 0.2 {}
-T {10k over 50k: the gate follows the plates, so the channel adds no
-common-mode capacitance; it sits at 0.83 vdd because the plates rise
-0.2 V on a full edge and the gate must stay under 1.32 V} -1000 520 0 0 0.2 0.2 {}
+T {5k over 25k: the gate follows the plates on an edge, so the channel adds
+no common-mode capacitance; it sits at 0.83 vdd because the plates rise
+0.2 V on a full edge and the gate must stay under 1.32 V. 10k over 50k
+took 3 ns to recover from the dip that the falling plates give the gate
+at power-up, and the boost at slow settled 0.5 ns later} -1000 850 0 0 0.2 0.2 {}
 T {30u: as much series resistance as the
-two grounded 60u switches it replaces} -1000 600 0 0 0.2 0.2 {}
+two grounded 60u switches it replaces} -1000 970 0 0 0.2 0.2 {}
 T {20 kohm holds the plates of an open bit at
 ground; a MOS keeper with its gate at vdd saw
-1.39 V when an open plate swung below ground} -640 640 0 0 0.2 0.2 {}
+1.39 V when an open plate swung below ground} -640 1010 0 0 0.2 0.2 {}
 T {sets code 0 near 2 dB} -90 240 0 0 0.2 0.2 {}
+T {BANK KEEPERS} -1000 500 0 0 0.4 0.4 {}
+T {1u/0.5u, as many as the bit's capacitors, gates on the bit's gate node:
+they hold an on bit's plates at vss. The emitters lift the plates about 1 V
+at power-up, and with the 20 kohm alone the boost at code 4 took 37 ns
+to settle. About 500 ohm a plate at bit 2 against 6 ohm of switch; the
+common-mode current they pass on a full edge still takes the overload case
+from 0.26 to 0.35 V forward at fast, and 0.15u/0.13u settled too late at slow} -1000 680 0 0 0.2 0.2 {}
 T {TAIL KEEPERS} 60 500 0 0 0.4 0.4 {}
 T {well under 1 uA through an off pair, so
 its nodes have a DC path; mute rejection
@@ -103,8 +112,8 @@ C {devices/lab_pin.sym} -60 460 0 1 {name=l22 lab=e2}
 C {sg13g2_pr/cap_cmim.sym} -300 170 0 0 {name=C1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -300 430 2 0 {name=C4 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 300 0 0 {name=M8 model=sg13_lv_nmos w=30u l=0.13u ng=2 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -390 300 1 0 {name=R11 w=0.5u l=19u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -360 270 2 0 {name=R14 w=0.5u l=95u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -390 300 1 0 {name=R11 w=0.5u l=9.5u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -360 270 2 0 {name=R14 w=0.5u l=47.5u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -360 240 1 0 {name=l94 lab=vss}
 C {devices/lab_pin.sym} -280 300 0 1 {name=l23 lab=vss}
 C {devices/lab_wire.sym} -340 300 0 0 {name=l91 lab=g0}
@@ -117,8 +126,8 @@ C {devices/lab_pin.sym} -200 430 3 0 {name=l31 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -620 170 0 0 {name=C2 model=cap_cmim w=12u l=12u m=2 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -620 430 2 0 {name=C5 model=cap_cmim w=12u l=12u m=2 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 300 0 0 {name=M9 model=sg13_lv_nmos w=30u l=0.13u ng=2 m=2 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -710 300 1 0 {name=R12 w=0.5u l=19u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -680 270 2 0 {name=R15 w=0.5u l=95u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -710 300 1 0 {name=R12 w=0.5u l=9.5u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -680 270 2 0 {name=R15 w=0.5u l=47.5u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -680 240 1 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} -600 300 0 1 {name=l32 lab=vss}
 C {devices/lab_wire.sym} -660 300 0 0 {name=l92 lab=g1}
@@ -131,8 +140,8 @@ C {devices/lab_pin.sym} -520 430 3 0 {name=l78 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -940 170 0 0 {name=C3 model=cap_cmim w=12u l=12u m=4 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -940 430 2 0 {name=C6 model=cap_cmim w=12u l=12u m=4 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -960 300 0 0 {name=M10 model=sg13_lv_nmos w=30u l=0.13u ng=2 m=4 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -1030 300 1 0 {name=R13 w=0.5u l=19u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -1000 270 2 0 {name=R16 w=0.5u l=95u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -1030 300 1 0 {name=R13 w=0.5u l=9.5u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -1000 270 2 0 {name=R16 w=0.5u l=47.5u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1000 240 1 0 {name=l96 lab=vss}
 C {devices/lab_pin.sym} -920 300 0 1 {name=l79 lab=vss}
 C {devices/lab_wire.sym} -980 300 0 0 {name=l93 lab=g2}
@@ -142,6 +151,36 @@ C {sg13g2_pr/rppd.sym} -840 260 0 0 {name=R21 w=0.5u l=38u model=rppd body=vss b
 C {sg13g2_pr/rppd.sym} -840 400 0 0 {name=R22 w=0.5u l=38u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -840 290 3 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} -840 430 3 0 {name=l87 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -960 600 0 0 {name=M11 model=sg13_lv_nmos w=1u l=0.5u ng=1 m=4 spiceprefix=X}
+C {devices/lab_pin.sym} -940 550 1 0 {name=l102 lab=sw1_2}
+C {devices/lab_pin.sym} -980 600 0 0 {name=l103 lab=g2}
+C {devices/lab_pin.sym} -940 630 3 0 {name=l104 lab=vss}
+C {devices/lab_pin.sym} -920 600 0 1 {name=l105 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 600 0 0 {name=M12 model=sg13_lv_nmos w=1u l=0.5u ng=1 m=4 spiceprefix=X}
+C {devices/lab_pin.sym} -780 550 1 0 {name=l106 lab=sw2_2}
+C {devices/lab_pin.sym} -820 600 0 0 {name=l107 lab=g2}
+C {devices/lab_pin.sym} -780 630 3 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} -760 600 0 1 {name=l109 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 600 0 0 {name=M13 model=sg13_lv_nmos w=1u l=0.5u ng=1 m=2 spiceprefix=X}
+C {devices/lab_pin.sym} -620 550 1 0 {name=l110 lab=sw1_1}
+C {devices/lab_pin.sym} -660 600 0 0 {name=l111 lab=g1}
+C {devices/lab_pin.sym} -620 630 3 0 {name=l112 lab=vss}
+C {devices/lab_pin.sym} -600 600 0 1 {name=l113 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 600 0 0 {name=M14 model=sg13_lv_nmos w=1u l=0.5u ng=1 m=2 spiceprefix=X}
+C {devices/lab_pin.sym} -460 550 1 0 {name=l114 lab=sw2_1}
+C {devices/lab_pin.sym} -500 600 0 0 {name=l115 lab=g1}
+C {devices/lab_pin.sym} -460 630 3 0 {name=l116 lab=vss}
+C {devices/lab_pin.sym} -440 600 0 1 {name=l117 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 600 0 0 {name=M15 model=sg13_lv_nmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 550 1 0 {name=l118 lab=sw1_0}
+C {devices/lab_pin.sym} -340 600 0 0 {name=l119 lab=g0}
+C {devices/lab_pin.sym} -300 630 3 0 {name=l120 lab=vss}
+C {devices/lab_pin.sym} -280 600 0 1 {name=l121 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 600 0 0 {name=M16 model=sg13_lv_nmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -140 550 1 0 {name=l122 lab=sw2_0}
+C {devices/lab_pin.sym} -180 600 0 0 {name=l123 lab=g0}
+C {devices/lab_pin.sym} -140 630 3 0 {name=l124 lab=vss}
+C {devices/lab_pin.sym} -120 600 0 1 {name=l125 lab=vss}
 C {sg13g2_pr/rppd.sym} 920 -200 3 0 {name=R6 w=0.5u l=19.2u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1080 -200 1 0 {name=R7 w=0.5u l=19.2u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 890 -200 0 0 {name=l40 lab=inp}
@@ -278,6 +317,18 @@ N -940 370 -840 370 {lab=sw2_2}
 N -940 300 -920 300 {lab=vss}
 N -1000 300 -980 300 {lab=#net3}
 N -1080 300 -1060 300 {lab=c2}
+N -940 550 -940 570 {lab=sw1_2}
+N -940 600 -920 600 {lab=vss}
+N -780 550 -780 570 {lab=sw2_2}
+N -780 600 -760 600 {lab=vss}
+N -620 550 -620 570 {lab=sw1_1}
+N -620 600 -600 600 {lab=vss}
+N -460 550 -460 570 {lab=sw2_1}
+N -460 600 -440 600 {lab=vss}
+N -300 550 -300 570 {lab=sw1_0}
+N -300 600 -280 600 {lab=vss}
+N -140 550 -140 570 {lab=sw2_0}
+N -140 600 -120 600 {lab=vss}
 N 950 -200 1000 -200 {lab=dcm}
 N 1000 -200 1050 -200 {lab=dcm}
 N 1000 -200 1000 0 {lab=dcm}
