@@ -43,7 +43,42 @@ Quick figures come from build/errlat/dyn.sh, which bisects the level of the deci
 
 The committed circuit is therefore the one described above, unchanged. Attempt 7 is the best circuit we found, and attempt 6 alone meets the held level at slow. Both stop at fast in the same way, while the unchanged latch runs every code there. Each of attempts 5 and 6 alone ran code 0 at fast without the fault (build/errlat/fx), so the fault depends on the code and on the ramp rather than on one of the changes. It looks like the VBIC NaN inside one Newton iterate that was met before on regenerating latches, and we could not trace it in the time left. Both changes also add load to the clock lines (twice the base capacitance of Q1 and Q2, and 40 fF behind 300 ohm on each line of each error latch), which the clock bench would have to confirm. Three attempts on the range have been recorded, so the range row stays at its present figure.
 
-The range cannot be met inside this block within the headroom rules. The static threshold at full code is bounded by about 0.7 times the tail current times R3, because the pair must still be able to carry `dlev` in its `qp` half. The same product is the drop of `lt` below the track emitters when the data steer the pair fully, and it sets the forward base-collector voltage of Q1 (0.36 V at fast, state s1 of oplimit). The `qp` low level in track at full code sets that of Q5 to Q11, which at 0.379 V are already the worst devices of oplimit at fast. Attempt 2 needs about 0.2 V more on both. Reaching 2.5 mV per code at slow needs about twice the present product, even with the delay of attempt 5, so the summer output level, the clock high level or the latch's load level would have to move by about 0.15 to 0.2 V, outside this block.
+With `dlev` on `eb`, the range cannot be met inside this block within the headroom rules. The static threshold at full code is bounded by about 0.7 times the tail current times R3, because the pair must still be able to carry `dlev` in its `qp` half. The same product is the drop of `lt` below the track emitters when the data steer the pair fully, and it sets the forward base-collector voltage of Q1 (0.36 V at fast, state s1 of oplimit). The `qp` low level in track at full code sets that of Q5 to Q11, which at 0.379 V are already the worst devices of oplimit at fast. Attempt 2 needs about 0.2 V more on both. Reaching 2.5 mV per code at slow needs about twice the present product, even with the delay of attempt 5, so the summer output level, the clock high level or the latch's load level would have to move by about 0.15 to 0.2 V, outside this block.
+
+## Threshold pair into the outputs
+
+We then tried the threshold pair of the plan. Q18 keeps `idlev` as its own tail, but its collector goes to `qp` through a cascode Q23 (node `tq`) instead of to `eb`, so the track pair no longer carries `dlev` in one half. Q19 and the diode Q21 are unchanged, so `dlev` still flows from `top` in hold and the held levels stay symmetric. Q22 is removed. Q24, an off copy of Q23 with its emitter tied to its base, loads `qn` and `dp` as Q23 loads `qp` and `dn`.
+
+Q23's base was first tied to `top`. Q18 then keeps about 0.1 V forward base-collector at tt, but Q23 itself sees the whole R4 drop in track at full code (about 0.36 V at tt), 0.08 V more than Q5 to Q11 see with their base on `dn`. With the base on `dn`, Q23 sees exactly what Q5 to Q11 see, and `tq` sits one Vbe under `dn`, near where `eb` sat. In the operating points of the slow runs (q/b_v10_slow) Q18 has at most 0.28 V forward base-collector. Unlike `eb`, however, `tq` follows `dn` down by half the differential input while Q18 conducts, so a large one raises Q18's forward base-collector voltage by as much (0.38 V for a 200 mV one at slow, estimated). The bench's own Q18 figures still probe `eb`, so this must come from oplimit, which was not run on these variants.
+
+The static threshold gains the Vbe difference of the track pair, which is no longer balanced at the threshold. It is R3 times `dlev` plus 2 Vt atanh(`dlev` / tail), for the same drop of `lt`. At code 63 it is 161.4 mV at tt and 172.8 mV at slow, against 124.4 mV with `dlev` on `eb` (q/run_v8a_tt, q/run_v8a_slow and q/run_v0_tt below). If the latch decided on the static threshold, that would be 2.56 to 2.74 mV a code.
+
+The latch decides elsewhere, and where depends on how long `dlev` stays on `qp` after Q1 lets go of the track pair:
+
+- Without a delay the decided threshold is 64 to 69% of the static one at code 63 (attempt 8).
+- A base delay on Q18 and Q19 buys reach, but the threshold bends up with the code (attempt 9). A degenerated pair at a fixed input keeps its differential current while its tail falls, until the tail reaches that current. `dlev` should therefore leave `qp` when the falling track current reaches `dlev`, which is earlier in the edge at a larger code, so a delay that is right at small codes is too long at large ones.
+- A capacitor on `tq` keeps Q23 conducting after Q18 lets go, with a charge that grows only logarithmically with `dlev`. It bends the threshold the other way and keeps it within the linearity row at tt and slow (attempt 11). The current that stays on `qp` early in the hold, however, works against a one that is still regenerating from a small difference, and at slow a near one is then held at 87 to 104 mV against the 139 mV that err_retime needs.
+- Every variant needs Q1 and Q2 at Nx=2 for the held level at slow. With them the fast bench of attempt 10 again stops with "timestep too small" in three of its eighteen ramps, as in attempts 6 and 7, while that of attempt 12 runs every code.
+
+So far every variant that reaches 2.5 mV a code either misses the linearity row or holds a near one too low at slow. Without a delay (attempt 12) the slope is 1.4 to 1.8 mV a code, and both rows are still just missed when all nine codes are run.
+
+### Bench for these attempts
+
+Attempts 10 to 12 ran a copy of benches/errlatch.sp (build/h5/errlatch.a8.sp) with wider ramps. It sweeps the static threshold to 0.4 V, runs the coarse ramp up to 1.5 times the static threshold plus 30 mV, and places the sure one 50 mV above the ramp (at least 150 mV). It also looks for the coarse flip only while the clock is in the upper half of its hold level. In track the output follows the static threshold, which lies below the decided one when `dlev` stays on `qp`, and without the gate the coarse flip of code 48 in q/b_v8k_tt was found about 10 mV low and its fine ramp did not bracket the threshold. The q/b_* runs of attempts 9 and 10 had the wider ramps but not yet the gate. The committed bench is unchanged, because the committed circuit does not need these changes.
+
+### Attempts 8 to 12
+
+Folders are under build/h5/. Folders named q/run_* come from a quick deck (q/run.sh) that runs only the coarse ramps of the bench, 16 decisions between 0.2 and 1.5 times the static threshold, so those thresholds are good to about 15 mV. Folders named q/b_* run the bench itself on a hand-written netlist of the variant at a subset of codes (q/runb.sh), and a8-errlatch-* are `signoff sim signoff/lane.toml errlatch --corner C` on the drawn circuit (build/h5/cml_latch.a8.sch). The q/b_* figures are the bench's own figures over the codes that were run.
+
+| attempt | change | figures | outcome |
+|---|---|---|---|
+| 8 | `dlev` into `qp` through Q23, base on `top` (v8a) or on `dn` (v8b), no delay | decided threshold at code 0 / 32 / 63: v8a tt 2 / 51 / 103 mV (q/run_v8a_tt), v8a slow 2 / 48 / 97 mV (q/run_v8a_slow), v8b tt 1 / 51 / 111 mV (q/run_v8b_tt), against 2 / 33 / 74 mV for the committed circuit (q/run_v0_tt) | range missed, 1.5 to 1.8 mV a code |
+| 9 | attempt 8 (v8b) with Q18 and Q19 driven through a base resistor: 150 ohm (v8f), 300 ohm (v8d), 300 ohm and 13 fF (v8g), 300 ohm and 40 fF (v8c) | v8d tt: slope 2.18 mV a code, linearity 5.15 mV (q/b_v8d_tt, codes 0 to 63 by 16). v8d slow: 1.99, 4.69 mV, level margin -19.2 mV (q/b_v8d_slow, codes 0, 32, 63). v8g tt: 2.81, 8.32 mV (q/b_v8g_tt). v8c tt: 95 mV at code 32 and 246 mV at code 63 (q/run_v8c_tt). v8d with Q1 and Q2 at Nx=2, fast: 2.40, 9.15 mV (q/b_v8d2_fast, codes 0, 32, 63) | rejected, the threshold bends up with the code |
+| 10 | v8d with 63 fF (cap_cmim 6.5/6.5 um) from `tq` to vss and Q1 and Q2 at Nx=2, drawn (v8k) | slow: slope 3.29 mV a code, linearity 9.95 mV, code 0 at 0.92 mV, monotonic, near one / zero held at 87.3 / 127.0 mV against a need of 138.8 mV (margin -51.6 mV), Q3 collector-emitter at least 0.569 V (a8-errlatch-slow). Fast: the ramps of codes 24, 40 and 63 after sure ones stopped with "timestep too small", no figures (a8-errlatch-fast). tt without Nx=2: 1, 49, 94 mV at codes 0, 16, 32 and 202 mV at code 63 after sure ones (q/b_v8k_tt, code 48 not bracketed by the ungated coarse ramp) | withdrawn, held level at slow, linearity, and the fast bench does not run |
+| 11 | attempt 10 without the base resistors, so only the `tq` capacitor delays `dlev` (v9a) | tt: slope 2.81 mV a code, linearity 3.81 mV, code 0 at 1.19 mV, margin +57.3 mV (q/b_v9a_tt). Slow: 2.82, 2.36 mV, 0.92 mV, near one held at 103.6 mV, margin -35.3 mV (q/b_v9a_slow). Codes 0 to 63 by 16 | withdrawn, held level at slow |
+| 12 | attempt 8 (v8b) with Q1 and Q2 at Nx=2, no delay (v10) | codes 0 to 63 by 8 at slow and fast (two runs each, merged in q/b_v10_slow_all and q/b_v10_fast_all): slow: slope 1.57 mV a code, linearity 3.10 mV, code 0 at 0.19 mV, monotonic, near one / zero held at 149.0 / 134.1 mV against 138.8 mV (margin -4.8 mV). Fast: 1.82 mV a code, linearity 4.04 mV, code 0 at 0.91 mV, margin +104.1 mV, and no "timestep too small" in any ramp. Codes 0 to 63 by 16: tt 1.66 mV a code, linearity 2.16 mV, code 0 at 0.83 mV, margin +72.1 mV (q/b_v10_tt). Cold 1.39 mV a code, 1.89 mV, 0.43 mV, margin +62.7 mV (q/b_v10_cold) | not drawn, held level at slow and linearity at fast just missed |
+
+The committed circuit is still the one with `dlev` on `eb` (build/h5/cml_latch.orig.sch is the copy it was restored from), because no new variant passed every errlatch row at every corner, and none was run through oplimit, dcpath, offset or clock. Attempt 12 comes closest. It misses the held level at slow by 4.8 mV and the linearity at fast by 0.04 mV, and it is the only variant with Q1 and Q2 at Nx=2 whose fast bench ran every code. If it is taken further, it also needs oplimit at cold and fast (Q18 with `tq` following `dn`, see above), dcpath (`tq` has no DC path at code 0 other than Q23's base-emitter junction), offset and clock (the Nx=2 clock pair adds clock load).
 
 ## Figures
 
@@ -65,6 +100,6 @@ The threshold bends up slightly with the code, because the edge takes a smaller 
 
 ## Open
 
-- Range. At 0.92 to 1.30 mV per code the threshold reaches 58 to 82 mV at code 63, so the planned 120 mV at code 48 is out of reach. The delay of attempt 5 brings the slope to 1.33 to 1.66 mV per code once the fault at fast is found. The rest needs about 0.15 to 0.2 V more headroom between the summer output, the clock high level and the latch loads.
-- Held level at slow. A decision 5 mV from the threshold holds 132 mV at the end of the hold phase at slow, against the 139 mV at which err_retime's slave steers 95% of its tail. Q1 and Q2 at Nx=2 (attempt 6) give a margin of +9.3 mV, once their fault at fast is found.
+- Range. At 0.92 to 1.30 mV per code the threshold reaches 58 to 82 mV at code 63, so the planned 120 mV at code 48 is out of reach. The delay of attempt 5 brings the slope to 1.33 to 1.66 mV per code once the fault at fast is found. With `dlev` on `eb` the rest needs about 0.15 to 0.2 V more headroom between the summer output, the clock high level and the latch loads. With `dlev` into `qp` (attempts 8 to 12) the static threshold reaches 161 to 173 mV at code 63 in the present headroom, but the decided threshold reaches 2.5 mV a code only when `dlev` stays on `qp` into the hold, which so far either bends the threshold past the linearity row or lowers a near one at slow below what err_retime needs.
+- Held level at slow. A decision 5 mV from the threshold holds 132 mV at the end of the hold phase at slow, against the 139 mV at which err_retime's slave steers 95% of its tail. Q1 and Q2 at Nx=2 (attempt 6) give a margin of +9.3 mV, once their fault at fast is found. With the threshold pair of attempt 12 the margin is -4.8 mV.
 - Cold headroom of the tail. With the clock parked high, Q3's collector (`lc`) sits at 0.49 V and its base at 0.97 V at cold, 0.47 V forward base-collector, over the 0.4 V rule (build/dac/idac_op.sp). The clock high level from `clk_rx` (VCC - 1.0 V + 0.1 V) is too low for the cold Vbe. Its collector-emitter voltage at the clock crossing is still 0.37 V. Attempt 6 lifts `lc` by about 30 mV.
