@@ -10,6 +10,14 @@ adapts the VGA and the first DFE tap until the lane is ready. The VGA and h1 loo
 running in READY. A PRBS7 checker on the 64-bit word and a register block on ``word_clk``
 complete the design. All of it runs on ``clk_250`` except the register block.
 
+The reset value of every register, and the settle wait ``SETTLE_CYCLES``, are set in the
+package ``rtl/rx_ctrl_pkg.sv``, one ``localparam int NAME = VALUE;`` a line in plain
+decimal. ``rx_ctrl`` imports it, so every compile of ``rx_ctrl`` (the logic bench, the
+reset bench, the training of the lane bench, and any lint or synthesis run) lists the
+package first. The model (``model/defaults.py``) and the logic bench read the same lines,
+so the model picks its codes by the same rules and the bench checks the reset values
+against them.
+
 The logic bench closes these loops around the statistical model and shows the adaptation
 and register rules below. The input timing of the clocking rules waits for the flow.
 
@@ -181,9 +189,23 @@ PRBS7 checker
 
 The checker predicts each bit of the word from the bits 6 and 7 before it
 (x^7 + x^6 + 1), across word boundaries, so it needs no seed. One wrong bit gives three
-mismatches. The lock bit is set after four words without a mismatch and cleared by a word
-with more than 8. Mismatches are added to the saturating ``prbs_errors`` count only while
-locked, and a word that drops the lock is not counted. A write to ``prbs_errors`` clears it.
+mismatches.
+
+A run of zeros predicts itself, so the prediction alone would pass a dead lane. PRBS7 never
+has more than six zeros in a row, and the checker marks every bit that ends a run of seven
+zeros as an error. A position that is mismatched or marked counts once. The rules are:
+
+- a word with no mismatch and no marked bit is clean, and four clean words in a row set the
+  lock bit;
+- while unlocked, any other word starts the count of clean words again;
+- while locked, a word with a marked bit adds its errors to ``prbs_errors`` and clears the
+  lock, so a lane whose data turn to zeros counts the word in which the zeros first reach
+  seven in a row (58 errors or more when the zeros start with a word);
+- while locked, a word with more than 8 mismatches and no marked bit clears the lock and is
+  not counted, and any other word adds its mismatches.
+
+A word of zeros therefore never sets the lock. ``prbs_errors`` saturates at 0xffff, and a
+write to it clears it.
 
 Clocking
 --------
@@ -217,8 +239,8 @@ Adaptation
   gain held after AGC, a first postcursor of 0.25 of the main cursor leaves ones at two
   equally likely levels around ``dlev``, the two h1 updates cancel, and h1 stays near zero.
   Running both loops gives the pair a single settling point.
-- The logic bench checks the final h1 and main cursor against the model's pulse response,
-  starting from both a low and a high gain.
+- The logic bench checks the final h1 and the averaged main cursor against the model's
+  pulse response at the final codes, starting from both a low and a high gain.
 
 Ports
 -----
@@ -329,7 +351,8 @@ Registers
 ---------
 
 Unlisted addresses read 0 and ignore writes. Gains and thresholds are signed, in 1/8 dB.
-Trims read back as 6-bit two's complement fields.
+Trims read back as 6-bit two's complement fields. The reset column repeats the defaults of
+``rtl/rx_ctrl_pkg.sv``.
 
 .. list-table::
    :header-rows: 1
@@ -394,7 +417,7 @@ Trims read back as 6-bit two's complement fields.
      - [15:0]
      - 0
      - R, W clears
-     - PRBS7 mismatches while locked, saturating
+     - PRBS7 errors while locked, saturating
    * - 0x09
      - back_offs
      - [3:0]
@@ -494,8 +517,9 @@ Icarus, holds ``rstn`` low for five cycles with both clocks and every input runn
 then reads every register address in turn. It prints ``unknown_outputs``, the number of
 output bits that were X or Z at any falling edge of ``clk_250`` in the 600 cycles after
 release. ``tests/faults/rx_ctrl_no_reset.patch`` leaves ``h1_code`` out of the reset and
-must give 10. ``tests/faults/rx_ctrl_h1_sign.patch`` flips the sign of the h1 update for
-the logic bench.
+must give 10. ``tests/test_rx_ctrl_checker.py`` drives the PRBS7 checker directly in Icarus
+(``tests/cases/rx_ctrl_checker_tb.sv``) with zeros from reset, PRBS7, one wrong bit and
+zeros after lock, and also runs it with the zero rule taken out, which must lock on zeros.
 
 The logic bench (``logic/bench.tcl``, bench ``logic``) characterises the blocks at tt with
 ``model/characterise.tcl``, builds the model from them and runs ``rx_ctrl`` in Icarus under
@@ -503,38 +527,113 @@ cocotb (``logic/test_rx_ctrl.py``). Every ``clk_250`` cycle ``model/decide.py`` 
 current codes into the 64 data bits and the two error bits that the latches would decide:
 the pulse response at those codes, a PRBS7 source, 2 mV rms of seeded noise at the summer
 input, h1 taken off on the decided previous bit, and latch offsets from a fixed set of
-seeded draws at 8.5 mV rms. Each case has its own pass rule from the model. A case that
-fails stays in and is listed.
+seeded draws at 8.5 mV rms. The error bits are decided at word slots 2 and 3, the slots of
+``ERR_E_BIT`` and ``ERR_O_BIT``. Each case has its own pass rule from the model. A case
+that fails stays in and is listed.
 
-.. list-table:: Logic bench in the CI run of commit 66155c8 (tt characterisation)
+Every channel case (long channel at 200, 800 and 1000 mVppd, short channel at 200 and
+1000 mVppd, and ``rotated_word``) must meet all of these:
+
+- READY without ``railed``, and still READY 4000 cycles later;
+- ``prbs_lock`` set and ``prbs_errors`` at 0 over the last 2000 of those cycles;
+- the main cursor, averaged over the same 2000 cycles, within one VGA step of the error
+  latch's threshold at the final ``dlev`` code (``Link.agc_target_v``). The sign-sign loop
+  wanders a few codes about its balance point, so a single reading of the code can be two
+  steps off;
+- CTLE within one code of the model's best at the final ``dlev``, and h1 within two codes of
+  the model's tap for the first postcursor at the final VGA, ``att`` and CTLE codes;
+- every trim within one code of the code that cancels the offset drawn into the model;
+- error samples used in both AGC passes, and every sample used in AGC_RUN with decided bits
+  1 1 1 around it and every one in AGC_ISO with 0 1 0 (read from ``qualified`` in the RTL).
+
+.. list-table:: Other cases
    :header-rows: 1
 
    * - case
      - rule
-     - result
-   * - long channel 200, 800, 1000 mVppd; short channel 200, 1000 mVppd
-     - READY without ``railed``, CTLE within one code of the model's best, h1 within two
-       codes of the model's first postcursor
-     - all pass. CTLE 4, 4, 4, 0, 0, equal to the model's. h1 4, 7, 7, 4, 4 against 5, 7,
-       7, 4, 4. ``att`` 0, 1, 1, 0, 1. The long channel at 200 mVppd backs the target off
-       to ``dlev`` 32
    * - ``h1_from_both_gains``
-     - the same h1 within two codes from VGA start codes 4 and 60 (long, 800 mVppd)
-     - pass, h1 8 from both
+     - from VGA start codes 4 and 60 (long, 800 mVppd), h1 within two codes of each other
+       and of the model's tap at each run's own final codes
    * - ``retrain``
-     - retrain from READY with data running, trims within one step of the first calibration
-     - pass, (-4, 13, -1, -16) then (-4, 13, 0, -16)
+     - retrain from READY with data running, both calibrations' trims within one code of
+       each other and of the cancelling codes
    * - ``cal_fail``
-     - a latch offset of 54.9 mV, beyond the 36.6 mV reach of its trim, ends in FAIL with
-       ``cal_fail`` and status 9
-     - pass
+     - a latch offset of 1.5 times the reach of its trim ends in FAIL with ``cal_fail`` and
+       status 9
    * - ``registers``
-     - writes in consecutive ``word_clk`` cycles each land once, one retrain write gives one
-       retrain
-     - pass
+     - reset values equal to ``rtl/rx_ctrl_pkg.sv``, writes in consecutive ``word_clk``
+       cycles each land once, one retrain write gives one retrain
+   * - ``zeros_from_reset``
+     - ``data`` held at zero for 1000 words from reset, and the lock is never set
+   * - ``signal_lost``
+     - long channel at 800 mVppd trained and locked with no error, then 1000 words of zeros:
+       the lock is cleared, ``prbs_errors`` has moved and the lock is not set again
+   * - ``rotated_word``
+     - the long channel at 800 mVppd with the noise and offsets of ``long_800``, but the
+       PRBS7 sequence starts at its bit 3 in word slot 0, so the data and the paired error
+       bits sit at other positions of the sequence. It follows the channel case rules
 
-The bench printed ``cases = 9`` and ``failures = 0``. ``tests/faults/rx_ctrl_h1_sign.patch``
-is a planted fault of the configuration and must make it fail.
+The bench prints one line a case with its figures, then ``cases = N`` and ``failures = N``.
+``tests/faults/rx_ctrl_h1_sign.patch`` is a planted fault of the configuration and must
+make it fail.
+
+The figures below are from ``signoff sim signoff/lane.toml logic --corner tt --out
+build/h2/logic_fix3``, which printed ``cases = 12`` and ``failures = 0``. Its model takes
+the error latch's threshold decided on the clock from the characterisation of that run
+(``clocked_dlev.txt``), 143.85 mV at ``dlev`` 48 after calibration.
+
+.. list-table:: Channel cases, build/h2/logic_fix3
+   :header-rows: 1
+
+   * - case
+     - VGA / att / CTLE (model) / h1 (model)
+     - dlev
+     - main cursor against threshold, mV (one step)
+     - trims (cancelling codes)
+   * - long 200
+     - 28 / 0 / 4 (4) / 4 (4)
+     - 16
+     - 47.66 against 47.70 (1.30)
+     - 5, 14, -6, -8 (5, 14, -6, -8)
+   * - long 800
+     - 19 / 0 / 4 (4) / 13 (12)
+     - 48
+     - 143.96 against 143.85 (5.06)
+     - -6, -18, -9, 8 (-6, -18, -9, 8)
+   * - long 1000
+     - 53 / 1 / 4 (4) / 12 (11)
+     - 48
+     - 142.75 against 143.85 (2.45)
+     - -10, 8, -7, 9 (-10, 8, -7, 9)
+   * - short 200
+     - 57 / 0 / 1 (1) / 0 (0)
+     - 48
+     - 145.55 against 143.85 (2.42)
+     - -5, -5, 4, -1 (-5, -5, 4, -1)
+   * - short 1000
+     - 42 / 1 / 0 (0) / 6 (6)
+     - 48
+     - 144.28 against 143.85 (2.97)
+     - -1, -11, -17, -1 (-1, -11, -18, -1)
+   * - rotated_word
+     - 19 / 0 / 4 (4) / 13 (12)
+     - 48
+     - 144.08 against 143.85 (5.06)
+     - -6, -18, -9, 8 (-6, -18, -9, 8)
+
+Every channel case read ``prbs_lock`` 1 and ``prbs_errors`` 0 and used 512 or 513 samples
+in each AGC pass with none outside its pattern. The long channel at 200 mVppd backs the
+target off to ``dlev`` 16 and used 2180 and 769. ``h1_from_both_gains`` ended on h1 12 from
+both starts against the model's 12. ``retrain`` ended on trims (-4, 13, -1, -17) and then
+(-4, 13, -1, -16) against (-4, 13, -1, -16). ``cal_fail`` ended in FAIL with status 9 for
+an offset of 53.0 mV against a reach of 35.3 mV. ``zeros_from_reset`` never set the lock.
+``signal_lost`` counted 63 errors and cleared the lock.
+
+With ``tests/faults/rx_ctrl_h1_sign.patch`` applied to a copy of the tree, ``long_800`` and
+``h1_from_both_gains`` ended on h1 0 against the model's 12 and failed (``python3 -m
+logic.run --char ../logic_fix3/spec/logic/tt/char --out ../logic_fix3_h1fault --case
+long_800 --case h1_from_both_gains`` from ``build/h2/fault3``). The other cases were not
+run with the fault.
 
 .. image:: plots/training_trace.png
 

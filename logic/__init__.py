@@ -1,12 +1,13 @@
 import json
 import os
+from collections import Counter
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from model.characterisation import load
-from model.decide import Codes, Latches, draw_offsets_mv
+from model.decide import ERR_E_BIT, ERR_O_BIT, Codes, Latches, Prbs7Source, draw_offsets_mv
 from model.pulse import Link
 
 CLK_NS = 4.0  # clk_250
@@ -14,6 +15,7 @@ WORD_DELAY_PS = 200  # gearbox flop delay from clk_250 to word_clk
 STATES = ("CAL", "AGC_RUN", "AGC_ISO", "PICK", "AGC", "DFE", "READY", "FAIL")
 READY = STATES.index("READY")
 FAIL = STATES.index("FAIL")
+PATTERNS = {"AGC_RUN": (1, 1, 1), "AGC_ISO": (0, 1, 0)}  # bits before, at and after a qualified sample
 
 
 class BenchError(RuntimeError):
@@ -25,6 +27,7 @@ class BenchError(RuntimeError):
 REG_CONTROL = 0x00
 CONTROL_RETRAIN = 0x0001
 REG_STATUS = 0x01
+STATUS_PRBS_LOCK = 1 << 6
 REG_RUN_GAIN = 0x06
 REG_ISO_GAIN = 0x07
 REG_PRBS_ERRORS = 0x08
@@ -38,6 +41,9 @@ REG_AGC_CYCLES = 0x16
 REG_DFE_CYCLES = 0x17
 REG_PICK = tuple(range(0x18, 0x1F))  # PICK thresholds in 1/8 dB, ISO minus RUN gain
 REG_TIMEOUT = tuple(range(0x20, 0x26))  # per state, in units of 64 cycles
+REG_BACK_OFF = 0x26
+REG_BACK_OFF_LIMITS = 0x27
+REG_ATT = 0x28
 STATUS_TRIM_FAIL = 8  # plus the latch: de, do, ee, eo
 
 
@@ -78,7 +84,15 @@ class Bench:
         self.entries = {name: 0 for name in STATES}
         self.entry_codes = {}  # state name -> codes on its latest entry
         self.railed_cycles = 0
+        self.zero_data = False  # drive a word of zeros and no error bits, as a dead lane would
+        self.gain_codes = None  # Counter of (vga, att, ctle) a cycle while set
+        self.lock_cycles = 0
+        self.lock_rises = 0
+        self.qualified = {name: 0 for name in PATTERNS}
+        self.misqualified = {name: 0 for name in PATTERNS}
         self._state = None
+        self._lock = 0
+        self._last_bits = None
         self._tasks = []
 
     # CLOCKS AND RESET
@@ -146,11 +160,18 @@ class Bench:
                 self._state = state
             railed = _value(dut.railed)
             self.railed_cycles += railed
+            self._watch(state)
+            if self.gain_codes is not None:
+                self.gain_codes[(codes.vga_code, codes.att, codes.ctle_code)] += 1
             if self.trace is not None:
                 row = codes.as_dict()
                 row.update(cycle=self.cycle, state=state, railed=railed)
                 self.trace.append(row)
-            bits, err_e, err_o = self.latches.cycle(codes)
+            if self.zero_data:
+                bits, err_e, err_o = [0] * 64, 0, 0
+            else:
+                bits, err_e, err_o = self.latches.cycle(codes)
+            self._last_bits = [int(bit) for bit in bits]
             word = 0
             for position in reversed(range(len(bits))):
                 word = (word << 1) | int(bits[position])
@@ -158,6 +179,22 @@ class Bench:
             dut.err_e.value = err_e
             dut.err_o.value = err_o
             self.cycle += 1
+
+    def _watch(self, state):
+        # Read before the next word is driven: `qualified` is then of the word driven a cycle ago.
+        lock = _value(self.dut.prbs_lock)
+        self.lock_cycles += lock
+        self.lock_rises += lock and not self._lock
+        self._lock = lock
+        name = STATES[state]
+        if name not in PATTERNS or self._last_bits is None:
+            return
+        qualified = _value(self.dut.qualified)
+        for index, slot in enumerate((ERR_E_BIT, ERR_O_BIT)):
+            if qualified >> index & 1:
+                self.qualified[name] += 1
+                if tuple(self._last_bits[slot - 1: slot + 2]) != PATTERNS[name]:
+                    self.misqualified[name] += 1
 
     async def cycles(self, count):
         for _ in range(count):
@@ -206,10 +243,11 @@ class Bench:
         }
 
 
-def new_latches(link, seed, offsets_seed=None, offsets_mv=None):
+def new_latches(link, seed, offsets_seed=None, offsets_mv=None, phase=0):
+    """Model latches on PRBS7; `phase` is the sequence position of the first word's bit 0."""
     if offsets_mv is None and offsets_seed is not None:
         offsets_mv = draw_offsets_mv(offsets_seed)
-    return Latches(link, seed=seed, offsets_mv=offsets_mv)
+    return Latches(link, source=Prbs7Source(phase), seed=seed, offsets_mv=offsets_mv)
 
 
 def record(result):

@@ -20,7 +20,7 @@ foreach tool {iverilog vvp} {
         fail "$tool is not on PATH"
     }
 }
-set sources [list [file join $root rtl rx_ctrl.sv] [file join $root logic reset_tb.sv]]
+set sources [list [file join $root rtl rx_ctrl_pkg.sv] [file join $root rtl rx_ctrl.sv] [file join $root logic reset_tb.sv]]
 foreach source $sources {
     if {![file readable $source]} {
         fail "cannot read $source"

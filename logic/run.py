@@ -6,7 +6,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "rx_ctrl.sv"]
+SOURCES = [ROOT / "rtl" / "rx_ctrl_pkg.sv", ROOT / "rtl" / "rx_ctrl.sv"]
 TOPLEVEL = "rx_ctrl"
 
 

@@ -1,7 +1,9 @@
 // Trains the receive lane: latch offsets, gain, CTLE boost and the first DFE tap.
 `timescale 1ps/1ps
 
-module rx_ctrl #(
+module rx_ctrl
+  import rx_ctrl_pkg::*;
+#(
   parameter int ERR_E_BIT = 2,
   parameter int ERR_O_BIT = 3
 ) (
@@ -36,7 +38,6 @@ module rx_ctrl #(
                          STATUS_RAILED_HIGH = 4'd12, STATUS_RAILED_LOW = 4'd13,
                          STATUS_BACK_OFF_LIMIT = 4'd14;
 
-  localparam int SETTLE_CYCLES = 4;         // code change to first counted sample
   localparam int DATA_WINDOW   = 16;        // cycles of 32 bits
   localparam int ERROR_WINDOW  = 64;        // cycles of one bit
 
@@ -104,36 +105,36 @@ module rx_ctrl #(
 
   always_ff @(posedge word_clk or negedge reset_word_n) begin
     if (!reset_word_n) begin
-      dlev_target       <= 6'd48;
-      vga_start         <= 6'd32;
-      att_start         <= 1'b0;
-      jump_to_att0      <= 6'd16;
-      jump_to_att1      <= 6'd53;
-      ctle_middle       <= 3'd4;
-      vga_step          <= 5'd4;
-      h1_step           <= 5'd8;
-      pass_log2         <= 4'd9;
-      agc_cycles        <= 16'd1024;
-      dfe_cycles        <= 16'd2048;
-      pick_threshold[0] <= -16'sd28;
-      pick_threshold[1] <= 16'sd2;
-      pick_threshold[2] <= 16'sd12;
-      pick_threshold[3] <= 16'sd38;
-      pick_threshold[4] <= 16'sd58;
-      pick_threshold[5] <= 16'sd72;
-      pick_threshold[6] <= 16'sd86;
-      timeout[0]        <= 16'd128;
-      timeout[1]        <= 16'd256;
-      timeout[2]        <= 16'd256;
-      timeout[3]        <= 16'd1;
-      timeout[4]        <= 16'd128;
-      timeout[5]        <= 16'd128;
-      back_off_step     <= 6'd8;
-      target_min        <= 6'd16;
-      target_max        <= 6'd63;
-      back_off_limit    <= 4'd8;
-      att_step          <= 8'd76;
-      att_floor         <= 6'd12;
+      dlev_target       <= 6'(DLEV_TARGET);
+      vga_start         <= 6'(VGA_START);
+      att_start         <= 1'(ATT_START);
+      jump_to_att0      <= 6'(JUMP_TO_ATT0);
+      jump_to_att1      <= 6'(JUMP_TO_ATT1);
+      ctle_middle       <= 3'(CTLE_MIDDLE);
+      vga_step          <= 5'(VGA_STEP);
+      h1_step           <= 5'(H1_STEP);
+      pass_log2         <= 4'(PASS_LOG2);
+      agc_cycles        <= 16'(AGC_CYCLES);
+      dfe_cycles        <= 16'(DFE_CYCLES);
+      pick_threshold[0] <= 16'(PICK_THRESHOLD_0);
+      pick_threshold[1] <= 16'(PICK_THRESHOLD_1);
+      pick_threshold[2] <= 16'(PICK_THRESHOLD_2);
+      pick_threshold[3] <= 16'(PICK_THRESHOLD_3);
+      pick_threshold[4] <= 16'(PICK_THRESHOLD_4);
+      pick_threshold[5] <= 16'(PICK_THRESHOLD_5);
+      pick_threshold[6] <= 16'(PICK_THRESHOLD_6);
+      timeout[0]        <= 16'(TIMEOUT_0);
+      timeout[1]        <= 16'(TIMEOUT_1);
+      timeout[2]        <= 16'(TIMEOUT_2);
+      timeout[3]        <= 16'(TIMEOUT_3);
+      timeout[4]        <= 16'(TIMEOUT_4);
+      timeout[5]        <= 16'(TIMEOUT_5);
+      back_off_step     <= 6'(BACK_OFF_STEP);
+      target_min        <= 6'(TARGET_MIN);
+      target_max        <= 6'(TARGET_MAX);
+      back_off_limit    <= 4'(BACK_OFF_LIMIT);
+      att_step          <= 8'(ATT_STEP);
+      att_floor         <= 6'(ATT_FLOOR);
       retrain_toggle    <= 1'b0;
       prbs_clear_toggle <= 1'b0;
     end else if (reg_we) begin
@@ -529,9 +530,9 @@ module rx_ctrl #(
       railed       <= 1'b0;
       ready        <= 1'b0;
       state_cycles <= '0;
-      vga_code     <= 6'd32;
-      att          <= 1'b0;
-      ctle_code    <= 3'd4;
+      vga_code     <= 6'(VGA_START);
+      att          <= 1'(ATT_START);
+      ctle_code    <= 3'(CTLE_MIDDLE);
       mute         <= 1'b1;
       h1_code      <= '0;
       dlev_code    <= '0;
@@ -655,21 +656,29 @@ module rx_ctrl #(
   // PRBS7 CHECKER
   // Each bit is predicted from the bits 6 and 7 before it, so one wrong bit gives three mismatches.
   // A word with more than 8 mismatches drops the lock and is not counted.
+  // A run of zeros predicts itself, but PRBS7 never has seven zeros in a row, so a bit that
+  // ends such a run is an error. Its word clears the count towards lock and drops a lock
+  // after its errors are counted, so a dead lane never reads back as locked.
   logic [6:0]  prbs_history;              // data_q[63:57] of the cycle before
   logic [70:0] prbs_stream;
-  logic [63:0] prbs_mismatch;
-  logic [6:0]  mismatch_count;
+  logic [63:0] prbs_mismatch, prbs_zero_run;
+  logic [6:0]  mismatch_count, fail_count;
+  logic        zero_run;
   logic [1:0]  clean_words;
   logic [16:0] prbs_sum;
 
   always_comb begin
     prbs_stream    = {data_q, prbs_history};
     mismatch_count = '0;
+    fail_count     = '0;
     for (int j = 0; j < 64; j++) begin
       prbs_mismatch[j] = prbs_stream[j + 7] ^ prbs_stream[j + 1] ^ prbs_stream[j];
+      prbs_zero_run[j] = prbs_stream[j + 7 -: 7] == 7'd0;
       mismatch_count   = mismatch_count + {6'd0, prbs_mismatch[j]};
+      fail_count       = fail_count + {6'd0, prbs_mismatch[j] | prbs_zero_run[j]};
     end
-    prbs_sum = {1'b0, prbs_errors} + {10'd0, mismatch_count};
+    zero_run = prbs_zero_run != 64'd0;
+    prbs_sum = {1'b0, prbs_errors} + {10'd0, fail_count};
   end
 
   always_ff @(posedge clk_250 or negedge reset_250_n) begin
@@ -681,16 +690,16 @@ module rx_ctrl #(
     end else begin
       prbs_history <= data_q[63:57];
       if (!prbs_lock) begin
-        if (mismatch_count != 7'd0) clean_words <= '0;
+        if (fail_count != 7'd0) clean_words <= '0;
         else if (clean_words == 2'd3) prbs_lock <= 1'b1;
         else clean_words <= clean_words + 2'd1;
-      end else if (mismatch_count > 7'd8) begin
+      end else if (zero_run || mismatch_count > 7'd8) begin
         prbs_lock   <= 1'b0;
         clean_words <= '0;
       end
       if (prbs_clear_pulse)
         prbs_errors <= '0;
-      else if (prbs_lock && mismatch_count <= 7'd8)
+      else if (prbs_lock && (zero_run || mismatch_count <= 7'd8))
         prbs_errors <= prbs_sum[16] ? 16'hffff : prbs_sum[15:0];
     end
   end

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT_FILES = ["rtl/rx_ctrl.sv", "logic/reset.tcl", "logic/reset_tb.sv"]
+SCRIPT_FILES = ["rtl/rx_ctrl_pkg.sv", "rtl/rx_ctrl.sv", "logic/reset.tcl", "logic/reset_tb.sv"]
 
 # h1_code (5 bits) and its field in the codes register read back through reg_rdata (5 bits)
 NO_RESET_UNKNOWN = 10
@@ -58,6 +58,14 @@ def test_missing_rtl_fails(tmp_path):
     result = run_reset(copy, tmp_path)
     assert result.returncode != 0
     assert "rx_ctrl.sv" in result.stderr
+
+
+def test_missing_package_fails(tmp_path):
+    copy = project_copy(tmp_path)
+    (copy / "rtl" / "rx_ctrl_pkg.sv").unlink()
+    result = run_reset(copy, tmp_path)
+    assert result.returncode != 0
+    assert "rx_ctrl_pkg.sv" in result.stderr
 
 
 def test_garbled_rtl_fails(tmp_path):
