@@ -12,7 +12,8 @@ HEADERS = {
     "zin.txt": "# att freq_hz re im",
     "summer.txt": "# freq_hz re im",
     "h1.txt": "# h1_code h1_mv",
-    "dlev.txt": "# dlev_code threshold_mv",
+    "clocked_dlev.txt": "# dlev_code threshold_mv",
+    "latch.txt": "# key value",
     "trim.txt": "# latch trim_code threshold_mv",
     "delays.txt": "# key value",
     "ampm.txt": "# swing_mvppd att vga_code delay_ps",
@@ -20,12 +21,14 @@ HEADERS = {
 
 INFO_KEYS = ("corner", "ref_vga", "ref_att", "ref_ctle", "freq_step_hz", "freq_stop_hz", "vcc", "vdd", "temp")
 DELAY_KEYS = ("clock_delay_ps", "latch_aperture_ps")
+LATCH_KEYS = ("sensitivity_mv", "trim_step_mv", "residual_offset_mv")
 
 VGA_CODES = range(64)
 CTLE_CODES = range(8)
 ATTS = (0, 1)
 H1_CODES = (0, 8, 16, 24, 31)
-DLEV_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+CLOCKED_ENDS = (0, 63)  # the clocked table may leave codes out between its ends
+CLOCKED_LEAST = 3
 TRIM_CODES = (-32, -16, 0, 16, 31)
 LATCHES = ("data", "error")
 
@@ -53,14 +56,19 @@ class Characterisation:
     zin: np.ndarray  # [att, freq], differential, ohm
     summer: np.ndarray  # [freq], summer output over summer input
     h1_mv: Table
-    dlev_mv: Table
+    dlev_mv: Table  # the error latch's threshold decided on the clock
     trim_mv: dict  # latch -> Table
     delays: dict
     ampm: np.ndarray  # rows of swing_mvppd, att, vga_code, delay_ps
+    latch: dict  # the data latch's sensitivity and residual offset, mV at the summer output
 
     @property
     def ref(self):
         return int(self.info["ref_vga"]), int(self.info["ref_att"]), int(self.info["ref_ctle"])
+
+    @property
+    def swings_mvppd(self):
+        return float(self.ampm[:, 0].min()), float(self.ampm[:, 0].max())
 
     @property
     def ampm_ps(self):
@@ -214,7 +222,10 @@ def load(folder):
     h1 = code_table(folder / "h1.txt", H1_CODES)[None]
     if np.any(h1.values < 0) or np.any(np.diff(h1.values) < 0):
         raise InputError(f"{folder / 'h1.txt'}: h1_mv must be at least zero and rise with the code")
-    dlev = code_table(folder / "dlev.txt", DLEV_CODES)[None]
+    path = folder / "clocked_dlev.txt"
+    dlev = code_table(path, CLOCKED_ENDS)[None]
+    if dlev.codes.size < CLOCKED_LEAST:
+        raise InputError(f"{path}: {dlev.codes.size} codes, at least {CLOCKED_LEAST} are needed")
     trim = code_table(folder / "trim.txt", TRIM_CODES, key_column=0)
     unknown = sorted(set(trim) - set(LATCHES))
     if unknown:
@@ -224,10 +235,16 @@ def load(folder):
             raise InputError(f"{folder / 'trim.txt'}: no rows for latch {latch}")
 
     delays = read_keys(folder / "delays.txt", DELAY_KEYS)
+    path = folder / "latch.txt"
+    latch = read_keys(path, LATCH_KEYS)
+    for key in ("sensitivity_mv", "trim_step_mv", "residual_offset_mv"):
+        if latch[key] < 0:
+            raise InputError(f"{path}: {key} {latch[key]:g} is negative")
 
     path = folder / "ampm.txt"
     ampm = np.array([row for _, row in read_rows(path, 4)])
     if ampm.shape[0] < 2:
         raise InputError(f"{path}: at least two cases are needed for a spread")
 
-    return Characterisation(folder, info, grid, vga, ctle, zin, summer, h1, dlev, trim, delays, ampm)
+    return Characterisation(folder, info, grid, vga, ctle, zin, summer, h1, dlev, trim, delays, ampm,
+                            latch)

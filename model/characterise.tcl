@@ -26,6 +26,16 @@ namespace eval char {
         {200 0 0} {200 0 63} {200 1 0} {200 1 63}
         {1000 0 0} {1000 0 63} {1000 1 0} {1000 1 63}
     }
+    variable sensitivity_sure 0.1        ;# summer input of the sure bits
+    variable sensitivity_reach 0.05      ;# summer input either side of the static threshold the search covers
+    variable sensitivity_decisions 10    ;# searched decisions after a zero and after a one
+    variable sensitivity_held 0.075      ;# held level that counts as resolved, about half a sure one
+    variable clocked_codes {0 16 32 48 63}
+    variable clocked_reach 4e-3          ;# widest dlev slope the search covers, V a code
+    variable clocked_decisions 10        ;# searched decisions, each code after zeros and after ones
+    variable clocked_ratio 0.6           ;# each search step against the one before
+    variable clocked_sure 0.15           ;# the sure decision before every searched one
+    variable clocked_settle 3            ;# decision pairs after a code change
     variable dfe_ports {inp inn clkp clkn de_p de_n do_p do_n ee_p ee_n eo_p eo_n ckp ckn sum_ep
         sum_en sum_op sum_on}
     variable cpu_seconds 0.0
@@ -299,19 +309,14 @@ proc char::dfe_schedule {part first hold_trim} {
         set now [expr {$now + $ns}]
     }}
 
-    # thresholds, even phase tracking, a ramp up and a ramp down for every code
+    # trim thresholds, even phase tracking, a ramp up and a ramp down for every code
     set cases {}
     if {$part eq "thresholds"} {
-        foreach code {0 8 16 24 32 40 48 56 63} { lappend cases dlev $code }
         foreach code {-32 -16 0 16 31} { lappend cases trim $code }
     }
     set index $first
     foreach {kind code} $cases {
-        if {$kind eq "dlev"} {
-            apply $step [dict create dlev $code trim_even 0]
-        } else {
-            apply $step [dict create dlev 0 trim_even $code]
-        }
+        apply $step [dict create dlev 0 trim_even $code]
         apply $hold $settle_ns
         foreach pass {up down} {
             incr index
@@ -387,9 +392,9 @@ xdfe [join $char::dfe_ports { }]
 # the error latch's by under 1 mV. The mean also stands for the balanced data of the lane,
 # whose pattern keeps both sides of a pair at one temperature.
 # These are static thresholds. They leave out the clock kick, the latch's memory of its last
-# decision and the regeneration near threshold. For the error latch the decided threshold is
-# only about 55% of the static one at code 63 (doc/notes/error-latch-threshold.md), so the
-# dlev table overstates the clocked latch by that much.
+# decision and the regeneration near threshold. The dlev thresholds are therefore taken on
+# the clock (the clocked deck below), where the decided threshold was about 55% of the static
+# one at code 63 (doc/notes/error-latch-threshold.md).
 # The holding latches get a trim code of hold_trim, because a holding latch with nothing to
 # break its symmetry stopped the operating point.
 # h1 is the static step on the even summer output when the odd latch, tracking a summer
@@ -548,6 +553,31 @@ echo \"clock_delay_ps = \$&delay_ps\"
     return [char::value $text clock_delay_ps clock]
 }
 
+# EVEN DATA LATCH
+# The rx_dfe deck's end for the aperture and sensitivity decks: codes at zero, the even latch's
+# clock, summer and output written to NAME.txt.
+proc char::even_latch_run {name stop} {
+    return "* CODES
+vtz tz 0 0
+
+* DFE
+xdfe [join $char::dfe_ports { }]
++ [lrepeat 35 tz] vbn vgn vcc vdd vss rx_dfe
+
+.control
+save v(ckp) v(ckn) v(sum_ep) v(sum_en) v(de_p) v(de_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+tran 1p [format %.1fp $stop]
+let ck = v(ckp) - v(ckn)
+let y = v(sum_ep) - v(sum_en)
+let de = v(de_p) - v(de_n)
+wrdata $name.txt ck y de
+.endc
+.end"
+}
+
 # LATCH APERTURE
 # The even data latch decides at the rising ckp-ckn crossing. In every clock period the
 # summer input steps from low to high at a time that moves by aperture_step from one period
@@ -583,25 +613,7 @@ ein inn cm dd 0 -0.5
 
 [char::bench_clock [expr {2 * $periods + 1}]]
 
-* CODES
-vtz tz 0 0
-
-* DFE
-xdfe [join $char::dfe_ports { }]
-+ [lrepeat 35 tz] vbn vgn vcc vdd vss rx_dfe
-
-.control
-save v(ckp) v(ckn) v(sum_ep) v(sum_en) v(de_p) v(de_n)
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-tran 1p [format %.1fp $stop]
-let ck = v(ckp) - v(ckn)
-let y = v(sum_ep) - v(sum_en)
-let de = v(de_p) - v(de_n)
-wrdata aperture.txt ck y de
-.endc
-.end"
+[char::even_latch_run aperture $stop]"
     char::run aperture $deck {aperture.txt}
 }
 
@@ -668,6 +680,299 @@ save v(sp) v(sn) v(inp) v(inn)
     return $rows
 }
 
+# DATA LATCH SENSITIVITY
+# The even data latch in rx_dfe on the lane's bench clock, fed a bit stream at the lane's rate
+# with 15 ps edges centred between the decisions. Every searched bit is held for two bits, the
+# odd one before it and the even one decided, and sits between sure bits of the other sign:
+# the even latch's own decision before it, which the latch remembers, and the odd bit after
+# it, which arrives during the hold as the next bit does in the lane. The searched level is
+# found as in the clocked dlev deck, late in each hold a capacitor stepped against the held
+# decision, once after sure zeros and once after sure ones, from the latch's static threshold
+# at trim 0. measure_char.py reads the summer output at each decision and the held output at
+# the end of the hold.
+proc char::sensitivity {cm clock_delay threshold_v gain} {
+    variable sensitivity_sure
+    variable sensitivity_reach
+    variable sensitivity_decisions
+    variable sensitivity_held
+    variable clocked_ratio
+    set sure $sensitivity_sure
+    set centre [expr {$threshold_v / $gain}]
+    set first_step [expr {1.2 * $sensitivity_reach * (1 - $clocked_ratio)}]
+
+    # bits: {sure level, searched, step, reset, schedule kind}
+    set bits {}
+    foreach level [list -$sure -$sure -$sure $sure $sure $sure] kind {{} {} sure {} sure {}} {
+        lappend bits [list $level 0 0.0 0 $kind]
+    }
+    foreach after {-1 1} {
+        set step $first_step
+        set other [expr {$after * $sure}]
+        for {set k 0} {$k < $sensitivity_decisions} {incr k} {
+            lappend bits [list $other 0 $step [expr {$k == 0}] sure] [list $other 1 $step 0 {}] \
+                [list $other 1 $step 0 [list search $after]] [list $other 0 $step 0 {}]
+            set step [expr {$step * $clocked_ratio}]
+        }
+    }
+    lappend bits [list $sure 0 0.0 0 {}] [list $sure 0 0.0 0 {}]
+
+    # bit s is centred on the even decision s / 2 for even s, and its sources move at its
+    # leading edge, the reset in the sure bit before a search
+    set first [expr {125.0 + $clock_delay}]
+    set points [dict create oth [list 0 -$sure] sel {0 0} step {0 0.0} reset {0 0}]
+    set previous [lindex $bits 0]
+    set rows {}
+    set s 0
+    foreach bit $bits {
+        lassign $bit level searched step reset kind
+        set centre_ps [expr {$first + ($s - 2) * 62.5}]
+        set edge [expr {$centre_ps - 31.25}]
+        foreach name {oth sel step} old [lrange $previous 0 2] value [list $level $searched $step] {
+            if {$s > 0 && $old != $value} {
+                dict lappend points $name [format %.2fp [expr {$edge - 7.5}]] $old [format %.2fp [expr {$edge + 7.5}]] $value
+            }
+        }
+        if {$reset} {
+            dict lappend points reset [format %.2fp [expr {$centre_ps - 20.0}]] 0 [format %.2fp [expr {$centre_ps - 18.0}]] 1 \
+                [format %.2fp [expr {$centre_ps + 18.0}]] 1 [format %.2fp [expr {$centre_ps + 20.0}]] 0
+        }
+        if {$kind ne ""} {
+            set after [expr {[lindex $kind 0] eq "search" ? [lindex $kind 1] : ($level > 0 ? 1 : -1)}]
+            lappend rows "[expr {$s / 2}] [format %.3f $centre_ps] [lindex $kind 0] $after"
+        }
+        set previous $bit
+        incr s
+    }
+    set stop [expr {$first + ($s - 2) * 62.5 + 10.0}]
+    set deck "[char::header {data latch sensitivity on the clock}]
+
+* DATA INPUT
+* the searched level while sel is high, the sure level while it is low
+vcm cm 0 $cm
+voth oth 0 pwl([join [dict get $points oth] { }])
+vsel sel 0 pwl([join [dict get $points sel] { }])
+bd dd 0 v=v(lev)*v(sel)+v(oth)*(1-v(sel))
+eip inp cm dd 0 0.5
+ein inn cm dd 0 -0.5
+
+* LEVEL SEARCH
+* lev is set to the centre in the reset window and stepped 40 to 58 ps after each searched
+* decision, every 250 ps from the fourth even decision: down after a zero if the latch holds a
+* one of more than $sensitivity_held V, and after a one if it does not hold a zero of as much
+vcentre centre 0 $centre
+vstep step 0 pwl([join [dict get $points step] { }])
+vreset reset 0 pwl([join [dict get $points reset] { }])
+vupdate update 0 pulse(0 1 [format %.2fp [expr {$first + 375.0 + 40.0}]] 2p 2p 16p 250p)
+blev 0 lev i=1e-12*(v(reset)*(v(centre)-v(lev))/5e-12-v(update)*v(step)*tanh((v(de_p)-v(de_n)+$sensitivity_held*v(oth)/$sure)/0.02)/18e-12)
+clev lev 0 1p
+rlev lev centre 1e12
+
+[char::bench_clock [expr {$s + 4}]]
+
+[char::even_latch_run sensitivity $stop]"
+    char::run sensitivity $deck {sensitivity.txt}
+    set fh [open [file join $char::work sensitivity_schedule.txt] w]
+    puts $fh "# decision decision_ps kind after"
+    puts $fh [join $rows \n]
+    close $fh
+}
+
+# The data latch's threshold at trim 0 (V) and the summer's gain at its lowest frequency, from
+# the tables already written.
+proc char::latch_start {folder} {
+    set threshold ""
+    set fh [open [file join $folder trim.txt]]
+    foreach line [split [read $fh] \n] {
+        if {[lindex $line 0] eq "data" && [lindex $line 1] == 0} { set threshold [expr {[lindex $line 2] * 1e-3}] }
+    }
+    close $fh
+    set gain ""
+    set fh [open [file join $folder summer.txt]]
+    foreach line [split [read $fh] \n] {
+        if {[llength $line] == 3 && [string is double -strict [lindex $line 0]]} {
+            set gain [expr {hypot([lindex $line 1], [lindex $line 2])}]
+            break
+        }
+    }
+    close $fh
+    if {$threshold eq "" || $gain eq "" || $gain <= 0} { char::fail "no data threshold at trim 0 or no summer gain in $folder" }
+    return [list $threshold $gain]
+}
+
+# CLOCKED DLEV THRESHOLD
+# The even error latch as benches/errlatch.sp drives it: the clock through clk_rx from 50 ohm,
+# the data from the summer's 150 ohm and 30 fF, dlev from idac and the output into err_retime.
+# Every searched decision follows a sure one, because the latch remembers its last decision by
+# a few mV, and every code is searched after sure zeros and after sure ones.
+# Pair j holds a searched decision at the rising ckp near tck + 2 j per and a sure one a period
+# later. A ramp through the threshold needs about 40 decisions for 1 mV at full code, at
+# about 1.4 CPU s a decision, so the level is searched instead: late in each hold the
+# capacitor on lev is stepped against the decision, by a step that shrinks by clocked_ratio
+# from one decision to the next, and before a search it is set to the search's centre. The
+# markers and the search's settings move 220 ps into pair j - 1, while the sure level is on
+# the data, and the sure level moves 80 ps into it, while the searched level is.
+proc char::clocked_schedule {searches} {
+    variable clocked_sure
+    variable clocked_settle
+    variable clocked_ratio
+    set pairs {}
+    set code -1
+    set index 0
+    set segments {}
+    foreach search $searches {
+        lassign $search search_code after centre first count
+        set oth [expr {$after * $clocked_sure}]
+        if {$search_code != $code} {
+            set code $search_code
+            for {set k 0} {$k < $clocked_settle} {incr k} {
+                lappend pairs [list $oth $code $centre 0.0 1 0 0]
+            }
+        }
+        incr index
+        set step $first
+        for {set k 0} {$k < $count} {incr k} {
+            lappend pairs [list $oth $code $centre $step [expr {$k == 0}] $index 1]
+            set step [expr {$step * $clocked_ratio}]
+        }
+        lappend segments $index $code $after
+    }
+    set last [lindex $pairs end]
+    lappend pairs [lreplace $last 3 6 0.0 0 0 0] [lreplace $last 3 6 0.0 0 0 0]
+
+    set names {oth code centre step reset seg win}
+    set points [dict create]
+    set first [lindex $pairs 0]
+    foreach name $names value $first {
+        dict set points $name [list 0 [expr {$name eq "reset" ? 0 : $value}]]
+    }
+    set previous $first
+    set j 0
+    foreach pair $pairs {
+        set at [expr {0.25 * ($j - 1)}]
+        foreach name $names old $previous value $pair {
+            if {$name eq "reset"} {
+                if {$value && $j > 0} {
+                    dict lappend points reset [expr {$at + 0.220}] 0 [expr {$at + 0.222}] 1 \
+                        [expr {$at + 0.244}] 1 [expr {$at + 0.246}] 0
+                }
+            } elseif {$old != $value} {
+                set start [expr {$at + ($name eq "oth" ? 0.080 : 0.220)}]
+                dict lappend points $name $start $old [expr {$start + 0.02}] $value
+            }
+        }
+        set previous $pair
+        incr j
+    }
+    return [list $points $segments [expr {0.25 * $j + 0.1}]]
+}
+
+proc char::clocked_deck {name searches} {
+    variable vdd
+    lassign [char::clocked_schedule $searches] points segments stop
+    set lines {}
+    for {set i 0} {$i < 6} {incr i} {
+        set bit_points {}
+        foreach {time code} [dict get $points code] {
+            lappend bit_points $time [expr {$vdd * [lindex [char::bits $code 6] $i]}]
+        }
+        lappend lines "vdlev_$i dlev_$i 0 [char::pwl $bit_points]"
+    }
+    set deck "[char::header {error latch threshold on the clock}]
+
+* CLOCK
+* 8 GHz, 400 mVppd from 50 ohm a side, ckn high in the operating point so the latch tracks
+vcp cs_p 0 pulse({0.66*vcc-0.2} {0.66*vcc+0.2} 100p 15p 15p 47.5p 125p)
+vcn cs_n 0 pulse({0.66*vcc+0.2} {0.66*vcc-0.2} 100p 15p 15p 47.5p 125p)
+rcp cs_p clkp 50
+rcn cs_n clkn 50
+xclk clkp clkn ckp ckn vcas vcas_out vbn vcc vss clk_rx
+
+* DLEV
+[join $lines \n]
+vtz tz 0 0
+xdac [lrepeat 29 tz] [char::ports dlev 6]
++ pk1 pk2 pk3 pk4 pk5 pk6 itrp itrn pk7 pk8 idlev pk9 vgn vdd vss idac
+* outputs that feed other latches, held at a cascode emitter level
+vpk1 pk1 0 0.8
+vpk2 pk2 0 0.8
+vpk3 pk3 0 1
+vpk4 pk4 0 1
+vpk5 pk5 0 1
+vpk6 pk6 0 1
+vpk7 pk7 0 1
+vpk8 pk8 0 1
+vpk9 pk9 0 1
+
+* LEVEL SEARCH
+* lev is set to the centre in the reset window and stepped against the held decision in the
+* update window, 34 to 52 ps into the hold
+vcentre centre 0 [char::pwl [dict get $points centre]]
+vstep step 0 [char::pwl [dict get $points step]]
+vreset reset 0 [char::pwl [dict get $points reset]]
+vupdate update 0 pulse(0 1 150p 2p 2p 16p 250p)
+blev 0 lev i=1e-12*(v(reset)*(v(centre)-v(lev))/5e-12-v(update)*v(step)*tanh((v(qp)-v(qn))/0.02)/18e-12)
+clev lev 0 1p
+rlev lev centre 1e12
+
+* DATA
+* the searched level while sq is high, the sure level while it is low
+voth oth 0 [char::pwl [dict get $points oth]]
+vsq sq 0 pulse(1 -1 150p 20p 20p 105p 250p)
+bsp sp 0 v={vcc-0.25}+(v(lev)*(1+v(sq))+v(oth)*(1-v(sq)))/4
+bsn sn 0 v={vcc-0.25}-(v(lev)*(1+v(sq))+v(oth)*(1-v(sq)))/4
+xrsp sp dp 0 rppd w=4e-6 l=2.04e-6 m=1 b=0
+xrsn sn dn 0 rppd w=4e-6 l=2.04e-6 m=1 b=0
+csp dp 0 30f
+csn dn 0 30f
+
+* ERROR LATCH AND ERR_RETIME
+xdut dp dn ckn ckp qp qn itrp itrn idlev vcas_out vbn vcc vss cml_latch
+vmp mp 0 {vcc-0.9}
+vmn mn 0 {vcc-1.1}
+xret qp qn ckp ckn mp mn mn mp rqp rqn vbn vcc vss err_retime
+
+* SEGMENT MARKERS
+vseg seg 0 [char::pwl [dict get $points seg]]
+vwin win 0 [char::pwl [dict get $points win]]
+
+.control
+save v(lev) v(sq) v(ckp) v(ckn) v(qp) v(qn) v(seg) v(win)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 5p [format %.6gn $stop] 0 5p
+let ck = v(ckp) - v(ckn)
+let vq = v(qp) - v(qn)
+wrdata $name.txt v(seg) v(win) v(lev) v(sq) ck vq
+.endc
+.end"
+    char::run $name $deck [list $name.txt]
+    set fh [open [file join $char::work ${name}_segments.txt] w]
+    puts $fh "# segment code after"
+    foreach {index code after} $segments { puts $fh "$index $code $after" }
+    close $fh
+}
+
+# Each search starts halfway between -15 mV and clocked_reach a code beyond the threshold at
+# code 0, with a first step that reaches both ends with a fifth to spare.
+proc char::clocked {measure} {
+    variable clocked_codes
+    variable clocked_reach
+    variable clocked_decisions
+    variable clocked_ratio
+    set searches {}
+    foreach code $clocked_codes {
+        set low -0.015
+        set high [expr {$clocked_reach * $code + 0.015}]
+        set first [expr {1.2 * ($high - $low) / 2 * (1 - $clocked_ratio)}]
+        foreach after {-1 1} {
+            lappend searches [list $code $after [expr {($low + $high) / 2}] $first $clocked_decisions]
+        }
+    }
+    char::clocked_deck clocked $searches
+    if {[catch {exec {*}$measure clocked 2>@1} message]} { char::fail "measure_char.py clocked: $message" }
+}
+
 # TABLES
 proc char::write_table {path header rows width} {
     set fh [open $path w]
@@ -717,6 +1022,13 @@ proc characterise {root folder} {
     if {[llength $load] != 2 || ![string is double -strict [lindex $load 0]] || ![string is double -strict [lindex $load 1]]} {
         char::fail "measure_char.py load: $load"
     }
+    set before $char::cpu_seconds
+    char::clocked $measure
+    set clocked_cpu [expr {$char::cpu_seconds - $before}]
+    set before $char::cpu_seconds
+    char::sensitivity $cm $clock_delay {*}[char::latch_start $folder]
+    if {[catch {exec {*}$measure sensitivity 2>@1} message]} { char::fail "measure_char.py sensitivity: $message" }
+    set sensitivity_cpu [expr {$char::cpu_seconds - $before}]
     set ampm [char::ampm {*}$load]
 
     # WRITE
@@ -739,6 +1051,7 @@ proc characterise {root folder} {
     puts $fh "temp $temp"
     puts $fh "# DFE input for the am-to-pm deck, a side: [lindex $load 0] ohm, [lindex $load 1] F"
     puts $fh "# CPU seconds: [format %.1f $char::cpu_seconds]"
+    puts $fh "# of which the clocked dlev thresholds [format %.1f $clocked_cpu] and the latch sensitivity [format %.1f $sensitivity_cpu]"
     close $fh
     return $char::cpu_seconds
 }

@@ -3,6 +3,7 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 from measure.prbs import SEQUENCE as PRBS7
+from model import defaults
 
 CYCLE_BITS = 64
 ERR_E_BIT = 2
@@ -12,15 +13,18 @@ NOISE_MV = 2.0  # rms at the summer input
 OFFSET_RMS_MV = 8.5  # raw summer and latch offset at the summer input
 
 
+RESET = defaults.read()
+
+
 class DecideError(ValueError):
     pass
 
 
 @dataclass(frozen=True)
 class Codes:
-    vga_code: int = 32
-    att: int = 0
-    ctle_code: int = 3
+    vga_code: int = RESET["VGA_START"]
+    att: int = RESET["ATT_START"]
+    ctle_code: int = RESET["CTLE_MIDDLE"]
     mute: int = 0
     h1_code: int = 0
     trim_de: int = 0

@@ -54,16 +54,28 @@ def clock_phase(sample_ps, clock_delay_ps, aperture_ps):
 # Lowest one less highest zero at the summer output, with h1 taken off on the previous bit,
 # as the lane measures it on the transistors at its clock instants.
 
-def summer_samples(cursors, main, bits, h1_volts):
+def summer_samples(cursors, main, bits, h1_volts, first=None, last=None):
+    """Summer samples of bits first to last, or of every bit whose whole pulse history was sent.
+
+    In a window, bits before the first one sent count as no signal, as before the lane's source
+    starts.
+    """
     symbols = 2.0 * np.asarray(bits, dtype=float) - 1.0
     count = len(symbols)
-    start = max(len(cursors) - 1 - main, 1)
-    stop = count - main
+    history = len(cursors) - 1 - main
+    if first is None and last is None:
+        start, stop = max(history, 1), count - main
+    else:
+        if first is None or last is None or not 1 <= first <= last or last + main >= count:
+            raise InputError(f"bits {first} to {last} are no window of the {count} sent bits "
+                             f"with {main} precursors after it")
+        start, stop = first, last + 1
     if stop - start < 16:
-        raise InputError(f"{count} bits are too few for a pulse of {len(cursors)} cursors")
+        raise InputError(f"{max(stop - start, 0)} bits are too few for an eye")
+    padded = np.concatenate([np.zeros(history), symbols])
     samples = np.zeros(stop - start)
     for j, cursor in enumerate(cursors):
-        samples += cursor * symbols[start + main - j:stop + main - j]
+        samples += cursor * padded[history + start + main - j:history + stop + main - j]
     samples -= h1_volts * symbols[start - 1:stop - 1]
     return samples, np.asarray(bits[start:stop], dtype=bool)
 
@@ -99,16 +111,27 @@ def error_pct(model_mv, transistor_mv):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.lane")
-    parser.add_argument("what", choices=("phase", "agree"))
+    parser.add_argument("what", choices=("phase", "agree", "threshold"))
     parser.add_argument("--char", required=True)
-    parser.add_argument("--channel", choices=("long", "short"), required=True)
-    parser.add_argument("--swing", type=float, required=True)
-    parser.add_argument("--codes", required=True)
+    parser.add_argument("--channel", choices=("long", "short"))
+    parser.add_argument("--swing", type=float)
+    parser.add_argument("--codes")
+    parser.add_argument("--code", type=int, help="dlev code of the threshold")
     parser.add_argument("--sent")
     parser.add_argument("--eye-height-mv", type=float)
+    parser.add_argument("--first-bit", type=int, help="first sent bit of the transistors' eye window")
+    parser.add_argument("--last-bit", type=int, help="last sent bit of the transistors' eye window")
     args = parser.parse_args(argv)
     try:
         char = load(args.char)
+        if args.what == "threshold":
+            if args.code is None:
+                raise InputError("threshold needs --code")
+            print(f"dlev_threshold_mv = {Link(char).agc_target_v(args.code) * 1e3:.3f}")
+            return 0
+
+        if args.channel is None or args.swing is None or args.codes is None:
+            raise InputError(f"{args.what} needs --channel, --swing and --codes")
         codes = read_codes(args.codes)
         link = Link(char, channel=args.channel, swing_mvppd=args.swing)
         cursors, main_index, sample_ps = link.cursors(codes["vga_code"], codes["att"], codes["ctle_code"])
@@ -117,13 +140,16 @@ def main(argv=None):
             phase = clock_phase(sample_ps, delays["clock_delay_ps"], delays["latch_aperture_ps"])
             print(f"model_sample_ps = {sample_ps:.2f}")
             print(f"clock_path_ps = {delays['clock_delay_ps']:.2f}")
+            print(f"latch_aperture_ps = {delays['latch_aperture_ps']:.3f}")
             print(f"clock_phase_ps = {phase:.2f}")
         else:
-            if args.sent is None or args.eye_height_mv is None:
-                raise InputError("agree needs --sent and --eye-height-mv")
-            samples, ones = summer_samples(cursors, main_index, read_bits(args.sent), link.h1_v(codes["h1_code"]))
+            if None in (args.sent, args.eye_height_mv, args.first_bit, args.last_bit):
+                raise InputError("agree needs --sent, --eye-height-mv, --first-bit and --last-bit")
+            samples, ones = summer_samples(cursors, main_index, read_bits(args.sent), link.h1_v(codes["h1_code"]),
+                                           args.first_bit, args.last_bit)
             model_mv = eye_height(samples, ones) * 1e3
             print(f"model_eye_height_mv = {model_mv:.2f}")
+            print(f"model_eye_bits = {len(samples)}")
             print(f"model_error_pct = {error_pct(model_mv, args.eye_height_mv):.2f}")
     except (InputError, OSError, ValueError, KeyError) as error:
         print(f"model.lane: {error}", file=sys.stderr)

@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import InputError
+from . import InputError, OutOfRange
+from . import defaults as rx_ctrl_defaults
 from .channel import channel_network
 from .frontend import UI, Frontend, pad_transfer, source_spectrum
 
@@ -85,10 +86,14 @@ def cursors_at(time_s, wave, phase_s, ui=UI, floor=TAIL_FLOOR):
 
 # LINK
 class Link:
-    def __init__(self, char, channel="long", swing_mvppd=800, network=None):
+    def __init__(self, char, channel="long", swing_mvppd=800, network=None, defaults=None):
         if not 0 < swing_mvppd <= 2000:
             raise InputError(f"swing {swing_mvppd} mVppd is out of range")
+        low, high = char.swings_mvppd
+        if not low <= swing_mvppd <= high:
+            raise OutOfRange(f"swing {swing_mvppd:g} mVppd is beyond the characterised {low:g} to {high:g} mVppd")
         self.char = char
+        self.defaults = rx_ctrl_defaults.read() if defaults is None else defaults
         self.channel = channel
         self.swing_mvppd = swing_mvppd
         self.frontend = Frontend(char)
@@ -168,9 +173,14 @@ class Link:
 
         pulse = self.pulse(vga, att, ctle)
         _, _, phase_ps = self.cursors(vga, att, ctle)
+        options.setdefault("latch_mv", self.latch_mv())
         return analyse(pulse.time_s, pulse.summer_out_v, self.h1_v(h1_code), noise_mv=self.noise_out_mv(noise_in_mv),
                        rj_ps=rj_ps, dj_ps=self.char.ampm_ps if dj_ps is None else dj_ps, ber=ber,
                        phase_ps=phase_ps, **options)
+
+    def latch_mv(self):
+        """What the data latch needs either side of zero: its sensitivity and residual offset."""
+        return self.char.latch["sensitivity_mv"] + self.char.latch["residual_offset_mv"]
 
     def deterministic_eye(self, bits, vga, att, ctle, h1_code, phase_ps=None, skip=0, threshold_v=0.0):
         """Summer-output eye of a bit sequence with the h1 tap driven by the decided bits.
@@ -210,26 +220,62 @@ class Link:
         }
 
     # CODE CHOICE
-    def agc_codes(self, ctle, dlev_code):
-        """VGA code and att whose main cursor at the summer output is nearest the AGC target."""
-        target = self.agc_target_v(dlev_code)
-        best = None
-        for att in (0, 1):
-            for vga in VGA_CODES:
-                values, main, _ = self.cursors(vga, att, ctle)
-                miss = abs(values[main] - target)
-                if best is None or miss < best[0]:
-                    best = (miss, vga, att)
-        return best[1], best[2]
+    def main_v(self, vga, att, ctle):
+        values, main, _ = self.cursors(vga, att, ctle)
+        return float(values[main])
 
-    def code_search(self, dlev_code=63, **eye_options):
-        """For each CTLE code: the AGC's codes, the nearest h1 code and the statistical eye."""
+    def agc_codes(self, ctle, dlev_code):
+        """VGA code and att where rx_ctrl's VGA loop settles on the main cursor.
+
+        The loop starts at VGA_START and ATT_START and steps the fine code toward the target.
+        At att 0 a step down from ATT_FLOOR or below goes to att 1 at JUMP_TO_ATT1, and at
+        att 1 a step up from code 63 goes to att 0 at JUMP_TO_ATT0. Where it dithers, the code
+        nearest the target is taken. A loop that would step past code 63 at att 0 or below
+        code 0 at att 1 is railed, which is reported as beyond the range.
+        """
+        rules = self.defaults
+        target = self.agc_target_v(dlev_code)
+        if not target > 0:
+            raise OutOfRange(f"the AGC target at dlev {dlev_code} is {1e3 * target:.2f} mV, not above zero")
+        state = (rules["VGA_START"], rules["ATT_START"])
+        seen = []
+        while state not in seen:
+            seen.append(state)
+            vga, att = state
+            if self.main_v(vga, att, ctle) < target:
+                if vga < VGA_CODES[-1]:
+                    state = (vga + 1, att)
+                elif att:
+                    state = (rules["JUMP_TO_ATT0"], 0)
+                else:
+                    raise OutOfRange(f"ctle {ctle}: the VGA rails high at att 0 code 63 below the "
+                                     f"{1e3 * target:.1f} mV target")
+            elif not att and vga <= rules["ATT_FLOOR"]:
+                state = (rules["JUMP_TO_ATT1"], 1)
+            elif vga > 0:
+                state = (vga - 1, att)
+            else:
+                raise OutOfRange(f"ctle {ctle}: the VGA rails low at att 1 code 0 above the "
+                                 f"{1e3 * target:.1f} mV target")
+        cycle = seen[seen.index(state):]
+        return min(cycle, key=lambda codes: (abs(self.main_v(codes[0], codes[1], ctle) - target), codes[1], codes[0]))
+
+    def code_search(self, dlev_code=None, **eye_options):
+        """For each CTLE code: the AGC's codes, the nearest h1 code and the statistical eye.
+
+        A CTLE code whose gain rails gets a row with the reason under "beyond" and no eye.
+        """
+        dlev_code = self.defaults["DLEV_TARGET"] if dlev_code is None else dlev_code
         key = (dlev_code, tuple(sorted(eye_options.items())))
         if key in self._searches:
             return self._searches[key]
         rows = []
         for ctle in CTLE_CODES:
-            vga, att = self.agc_codes(ctle, dlev_code)
+            try:
+                vga, att = self.agc_codes(ctle, dlev_code)
+            except OutOfRange as error:
+                rows.append({"ctle": ctle, "beyond": str(error)})
+                continue
             values, main, phase_ps = self.cursors(vga, att, ctle)
             h1 = self.h1_code_for(values[main + 1])
             eye = self.eye(vga, att, ctle, h1, **eye_options)
@@ -238,11 +284,15 @@ class Link:
         self._searches[key] = rows
         return rows
 
-    def best_row(self, dlev_code=63, **eye_options):
-        """The CTLE code with the widest eye, then the highest."""
+    def best_row(self, dlev_code=None, **eye_options):
+        """The CTLE code with the widest eye, then the highest, among those inside the range."""
         rows = self.code_search(dlev_code, **eye_options)
-        return max(rows, key=lambda row: (round(row["width_ui"], 4), row["height_mv"]))
+        inside = [row for row in rows if "beyond" not in row]
+        if not inside:
+            raise OutOfRange(f"{self.channel} channel at {self.swing_mvppd:g} mVppd: every CTLE code is "
+                             f"beyond the range ({rows[0]['beyond']})")
+        return max(inside, key=lambda row: (round(row["width_ui"], 4), row["height_mv"]))
 
-    def best_codes(self, dlev_code=63, **eye_options):
+    def best_codes(self, dlev_code=None, **eye_options):
         best = self.best_row(dlev_code, **eye_options)
         return {key: best[key] for key in ("vga", "att", "ctle", "h1")}

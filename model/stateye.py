@@ -78,13 +78,18 @@ def two_point(pmf, shift_bins):
 
 # EYE
 def analyse(time_s, pulse_v, h1_v=0.0, noise_mv=2.0, rj_ps=0.5, dj_ps=0.0, ber=1e-12, phase_ps=None,
-            span_ui=1.0, steps_per_ui=STEPS_PER_UI, bins=BINS, ui=UI):
+            span_ui=1.0, steps_per_ui=STEPS_PER_UI, bins=BINS, ui=UI, latch_mv=0.0):
+    """Statistical eye at the summer output.
+
+    latch_mv is what the latch needs on either side of zero, its sensitivity plus its residual
+    offset, so the height is taken 2 latch_mv smaller and the width is read at latch_mv.
+    """
     time_s = np.asarray(time_s, dtype=float)
     pulse_v = np.asarray(pulse_v, dtype=float)
     if time_s.shape != pulse_v.shape or time_s.size < 4 or not np.all(np.isfinite(pulse_v)):
         raise InputError("the pulse needs matching, finite time and voltage samples")
-    if min(noise_mv, rj_ps, dj_ps) < 0 or not 0 < ber < 0.5:
-        raise InputError("noise and jitter must not be negative, and the BER lies between 0 and 0.5")
+    if min(noise_mv, rj_ps, dj_ps, latch_mv) < 0 or not 0 < ber < 0.5:
+        raise InputError("noise, jitter and the latch's share must not be negative, and the BER lies between 0 and 0.5")
     centre = centre_phase(time_s, pulse_v, ui=ui) if phase_ps is None else phase_ps * 1e-12
     step = ui / steps_per_ui
 
@@ -139,10 +144,16 @@ def analyse(time_s, pulse_v, h1_v=0.0, noise_mv=2.0, rj_ps=0.5, dj_ps=0.0, ber=1
     # height at the centre, width from the bathtub
     below = np.cumsum(mixed, axis=1)
     middle = half
+    latch_v = latch_mv * 1e-3
     inner = crossing(voltage, below[middle], ber)
-    height_mv = 2 * inner * 1e3
+    height_mv = 2 * (inner - latch_v) * 1e3
 
-    tub = below[:, zero - 1] + 0.5 * mixed[:, zero]
+    # ones below latch_v, the bins' upper edges as the grid
+    position = (latch_v - voltage[0] - width / 2) / width
+    low = int(np.floor(position))
+    if not 0 <= low < bins - 1:
+        raise InputError(f"the latch's {latch_mv:g} mV lies outside the eye's voltage grid")
+    tub = below[:, low] + (position - low) * (below[:, low + 1] - below[:, low])
     width_ui = width_at(phases, tub, ber, start=middle) / ui
     return StatEye(phases, centre, voltage, mixed, ber, height_mv, width_ui, ui)
 

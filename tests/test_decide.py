@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.prbs import prbs7  # noqa: E402
 from model.decide import (  # noqa: E402
-    Codes, DecideError, Latches, PatternSource, Prbs7Source, first_postcursor, h1_code_for,
+    RESET, Codes, DecideError, Latches, PatternSource, Prbs7Source, first_postcursor, h1_code_for,
 )
 
 
@@ -115,8 +115,14 @@ def test_cursors_cached_per_code_set():
     link = FakeLink()
     latches = quiet(link, Prbs7Source())
     for vga in (10, 11, 10, 11, 10):
-        latches.cycle(Codes(vga_code=vga))
+        latches.cycle(Codes(vga_code=vga, ctle_code=3))
     assert link.calls == {(10, 0, 3): 1, (11, 0, 3): 1}
+
+
+def test_codes_start_at_the_register_defaults():
+    codes = Codes()
+    assert (codes.vga_code, codes.att, codes.ctle_code) == (RESET["VGA_START"], RESET["ATT_START"], RESET["CTLE_MIDDLE"])
+    assert codes.ctle_code == 4
 
 
 def test_sent_bits_run_across_cycles():

@@ -91,8 +91,26 @@ def test_short_row_names_the_line(case):
 
 
 def test_missing_code_fails(case):
-    edit(case / "dlev.txt", lambda lines: [line for line in lines if not line.startswith("63 ")])
-    with pytest.raises(InputError, match="dlev.txt: no code 63"):
+    edit(case / "clocked_dlev.txt", lambda lines: [line for line in lines if not line.startswith("63 ")])
+    with pytest.raises(InputError, match="clocked_dlev.txt: no code 63"):
+        load(case)
+
+
+def test_clocked_table_needs_three_codes(case):
+    edit(case / "clocked_dlev.txt", lambda lines: [line for line in lines if line.split()[0] not in ("16", "32", "48")])
+    with pytest.raises(InputError, match="clocked_dlev.txt: 2 codes"):
+        load(case)
+
+
+def test_clocked_table_interpolates():
+    char = load(CASE)
+    assert char.dlev_mv.at(24) == pytest.approx(1.0 + 1.2 * 24)
+    assert char.latch["sensitivity_mv"] == pytest.approx(1.5) and char.latch["residual_offset_mv"] == pytest.approx(0.5)
+
+
+def test_negative_sensitivity_fails(case):
+    edit(case / "latch.txt", lambda lines: [line.replace("sensitivity_mv 1.5", "sensitivity_mv -1.5") for line in lines])
+    with pytest.raises(InputError, match="sensitivity_mv -1.5 is negative"):
         load(case)
 
 

@@ -1,8 +1,16 @@
+import contextlib
+import io
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import InputError
-from model.lane import clock_phase, error_pct, eye_height, read_bits, read_codes, summer_samples
+from model.characterisation import load
+from model.lane import clock_phase, error_pct, eye_height, main, read_bits, read_codes, summer_samples
+from model.pulse import Link
+
+CASE = Path(__file__).resolve().parent / "cases" / "model_synthetic"
 
 CODES = "vga_code 20\natt 0\nctle_code 5\nh1_code 4\ntrim_de 1\ntrim_do -2\ntrim_ee 0\ntrim_eo 3\ndlev_code 63\n"
 
@@ -45,6 +53,36 @@ def test_precursor_and_postcursor_are_not_swapped():
     symbols = 2.0 * bits.astype(float) - 1.0
     assert early[0] == pytest.approx(0.06 * symbols[1] + 0.03 * symbols[2])
     assert late[0] == pytest.approx(0.06 * symbols[1] + 0.03 * symbols[0])
+
+
+def test_window_takes_only_its_own_bits():
+    # PRBS7 then alternating bits: the alternating part alone has the wide eye
+    cursors = np.array([0.06, 0.02, 0.03])
+    bits = np.concatenate([prbs7(200), np.tile([1, 0], 100)]).astype(np.uint8)
+    samples, ones = summer_samples(cursors, 0, bits, 0.0)
+    assert eye_height(samples, ones) == pytest.approx(2 * (0.06 - 0.02 - 0.03))
+    samples, ones = summer_samples(cursors, 0, bits, 0.0, 210, 389)
+    assert len(samples) == 180
+    assert eye_height(samples, ones) == pytest.approx(2 * (0.06 - 0.02 + 0.03))
+    symbols = 2.0 * bits - 1.0
+    assert samples[0] == pytest.approx(0.06 * symbols[210] + 0.02 * symbols[209] + 0.03 * symbols[208])
+
+
+def test_window_before_the_whole_history_counts_earlier_bits_as_none():
+    cursors = np.array([0.01, 0.06, 0.02, 0.01])
+    bits = prbs7(400)
+    symbols = 2.0 * bits - 1.0
+    samples, _ = summer_samples(cursors, 1, bits, 0.005, 1, 40)
+    assert samples[0] == pytest.approx(0.01 * symbols[2] + 0.06 * symbols[1] + 0.02 * symbols[0] - 0.005 * symbols[0])
+    assert samples[2] == pytest.approx(0.01 * symbols[4] + 0.06 * symbols[3] + 0.02 * symbols[2] + 0.01 * symbols[1]
+                                       - 0.005 * symbols[2])
+
+
+@pytest.mark.parametrize("first, last", [(0, 100), (100, 399), (120, 110), (100, None), (100, 110)])
+def test_window_outside_the_bits_fails(first, last):
+    bits = prbs7(400)
+    with pytest.raises(InputError):
+        summer_samples(np.array([0.01, 0.06, 0.02, 0.01]), 1, bits, 0.0, first, last)
 
 
 def test_too_few_bits_fail():
@@ -116,3 +154,53 @@ def test_sent_bits_must_be_in_order(tmp_path):
     path.write_text("# index bit\n0 1\n1 2\n")
     with pytest.raises(InputError):
         read_bits(path)
+
+
+# COMMAND LINE
+
+def run(*args):
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = main([str(arg) for arg in args])
+    figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+    return code, {name: float(value) for name, value in figures.items()}, err.getvalue()
+
+
+@pytest.mark.parametrize("code", [10, 48])
+def test_threshold_is_the_models_target_in_mv(code):
+    status, figures, _ = run("threshold", "--char", CASE, "--code", code)
+    assert status == 0
+    expected = Link(load(CASE)).agc_target_v(code) * 1e3
+    assert expected > 1.0
+    assert figures["dlev_threshold_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_threshold_of_code_zero_is_zero():
+    assert run("threshold", "--char", CASE, "--code", 0)[1]["dlev_threshold_mv"] == pytest.approx(0.0)
+
+
+def test_threshold_needs_a_code_and_a_characterisation(tmp_path):
+    assert run("threshold", "--char", CASE)[0] == 1
+    assert run("threshold", "--char", tmp_path / "none", "--code", 10)[0] == 1
+
+
+def test_phase_prints_the_aperture(tmp_path):
+    codes = tmp_path / "codes.txt"
+    codes.write_text(CODES)
+    status, figures, _ = run("phase", "--char", CASE, "--channel", "long", "--swing", 800, "--codes", codes)
+    assert status == 0
+    assert figures["latch_aperture_ps"] == pytest.approx(load(CASE).delays["latch_aperture_ps"], abs=1e-3)
+
+
+def test_agree_needs_the_transistors_window(tmp_path):
+    codes = tmp_path / "codes.txt"
+    codes.write_text(CODES)
+    sent = tmp_path / "sent.txt"
+    sent.write_text("# index bit\n" + "".join(f"{index} {bit}\n" for index, bit in enumerate(prbs7(600))))
+    common = ("agree", "--char", CASE, "--channel", "long", "--swing", 800, "--codes", codes, "--sent", sent,
+              "--eye-height-mv", 100)
+    status, _, error = run(*common)
+    assert status == 1 and "--first-bit" in error
+    status, figures, error = run(*common, "--first-bit", 300, "--last-bit", 553)
+    assert status == 0, error
+    assert figures["model_eye_bits"] == 254

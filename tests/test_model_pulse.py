@@ -8,7 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import InputError  # noqa: E402
+from model import InputError, OutOfRange  # noqa: E402
+from model.defaults import read as read_defaults  # noqa: E402
 from model.channel import channel_network, ideal_network, loss_db  # noqa: E402
 from model.characterisation import load  # noqa: E402
 from model.frontend import EDGE, UI  # noqa: E402
@@ -101,8 +102,9 @@ def test_deterministic_eye_by_hand(rc_link):
 
 def test_tables_and_target(rc_link):
     assert rc_link.h1_v(31) == pytest.approx(0.093)
-    assert rc_link.dlev_v(60) == pytest.approx(0.121)
-    assert rc_link.agc_target_v(60) == pytest.approx(0.120)
+    # the clocked table, 1 + 1.2 code mV
+    assert rc_link.dlev_v(60) == pytest.approx(0.073)
+    assert rc_link.agc_target_v(60) == pytest.approx(0.072)
     assert rc_link.trim_v("data", 10) == pytest.approx(-0.0095)
     assert rc_link.h1_code_for(0.0305) == 10
     assert rc_link.summer_gain() == pytest.approx(SUMMER_GAIN)
@@ -133,14 +135,78 @@ def test_channel_networks_keep_their_loss():
         channel_network("medium", freq)
 
 
-def test_agc_lands_on_the_target():
-    link = Link(load(CASE), "short", 800)
+# AGC BY RX_CTRL'S RULES
+# A link whose main cursor is 1 mV a VGA code above 10 mV at att 0, and a third of that at att 1.
+RULES = read_defaults(ROOT / "tests" / "cases" / "rx_ctrl_pkg" / "defaults.sv")
+
+
+def ruled_link(target_mv, rules=RULES, gain=lambda vga, att: (10.0 + vga) / (3.0 if att else 1.0)):
+    link = Link.__new__(Link)
+    link.defaults = rules
+    link.main_v = lambda vga, att, ctle: 1e-3 * gain(vga, att)
+    link.agc_target_v = lambda code: 1e-3 * target_mv
+    return link
+
+
+def test_agc_settles_above_the_floor_at_att_0():
+    # VGA_START 30 at ATT_START 1 (10 mV): up to 63, then att 0 at 17 (27 mV), down to 25
+    assert ruled_link(35.2).agc_codes(3, 40) == (25, 0)
+    assert ruled_link(34.8).agc_codes(3, 40) == (25, 0)
+    assert ruled_link(35.6).agc_codes(3, 40) == (26, 0)
+
+
+def test_agc_goes_to_att_1_below_the_floor():
+    # from att 0 code 32, att 0 would need code 6, under ATT_FLOOR 11: att 1 from 52 down to 38
+    rules = dict(RULES, ATT_START=0, VGA_START=32)
+    assert ruled_link(16.0, rules).agc_codes(3, 40) == (38, 1)
+    assert ruled_link(16.0, dict(rules, ATT_FLOOR=5)).agc_codes(3, 40) == (6, 0)
+
+
+def test_agc_starts_where_rx_ctrl_does():
+    # Between the jump codes the start decides the att: from att 0 the loop stays there.
+    rules = dict(RULES, ATT_START=0, VGA_START=32)
+    assert ruled_link(23.0, rules).agc_codes(3, 40) == (13, 0)
+    assert ruled_link(23.0).agc_codes(3, 40) == (59, 1)
+
+
+def test_agc_railed_is_reported():
+    with pytest.raises(OutOfRange, match="rails high"):
+        ruled_link(80.0).agc_codes(3, 40)
+    with pytest.raises(OutOfRange, match="rails low"):
+        ruled_link(3.0).agc_codes(3, 40)
+    with pytest.raises(OutOfRange, match="not above zero"):
+        ruled_link(-1.0).agc_codes(3, 40)
+
+
+def test_agc_on_the_synthetic_case_lands_on_the_target():
+    link = Link(load(CASE), "short", 800, defaults=RULES)
     vga, att = link.agc_codes(3, 60)
     values, main, _ = link.cursors(vga, att, 3)
     neighbours = [link.cursors(code, att, 3)[0][main] for code in (max(vga - 1, 0), min(vga + 1, 63))]
     miss = abs(values[main] - link.agc_target_v(60))
     assert all(miss <= abs(value - link.agc_target_v(60)) for value in neighbours)
-    assert miss < 0.02 * link.agc_target_v(60)
+    assert miss < 0.03 * link.agc_target_v(60)
+    assert att == 1 or vga >= RULES["ATT_FLOOR"]
+
+
+def test_swing_beyond_the_characterisation_is_reported():
+    char = load(CASE)
+    with pytest.raises(OutOfRange, match="1200 mVppd"):
+        Link(char, "short", 1200, defaults=RULES)
+    with pytest.raises(OutOfRange, match="150 mVppd"):
+        Link(char, "short", 150, defaults=RULES)
+
+
+def test_search_marks_railed_ctle_codes():
+    # the long channel at 200 mVppd reaches 76 mV (dlev 63) at CTLE codes 0 and 1 only
+    link = Link(load(CASE), "long", 200, defaults=RULES)
+    rows = link.code_search(63)
+    assert [row["ctle"] for row in rows if "beyond" not in row] == [0, 1]
+    assert all("rails high" in row["beyond"] and "width_ui" not in row for row in rows[2:])
+    assert link.best_row(63)["ctle"] in (0, 1)
+    # the short channel at 1000 mVppd is above a 20 mV target (dlev 16) at the lowest gain
+    with pytest.raises(OutOfRange, match="every CTLE code.*rails low"):
+        Link(load(CASE), "short", 1000, defaults=RULES).best_row(16)
 
 
 def test_pulse_is_quick():

@@ -40,14 +40,51 @@ def figures(tmp_path_factory):
 
 
 def test_figures_are_printed(figures):
-    for name in ("eye_width_ui", "eye_height_mv", "short_eye_width_ui", "short_eye_height_mv", "best_ctle_long",
-                 "best_ctle_short", "main_cursor_spread_db", "ampm_ps", "ctle_nonmonotonic_steps"):
+    for name in ("eye_width_ui", "eye_height_mv", "short_eye_width_ui", "short_eye_height_mv", "main_cursor_spread_db",
+                 "ampm_ps", "ctle_nonmonotonic_steps", "dlev_slope_mv_per_code", "cases_beyond_range"):
         assert name in figures
+    for channel in ("long", "short"):
+        for name in ("vga_code", "att", "ctle_code", "h1_code"):
+            assert f"{name}_{channel}" in figures
     assert 0 < figures["eye_width_ui"] < figures["short_eye_width_ui"] <= 1
-    assert figures["best_ctle_long"] > figures["best_ctle_short"]
+    assert figures["ctle_code_long"] > figures["ctle_code_short"]
     assert figures["ampm_ps"] == pytest.approx(3.0)
-    # AGC at dlev 63: 126 mV above the threshold at code 0
-    assert figures["main_cursor_long_mv"] == pytest.approx(126.0, rel=0.03)
+    assert figures["cases_beyond_range"] == 0
+
+
+def test_target_is_the_clocked_threshold_of_dlev_target(figures):
+    # rx_ctrl's DLEV_TARGET on the clocked table (1 + 1.2 code mV), less code 0
+    from model.defaults import read
+    code = read()["DLEV_TARGET"]
+    assert figures["dlev_code"] == code
+    assert figures["agc_target_long_mv"] == pytest.approx(1.2 * code)
+    assert figures["main_cursor_long_mv"] == pytest.approx(1.2 * code, rel=0.03)
+    assert figures["dlev_slope_mv_per_code"] == pytest.approx(1.2)
+
+
+def test_short_channel_keeps_off_the_input_pair_below_the_floor(figures):
+    from model.defaults import read
+    assert figures["att_short"] == 1 or figures["vga_code_short"] >= read()["ATT_FLOOR"]
+
+
+def test_latch_takes_its_share_of_the_height(tmp_path):
+    # 1.5 mV sensitivity and 0.5 mV offset take 4 mV off the height; without them it is 4 mV more
+    folder = generate.write_case(tmp_path / "with", step=100e6)
+    bare = generate.write_case(tmp_path / "bare", step=100e6)
+    (bare / "latch.txt").write_text("# key value\nsensitivity_mv 0\ntrim_step_mv 0\nresidual_offset_mv 0\n")
+    with_latch = parse(run("--char", str(folder)).stdout)
+    without = parse(run("--char", str(bare)).stdout)
+    assert without["short_eye_height_mv"] - with_latch["short_eye_height_mv"] == pytest.approx(4.0, abs=0.05)
+    assert with_latch["short_eye_width_ui"] < without["short_eye_width_ui"]
+
+
+def test_swing_beyond_the_characterisation_is_reported_not_computed():
+    result = run("--char", str(CASE), "--swing", "1500")
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+    assert "eye_width_ui" not in values and "short_eye_width_ui" not in values
+    assert values["cases_beyond_range"] == 2
+    assert "beyond the characterised range" in result.stderr and "1500 mVppd" in result.stderr
 
 
 def test_boost_known_answer(figures):

@@ -107,3 +107,20 @@ def test_bad_inputs_fail():
         statistical_eye(TIME, np.where(TIME > 0, np.nan, pulse))
     with pytest.raises(InputError):
         width_at(np.array([0.0, 0.0, 1.0]), np.zeros(3))
+
+
+def test_latch_share_of_height_and_width():
+    # a triangle of 100 mV without noise: the latch's 10 mV comes off either side, and the
+    # width is where the triangle stays above 10 mV, 0.9 UI
+    pulse = triangle(0.1, CENTRE, UI / 2)
+    options = dict(noise_mv=0, rj_ps=0, dj_ps=0)
+    bare = analyse(TIME, pulse, **options)
+    latched = analyse(TIME, pulse, latch_mv=10.0, **options)
+    assert bare.height_mv - latched.height_mv == pytest.approx(20.0, abs=0.1)
+    assert latched.width_ui == pytest.approx(0.9, abs=0.01)
+    assert bare.width_ui == pytest.approx(1.0, abs=0.01)
+
+
+def test_latch_share_must_not_be_negative():
+    with pytest.raises(InputError, match="latch"):
+        analyse(TIME, triangle(0.1, CENTRE, UI / 2), latch_mv=-1.0)

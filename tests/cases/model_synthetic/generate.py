@@ -72,8 +72,11 @@ def write_case(out, step=STEP, stop=STOP, vga=vga_response, ctle=ctle_response, 
     (out / "summer.txt").write_text(lines("# freq_hz re im", complex_rows([], freq, summer(freq))))
 
     (out / "h1.txt").write_text(lines("# h1_code h1_mv", [[str(c), f"{3.0 * c:.3f}"] for c in (0, 8, 16, 24, 31)]))
-    dlev = list(range(0, 64, 8)) + [63]
-    (out / "dlev.txt").write_text(lines("# dlev_code threshold_mv", [[str(c), f"{1.0 + 2.0 * c:.3f}"] for c in dlev]))
+    clocked = [[str(c), f"{1.0 + 1.2 * c:.3f}"] for c in (0, 16, 32, 48, 63)]
+    (out / "clocked_dlev.txt").write_text(lines("# dlev_code threshold_mv", clocked))
+    latch = [["sensitivity_mv", "1.5"], ["threshold_after_zero_mv", "3.0"], ["threshold_after_one_mv", "0.0"],
+             ["centre_from_static_mv", "1.0"], ["trim_step_mv", "1.0"], ["residual_offset_mv", "0.5"]]
+    (out / "latch.txt").write_text(lines("# key value", latch))
     trim = [["data", str(c), f"{0.5 - 1.0 * c:.3f}"] for c in (-32, -16, 0, 16, 31)]
     trim += [["error", str(c), f"{-0.3 - 1.1 * c:.3f}"] for c in (-32, -16, 0, 16, 31)]
     (out / "trim.txt").write_text(lines("# latch trim_code threshold_mv", trim))
