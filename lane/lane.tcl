@@ -62,7 +62,13 @@ set codes_origin "trained by rx_ctrl on the model at $env(SIGNOFF_CORNER), $chan
 
 set phase [run_python "clock phase" -m model.lane phase --char $char --channel $channel --swing 800 --codes $codes_file]
 set clock_phase_ps [figure $phase clock_phase_ps]
+set aperture_ps [figure $phase latch_aperture_ps]
 set phase_origin "from the model's eye centre and the characterised clock path at $env(SIGNOFF_CORNER)"
+
+# The main cursor is held against the error latch's clocked threshold of the code that training
+# settled on, because that is the level the AGC loop drives the data to.
+set threshold [run_python "dlev threshold" -m model.lane threshold --char $char --code $trained_dlev]
+set threshold_mv [figure $threshold dlev_threshold_mv]
 
 # TIMING
 # Bit k leaves the source in [k UI, (k+1) UI). The lane powers up from zero: supplies and
@@ -75,7 +81,10 @@ set phase_origin "from the model's eye centre and the characterised clock path a
 # 27.3 ns (slow) after it. The word sampled 8 ns earlier takes its first half from tree
 # outputs launched about 7.6 ns after the release at tt, less than the tree's 17 slots, so
 # it is not compared. The word is compared from 21 ns after the release.
-# reset_cycles stays a multiple of four, which keeps the branch order below.
+# The summer eye, its cursors and the model agreement take only the decisions from where the
+# measurement finds the summers settled (measure/lane.py prints its criterion). That needs a
+# PRBS7 period and a 4 ns window (159 decisions, 19.9 ns) at each summer, so the summers must
+# settle within 8.6 ns of the release, or the measurement fails.
 set ui_ps 62.5
 set edge_ps 15.0
 set ramp_ns 1.0
@@ -85,11 +94,12 @@ set word_after_ns 21.0
 set stop_after_ns 28.5
 
 # BRANCH MAP
-# Branch b of the demux carries bits 8n + order(b); each error bit is paired with the data
-# bit of one branch. The pairs follow from the demux wiring in spice/rx_demux.spice. The
-# order also depends on the divider phase that the reset release sets, and was read off the
-# first lane run that carried bits (doc/notes/lane-power-up.md); a wrong order shows as errors.
-set branch_order 4,5,6,7,0,1,2,3
+# Branch b of the demux carries bits 8n + (order(b) + rotation) mod 8, and each error bit is
+# paired with the data bit of one branch. The cyclic order and the pairs follow from the demux
+# wiring in spice/rx_demux.spice. The rotation moves with the channel's delay and with the
+# divider phase that the reset release sets, so the measurement finds the one rotation common
+# to all eight branches and prints it; a branch wired out of order still shows as errors.
+set branch_order 0,1,2,3,4,5,6,7
 set error_pairs err_e=6,err_o=7
 
 proc pwl_points {sequence high low ui edge} {
@@ -362,7 +372,8 @@ foreach line [split $text \n] {
 # MEASURE
 set measure [list python3 -m measure.lane --wave [file join $folder lane_wave.txt] \
     --sent [file join $folder sent_bits.txt] --ui-ps $ui_ps --start-ns $compare_ns --word-start-ns $word_compare_ns \
-    --order $branch_order --error-pairs $error_pairs --vcc $env(SIGNOFF_VCC) --vdd $env(SIGNOFF_VDD)]
+    --order $branch_order --error-pairs $error_pairs --vcc $env(SIGNOFF_VCC) --vdd $env(SIGNOFF_VDD) \
+    --aperture-ps $aperture_ps --threshold-mv $threshold_mv]
 if {[catch {exec {*}$measure 2>@1} figures]} {
     puts stderr "lane.tcl: measurement failed: $figures"
     exit 1
@@ -370,14 +381,24 @@ if {[catch {exec {*}$measure 2>@1} figures]} {
 puts $figures
 
 # MODEL AGAINST TRANSISTORS
-set eye_height [figure $figures eye_height_mv]
-set agreement [run_python "model comparison" -m model.lane agree --char $char --channel $channel --swing 800 \
-    --codes $codes_file --sent [file join $folder sent_bits.txt] --eye-height-mv $eye_height]
-puts $agreement
+# The model's eye is taken over the same sent bits as the transistors' settled eye. A lane
+# with no settled eye window has no agreement figure either, so its row reads as not measured.
+if {[figure $figures eye_settled] == 1} {
+    set eye_height [figure $figures eye_height_mv]
+    set first_bit [expr {int([figure $figures eye_first_bit])}]
+    set last_bit [expr {int([figure $figures eye_last_bit])}]
+    set agreement [run_python "model comparison" -m model.lane agree --char $char --channel $channel --swing 800 \
+        --codes $codes_file --sent [file join $folder sent_bits.txt] --eye-height-mv $eye_height \
+        --first-bit $first_bit --last-bit $last_bit]
+    puts $agreement
+} else {
+    puts stderr "lane.tcl: the summers never settled within the run, so no eye and no model agreement"
+}
 puts "codes: $codes_origin"
 puts "clock phase: $phase_origin"
 puts $training
 puts $phase
+puts $threshold
 puts "reset_release_ns = [format %.3f $rstn_ns]"
 puts "pad_cm_start_v = [format %.4f $pad_cm]"
 puts "clock_cm_start_v = [format %.4f $clock_cm]"

@@ -1,4 +1,5 @@
 import argparse
+import sys
 
 import numpy as np
 
@@ -9,6 +10,12 @@ from measure.prbs import PERIOD as PRBS_PERIOD
 
 BRANCHES = 8
 SLOT_BITS = 8  # a 2 Gb/s branch carries every eighth bit
+SETTLE_WINDOW = 32  # decisions a summer, 4 ns
+SETTLE_STEP = 8  # decisions, 1 ns
+SETTLE_TOLERANCE = 0.02  # of the settled h0
+# The summer common mode creeps by about 0.05 mV/ns with the npn13G2 thermal nodes long after
+# the lane decodes, and the latches take only the difference, so it is held to 5% of h0.
+SETTLE_CM_TOLERANCE = 0.05  # of the settled h0
 WORD_BITS = (0, 1, 2, 3, 4, 5, 6, 7, 64, 65, 66, 67, 68, 69, 70, 71)  # branch 0 in word time order
 SUPPLIES = ("vcc_afe", "vcc_dfe", "vcc_dmx", "vcc_c2c", "vdd", "vdd_tree")
 
@@ -70,21 +77,38 @@ def align_stream(instants, bits, sent, ui, residue, step=SLOT_BITS, window_ui=12
 
 
 def compare_branches(t, streams, sent, ui, order, start, stop, vdd):
-    """Compare every branch with the sent bits. streams maps branch number to its waveform."""
-    figures = {"errors": 0, "bits": 0, "branches": 0}
-    margins, latencies, first = [], [], {}
-    for branch, v in sorted(streams.items()):
-        instants, bits, margin = slot_samples(t, v, vdd / 2, SLOT_BITS * ui, start, stop)
-        k, errors, latency = align_stream(instants, bits, sent, ui, order[branch])
+    """Compare every branch with the sent bits at the one rotation of the wiring's order that fits best.
+
+    streams maps branch number to its waveform. Branch b carries bits 8n + (order[b] + rotation) mod 8.
+    The rotation follows the channel's delay and the divider phase, so it is found, not assumed. A tie
+    between rotations means the branches cannot be told apart and fails.
+    """
+    slots = {branch: slot_samples(t, v, vdd / 2, SLOT_BITS * ui, start, stop) for branch, v in sorted(streams.items())}
+    totals, alignments = [], []
+    for rotation in range(BRANCHES):
+        aligned = {branch: align_stream(instants, bits, sent, ui, (order[branch] + rotation) % BRANCHES)
+                   for branch, (instants, bits, _) in slots.items()}
+        totals.append(sum(errors for _, errors, _ in aligned.values()))
+        alignments.append(aligned)
+    ranked = sorted(range(BRANCHES), key=lambda rotation: totals[rotation])
+    rotation, runner_up = ranked[0], ranked[1]
+    if totals[runner_up] == totals[rotation]:
+        raise InputError(f"no unique branch rotation: rotations {rotation} and {runner_up} both give "
+                         f"{totals[rotation]} errors")
+
+    figures = {"errors": 0, "bits": 0, "branches": 0, "branch_rotation": rotation,
+               "rotation_runner_up": runner_up, "rotation_runner_up_errors": totals[runner_up]}
+    latencies, first = [], {}
+    for branch, (instants, bits, _) in slots.items():
+        k, errors, latency = alignments[rotation][branch]
         figures["errors"] += errors
         figures["bits"] += len(bits)
         figures["branches"] += 1
         figures[f"errors_b{branch}"] = errors
-        margins.append(margin)
         latencies.append(latency)
         first[branch] = (instants, k)
-    figures["sample_margin_ps"] = min(margins) * 1e12
-    figures["latency_ui"] = float(np.mean(latencies)) if latencies else 0.0
+    figures["sample_margin_ps"] = min(margin for _, _, margin in slots.values()) * 1e12
+    figures["latency_ui"] = float(np.mean(latencies))
     return figures, first
 
 
@@ -110,47 +134,142 @@ def compare_word(t, word_bits, word_clk, sent, ui, residue, start, stop, vdd):
 
 
 # SUMMER OUTPUT
+# Each summer is sampled where its latch decides: the clock crossing plus the latch aperture,
+# which the model characterises and samples at too.
 
 def clock_instants(t, clock, start, stop, rising):
     edges = crossings(t, clock, 0.0, rising=rising)
     return edges[(edges > start) & (edges < stop)]
 
 
-def summer_eye(t, v, instants, sent, ui, margin_ui=0.5):
-    """Eye height (V) and width (UI) of one half-rate summer output at its clock instants."""
-    period = 2 * ui
-    instants = instants[(instants > t[0] + margin_ui * period) & (instants < t[-1] - margin_ui * period)]
-    if len(instants) < 16:
-        raise InputError(f"only {len(instants)} clock instants on the summer output")
-    t0 = instants[0]
-    count = len(instants)
-    received = (np.interp(t0 + period * np.arange(count), t, v) > 0).astype(np.uint8)
-    k, errors, _ = align_stream(t0 + period * np.arange(count), received, sent, ui, 0, step=2, window_ui=127)
-    k_odd, errors_odd, _ = align_stream(t0 + period * np.arange(count), received, sent, ui, 1, step=2, window_ui=127)
-    if errors_odd < errors:
-        k, errors = k_odd, errors_odd
-    bits = np.asarray(sent, dtype=np.uint8)[k + 2 * np.arange(count)]
-    height = eye_height(t, v, period, t0, bits)
-    left, right = eye_span(t, v, period, t0, bits)
-    return height, 2 * (right - left), k, bits, t0
+class Summer:
+    """Decisions of one half-rate summer on a 2 UI grid from its first decision instant."""
+
+    def __init__(self, t, v, cm, instants, sent, ui, margin_ui=0.5):
+        period = 2 * ui
+        instants = instants[(instants > t[0] + margin_ui * period) & (instants < t[-1] - margin_ui * period)]
+        if len(instants) < 16:
+            raise InputError(f"only {len(instants)} clock instants on the summer output")
+        self.t, self.v, self.ui = t, v, ui
+        self.grid = instants[0] + period * np.arange(len(instants))
+        self.samples = np.interp(self.grid, t, v)
+        self.cm = np.interp(self.grid, t, cm)
+        received = (self.samples > 0).astype(np.uint8)
+        even = align_stream(self.grid, received, sent, ui, 0, step=2, window_ui=127)
+        odd = align_stream(self.grid, received, sent, ui, 1, step=2, window_ui=127)
+        k = odd[0] if odd[1] < even[1] else even[0]
+        self.index = k + 2 * np.arange(len(self.grid))
+        if self.index[-1] + 1 >= len(sent) or k < 2:
+            raise InputError("the sent record does not cover the summer's decisions and their neighbours")
+        self.sent = np.asarray(sent, dtype=np.uint8)
+        self.symbols = 2.0 * self.sent - 1.0
+
+    def __len__(self):
+        return len(self.grid)
+
+    def fit(self, first, count):
+        """Precursor, h0, h1, h2 and offset over decisions first .. first + count - 1, by least squares."""
+        index = self.index[first:first + count]
+        symbols = self.symbols
+        matrix = np.column_stack([symbols[index + 1], symbols[index], symbols[index - 1], symbols[index - 2],
+                                  np.ones(len(index))])
+        return np.linalg.lstsq(matrix, self.samples[first:first + count], rcond=None)[0]
+
+    def eye(self, first):
+        """Eye height (V) and width (UI) over decisions first to the last."""
+        period = 2 * self.ui
+        t0 = self.grid[first]
+        bits = self.sent[self.index[first:]]
+        height = eye_height(self.t, self.v, period, t0, bits)
+        left, right = eye_span(self.t, self.v, period, t0, bits)
+        return height, 2 * (right - left)
 
 
-def cursors(t, v, t0, ui, bits, sent, k):
-    """h0 and h1 at a summer output by least squares on the transmitted bits (+1/-1)."""
-    period = 2 * ui
-    count = len(bits)
-    samples = np.interp(t0 + period * np.arange(count), t, v)
-    symbols = 2.0 * np.asarray(sent, dtype=float) - 1.0
-    index = k + 2 * np.arange(count)
-    keep = index >= 2
-    matrix = np.column_stack([symbols[index[keep]], symbols[index[keep] - 1], symbols[index[keep] - 2], np.ones(keep.sum())])
-    solution = np.linalg.lstsq(matrix, samples[keep], rcond=None)[0]
-    return solution[0], solution[1]
+def settling(summer, window=SETTLE_WINDOW, step=SETTLE_STEP, tolerance=SETTLE_TOLERANCE,
+             cm_tolerance=SETTLE_CM_TOLERANCE):
+    """First decision from which the summer is settled, and the largest deviations from there on.
+
+    A window of decisions is compared with its twin, the window a whole number of PRBS7 periods
+    (127 decisions) later that ends in the last period of the run. Both hold the same bits, so
+    their cursor fits differ only where the lane drifts and not by pattern. A window passes when
+    h0 is within tolerance and the summer common mode within cm_tolerance of the twin's h0. The windows are spaced by
+    step from the last one back; the settled part starts at the earliest window from which every
+    later one passes. Returns (first decision, h0 deviation, common-mode deviation, deviation of the
+    first window), deviations as fractions of h0.
+    """
+    count = len(summer)
+    last = count - window - PRBS_PERIOD
+    if last < 0:
+        raise InputError(f"{count} decisions hold no {window}-decision window with a twin a PRBS7 period later")
+    starts = np.arange(last % step, last + 1, step)
+    h0_deviation, cm_deviation = [], []
+    for start in starts:
+        twin = start + PRBS_PERIOD * ((count - window - start) // PRBS_PERIOD)
+        own, settled = summer.fit(start, window), summer.fit(twin, window)
+        if not settled[1] > 0:
+            raise InputError(f"the main cursor of the window at decision {twin} is {settled[1] * 1e3:.2f} mV")
+        h0_deviation.append(abs(own[1] - settled[1]) / settled[1])
+        cm_deviation.append(abs(summer.cm[start:start + window].mean() - summer.cm[twin:twin + window].mean())
+                            / settled[1])
+    passes = (np.array(h0_deviation) <= tolerance) & (np.array(cm_deviation) <= cm_tolerance)
+    if not passes[-1]:
+        raise InputError(
+            f"the summer does not settle within the run: the last window that has a twin, at "
+            f"{summer.grid[starts[-1]] * 1e9:.2f} ns, is {100 * h0_deviation[-1]:.1f}% off in h0 and "
+            f"{100 * cm_deviation[-1]:.1f}% of h0 off in common mode")
+    settled_from = len(passes) - int(np.argmin(passes[::-1])) if not passes.all() else 0
+    return (int(starts[settled_from]), max(h0_deviation[settled_from:]), max(cm_deviation[settled_from:]),
+            h0_deviation[0])
+
+
+def summer_figures(summers, threshold_mv=None):
+    """Settled eye window, eye and cursors of the two summers."""
+    settled = [settling(summer) for summer in summers]
+    eye_start = max(summer.grid[first] for summer, (first, *_) in zip(summers, settled))
+    heights, widths, main, post, decisions, first_bits, last_bits = [], [], [], [], [], [], []
+    for summer in summers:
+        first = int(np.searchsorted(summer.grid, eye_start - 1e-15))
+        decisions.append(len(summer) - first)
+        if decisions[-1] < PRBS_PERIOD:
+            raise InputError(f"only {decisions[-1]} settled decisions at a summer, fewer than {PRBS_PERIOD}")
+        height, width = summer.eye(first)
+        fit = summer.fit(first, len(summer) - first)
+        heights.append(height)
+        widths.append(width)
+        main.append(fit[1])
+        post.append(fit[2])
+        first_bits.append(summer.index[first])
+        last_bits.append(summer.index[-1])
+
+    figures = {
+        "eye_start_ns": eye_start * 1e9,
+        "eye_decisions": min(decisions),
+        "eye_first_bit": int(min(first_bits)),
+        "eye_last_bit": int(max(last_bits)),
+        "settle_window_ns": SETTLE_WINDOW * 2 * summers[0].ui * 1e9,
+        "settle_tolerance_pct": 100 * SETTLE_TOLERANCE,
+        "settle_cm_tolerance_pct": 100 * SETTLE_CM_TOLERANCE,
+        "settle_h0_deviation_pct": 100 * max(result[1] for result in settled),
+        "settle_cm_deviation_pct": 100 * max(result[2] for result in settled),
+        "settle_first_window_h0_deviation_pct": 100 * max(result[3] for result in settled),
+        "eye_height_mv": min(heights) * 1e3,
+        "eye_width_ui": min(widths),
+        "h0_mv": float(np.mean(main)) * 1e3,
+        "h1_mv": float(np.mean(post)) * 1e3,
+        "h0_even_mv": main[0] * 1e3,
+        "h0_odd_mv": main[1] * 1e3,
+    }
+    if threshold_mv is not None:
+        if not threshold_mv > 0:
+            raise InputError(f"the clocked threshold is {threshold_mv} mV, so h0 cannot be held against it")
+        figures["h0_threshold_pct"] = max(100 * abs(h0 * 1e3 - threshold_mv) / threshold_mv for h0 in main)
+    return figures
 
 
 # ALL FIGURES
 
-def lane_figures(table, sent, ui, order, start, stop, vcc, vdd, error_pairs, word_start=None):
+def lane_figures(table, sent, ui, order, start, stop, vcc, vdd, error_pairs, aperture, word_start=None,
+                 threshold_mv=None):
     t = table["time"]
     figures = {}
 
@@ -159,7 +278,8 @@ def lane_figures(table, sent, ui, order, start, stop, vcc, vdd, error_pairs, wor
     figures.update(branch_figures)
 
     word = compare_word(t, [table[f"v(word{bit})"] for bit in WORD_BITS], table["v(word_clk)"],
-                        sent, ui, order[0], start if word_start is None else word_start, stop, vdd)
+                        sent, ui, (order[0] + figures["branch_rotation"]) % BRANCHES,
+                        start if word_start is None else word_start, stop, vdd)
     figures["errors"] += word["word_errors"]
     figures.update(word)
 
@@ -174,20 +294,19 @@ def lane_figures(table, sent, ui, order, start, stop, vcc, vdd, error_pairs, wor
 
     # SUMMER EYE AND CURSORS
     clock = table["v(ckp)"] - table["v(ckn)"]
-    heights, widths, main, post = [], [], [], []
+    summers = []
     for rising, positive, negative in ((True, "v(sum_ep)", "v(sum_en)"), (False, "v(sum_op)", "v(sum_on)")):
-        summer = table[positive] - table[negative]
-        instants = clock_instants(t, clock, start, stop, rising)
-        height, width, k, bits, t0 = summer_eye(t, summer, instants, sent, ui)
-        h0, h1 = cursors(t, summer, t0, ui, bits, sent, k)
-        heights.append(height)
-        widths.append(width)
-        main.append(h0)
-        post.append(h1)
-    figures["eye_height_mv"] = min(heights) * 1e3
-    figures["eye_width_ui"] = min(widths)
-    figures["h0_mv"] = float(np.mean(main)) * 1e3
-    figures["h1_mv"] = float(np.mean(post)) * 1e3
+        instants = clock_instants(t, clock, start, stop, rising) + aperture
+        summers.append(Summer(t, table[positive] - table[negative], 0.5 * (table[positive] + table[negative]),
+                              instants, sent, ui))
+    # A lane that decodes but never settles keeps its compare figures; its eye figures are left
+    # out with the reason on stderr, so the eye rows read as not measured.
+    try:
+        figures.update(summer_figures(summers, threshold_mv))
+        figures["eye_settled"] = 1
+    except InputError as error:
+        print(f"measure.lane: no settled eye window: {error}", file=sys.stderr)
+        figures["eye_settled"] = 0
 
     # PAD COMMON MODE
     pad_cm = 0.5 * (table["v(padp)"] + table["v(padn)"])
@@ -243,7 +362,11 @@ def main(argv=None):
     parser.add_argument("--word-start-ns", type=float, help="start of the word compare (default: --start-ns)")
     parser.add_argument("--vcc", type=float, required=True)
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--order", default="0,1,2,3,4,5,6,7", help="branch b carries bits 8n + order[b]")
+    parser.add_argument("--order", default="0,1,2,3,4,5,6,7",
+                        help="the wiring's cyclic order: branch b carries bits 8n + (order[b] + rotation) mod 8")
+    parser.add_argument("--aperture-ps", type=float, required=True,
+                        help="latch aperture, from the clock crossing to the decision instant")
+    parser.add_argument("--threshold-mv", type=float, help="clocked error-latch threshold of the trained dlev code")
     parser.add_argument("--error-pairs", default="err_e=0,err_o=1", help="error bit and the branch of its data bit")
 
     def compute(args):
@@ -252,7 +375,8 @@ def main(argv=None):
         t = table["time"]
         word_start = None if args.word_start_ns is None else args.word_start_ns * 1e-9
         return lane_figures(table, sent, args.ui_ps * 1e-12, parse_order(args.order), args.start_ns * 1e-9,
-                            t[-1], args.vcc, args.vdd, parse_pairs(args.error_pairs), word_start)
+                            t[-1], args.vcc, args.vdd, parse_pairs(args.error_pairs), args.aperture_ps * 1e-12,
+                            word_start, args.threshold_mv)
 
     return cli("measure.lane", parser, compute, argv)
 
