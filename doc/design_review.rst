@@ -326,3 +326,128 @@ the second waits for the flow.
      - Logic bench case ``registers``: writes in consecutive ``word_clk`` cycles each land once,
        and one retrain write gives exactly one retrain (CI run of commit 66155c8). The
        flow's constraints on the port wait for the flow.
+
+Findings on the trained lane
+----------------------------
+
+The lane that trains on the model and carries PRBS7 at every corner was reviewed again as
+netlists, figures, model code, RTL and transistor lanes run outside CI on cases the bench
+does not run. T3 to T5 concern the DFE loop and the drawing of ``dfe_core`` and are not
+built yet; they stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - T1
+     - high
+     - The CTLE's boost banks stayed off after power-up: their plates, coupled up with the
+       emitters, bled down through 20 kohm only (17 ns for the code-4 bank), so the summer's
+       main cursor rose from about 50 to 85 mV after 22 ns while the eye and compare windows
+       opened 2 ns after the release at 10 ns.
+     - A keeper nmos from each plate to vss, on while its bank is on, and a gate divider of
+       half the resistance (doc/notes/ctle-bank-settling.md). The lane's eye window opens
+       where a windowed cursor fit of each summer stays within 2% in h0 (5% in common mode)
+       of its twin one PRBS7 period later, with at least 127 decisions a summer.
+     - ``ctle_settle`` bench: power-up and code changes, rows ``ctle_settle_code`` (at most
+       16 ns, rx_ctrl's wait) and ``ctle_settle_powerup`` (at most 8 ns; 8.5 ns at cold,
+       pending, set by the bias cell's start-up). The lane prints ``eye_start_ns``,
+       ``eye_decisions`` and the criterion's figures.
+   * - T2
+     - high
+     - The model's ``dlev`` table was static (1.94 mV a code at tt) while the error latch
+       decides on the clock at 1.12 mV a code, so the lane ran at a gain its own loop would
+       not choose, and the model bench reported at ``dlev`` 63 while rx_ctrl resets to 48.
+     - The characterisation measures the clocked threshold as the errlatch bench does
+       (codes 0, 16, 32, 48, 63), and the model, rx_ctrl and the logic bench take their
+       register defaults from ``rtl/rx_ctrl_pkg.sv``. The threshold pair of the plan was
+       tried in five more attempts (doc/notes/error-latch-threshold.md, attempts 8 to 12);
+       none passed every errlatch row at every corner, so the latch is unchanged and the
+       range stays pending.
+     - Own lane row ``lane_h0_threshold`` (h0 within 15% of the clocked threshold of the
+       trained code, every corner); ``errlatch`` bench rows; summer-eye rows at slow.
+   * - T3
+     - high
+     - ``dfe_timing`` times the transparent path from the opening edge with about 200 mV of
+       overdrive, not the deciding edge with 30 mV.
+     - Not built yet.
+     - Pending row ``review-T3-dfe-timing-marginal``.
+   * - T4
+     - medium
+     - At cold about 40 npn13G2 are over the 0.4 V forward base-collector row, not only the
+       latch tails.
+     - Not built yet; the lower tail base for the clocked stages is the fix to try.
+     - Pending rows ``review-T4-cold-vbc-stages`` and ``oplimit_vbc``.
+   * - T5
+     - medium
+     - ``dfe_core`` has single-device pairs, no dummies and unestimated h1 routes.
+     - Not built yet.
+     - Pending row ``review-T5-dfe-core-drawable``.
+   * - T6
+     - high
+     - The PRBS7 checker counted a word of zeros as clean, so a dead lane locked with no
+       error and a lane lost after lock kept its lock.
+     - Every bit that ends a run of seven zeros is an error: it clears the count of clean
+       words while unlocked and drops the lock while locked (doc/notes/rx-ctrl-prbs-zeros.md).
+     - Logic bench cases ``zeros_from_reset`` and ``signal_lost``; tests/test_rx_ctrl_checker.py
+       drives the checker in Icarus and catches an RTL with the rule taken out.
+   * - T7
+     - medium
+     - The model's AGC ignored ``att_floor``, so the short channel was worked out at ``att``
+       0, VGA code 8, where the input pair compresses.
+     - The model walks rx_ctrl's VGA loop with the floor and the equal-gain jumps, and
+       reports a railed gain or a swing outside its characterisation instead of computing it.
+     - The model bench prints the codes of both channels, to compare with the logic's.
+   * - T8
+     - medium
+     - The agreement sampled the model at the crossing plus the latch aperture and the
+       transistors at the crossing, and the statistical eye had no latch sensitivity or
+       residual offset.
+     - The lane samples its summers at the crossing plus the characterised aperture. The
+       statistical eye loses twice the sum of the data latch's measured sensitivity in a bit
+       stream and half a trim step.
+     - ``model_agreement`` on the same bits and instant; ``model_eye_width``. The
+       sensitivity found at slow is itself a finding (D1 below).
+   * - T9
+     - medium
+     - The logic bench never checked ``prbs_errors`` or ``prbs_lock``, nor the main cursor
+       against the target, and compared h1 and the trims with values that could not fail.
+     - Every channel case checks lock and count, the main cursor averaged over the last 2000
+       cycles against the clocked threshold of the final ``dlev`` within one VGA step, h1
+       against the model's best at the final gain, and each trim within one code of the code
+       that cancels the offset drawn into the model.
+     - Logic bench (doc/rx_ctrl.rst).
+   * - T10
+     - medium
+     - The lane bench assumed the branch order of its first run, which rotates with the
+       channel's delay.
+     - The bench finds the one rotation of the wiring's order common to all eight branches
+       (fewest errors, a tie fails), prints it and uses it for the word.
+     - The lane prints ``branch_rotation``; tests/test_measure_lane.py finds rotation 3 on a
+       synthetic lane and counts errors on a wrongly wired branch. Logic bench case
+       ``rotated_word``.
+
+Building the model's latch figures raised one more case, which is not mended:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - D1
+     - high
+     - In a bit stream at the lane's rate the even data latch needs 20.8 mV after a zero
+       against 4.7 mV after a one at slow (13.9 and 9.6 mV at tt): a one of 14 mV after a zero
+       ends its hold unresolved. The band costs the model's slow eye about 16 mV, and its
+       centre sits 11 to 12 mV above the static threshold (doc/notes/data-latch-sensitivity.md).
+     - Not found yet; it bears on the marginal DFE path of T3.
+     - The model's sensitivity deck at every corner; pending row ``data-latch-stream-sensitivity``.

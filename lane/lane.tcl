@@ -84,7 +84,8 @@ set threshold_mv [figure $threshold dlev_threshold_mv]
 # The summer eye, its cursors and the model agreement take only the decisions from where the
 # measurement finds the summers settled (measure/lane.py prints its criterion). That needs a
 # PRBS7 period and a 4 ns window (159 decisions, 19.9 ns) at each summer, so the summers must
-# settle within 8.6 ns of the release, or the measurement fails.
+# settle within 8.6 ns of the release, or the eye figures are left out and their rows read
+# as not measured.
 set ui_ps 62.5
 set edge_ps 15.0
 set ramp_ns 1.0

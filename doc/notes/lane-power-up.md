@@ -22,7 +22,7 @@ The word gearbox's reset is asynchronous, and Verilog applies it only on a falli
 
 ## Branch order
 
-The branches carry bits 8n + 4, 8n + 5, ... 8n + 3, not 8n + 0 to 8n + 7 as first assumed. The first lane run that carried bits (ideal bias ramps in place of the bias cell, an experiment outside the project) showed every branch error-free with that rotation and with none other. The rotation follows from the divider phase that the release sets, so `reset_cycles` stays a multiple of four.
+The branches carried bits 8n + 4, 8n + 5, ... 8n + 3, not 8n + 0 to 8n + 7 as first assumed. The first lane run that carried bits (ideal bias ramps in place of the bias cell, an experiment outside the project) showed every branch error-free with that rotation and with none other. The rotation follows from the divider phase that the release sets and from the channel's delay, so a channel about 1.4 ns shorter rotates it by four (design review, finding T10). The bench therefore no longer assumes it: measure/lane.py tries the eight rotations of the wiring's cyclic order, takes the one with the fewest errors over all eight branches (a tie fails), prints it as `branch_rotation` and compares the word with it. The wiring's cyclic order itself is still checked, because a branch wired out of order shows errors at every rotation.
 
 ## Cost
 
