@@ -30,8 +30,15 @@ model-plots: netlist
 	$(PYTHON) -m logic.plot_trace --char $(MODEL_CHAR) --work build/trace
 
 # TESTS
-test: netlist pytest
-	signoff run signoff/lane.toml
+# pytest runs beside signoff, whose lanes set the wall time; its log is printed once both are
+# done, then signoff's verdict again as the last line, and either one failing fails the target.
+test: netlist
+	@mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pytest_pid=$$!; \
+	signoff run signoff/lane.toml | tee build/signoff.log; signoff_status=$${PIPESTATUS[0]}; \
+	wait $$pytest_pid; pytest_status=$$?; \
+	cat build/pytest.log; tail -n 1 build/signoff.log; \
+	test $$signoff_status -eq 0 && test $$pytest_status -eq 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -3,6 +3,7 @@ import json
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,6 +86,25 @@ def describe(figures):
     return " ".join(f"{name}={value}".replace(" ", "") for name, value in figures.items())
 
 
+# PARTS
+# The cases run in PARTS cocotb simulations side by side, each with its own build, because
+# every case starts from reset and takes its own seeds.
+PARTS = 4
+
+
+def run_part(out, char, names):
+    out.mkdir(parents=True, exist_ok=True)
+    record_path = out / "cases.jsonl"
+    if record_path.exists():
+        record_path.unlink()
+    env = {"LOGIC_CHAR": str(Path(char).resolve()), "LOGIC_RESULTS": str(record_path)}
+    ran = xml_cases(simulate("logic.test_rx_ctrl", out, env, testcase=names))
+    lost = [name for name in names if name not in ran]
+    if lost:
+        raise RunError(f"the simulation ended before case {' '.join(lost)} (see {out / 'sim.log'})")
+    return ran, read_records(record_path)
+
+
 # MAIN
 
 def main(argv=None):
@@ -105,16 +125,13 @@ def main(argv=None):
             raise RunError(f"unknown case {' '.join(unknown)}")
         out = Path(args.out).resolve()
         out.mkdir(parents=True, exist_ok=True)
-        record_path = out / "cases.jsonl"
-        if record_path.exists():
-            record_path.unlink()
-        env = {"LOGIC_CHAR": str(Path(args.char).resolve()), "LOGIC_RESULTS": str(record_path)}
-        results = simulate("logic.test_rx_ctrl", out, env, testcase=names if args.case else None)
-        ran = xml_cases(results)
-        records = read_records(record_path)
-        lost = [name for name in names if name not in ran]
-        if lost:
-            raise RunError(f"the simulation ended before case {' '.join(lost)} (see {out / 'sim.log'})")
+        groups = [names[index::PARTS] for index in range(min(PARTS, len(names)))]
+        with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+            parts = list(pool.map(lambda item: run_part(out / f"part{item[0]}", args.char, item[1]), enumerate(groups)))
+        ran, records = {}, {}
+        for part_ran, part_records in parts:
+            ran.update(part_ran)
+            records.update(part_records)
     except Exception as error:  # anything that stops the bench is a failure to run
         print(f"logic.run: {error}", file=sys.stderr)
         return 2
@@ -123,7 +140,7 @@ def main(argv=None):
     for name in names:
         entry = records.get(name)
         if entry is None:
-            print(f"case {name}: FAIL no result, see {out / 'sim.log'}")
+            print(f"case {name}: FAIL no result, see the sim.log files in {out}")
             failures += 1
             continue
         passed = entry["passed"] and not ran[name]

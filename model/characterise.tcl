@@ -101,38 +101,64 @@ proc char::ac_line {} {
 # DECK RUNNER
 # A deck runs in the work folder beside the kit's .spiceinit. Its CPU time is added up, and an
 # ngspice error, a failed operating point or a missing output ends the characterisation.
+# User and system seconds of a deck that has run, 0 where its time was not written.
+proc char::cpu_of {name} {
+    variable work
+    if {[catch {open [file join $work $name.cpu]} fh]} { return 0.0 }
+    set times [read $fh]
+    close $fh
+    if {[llength $times] == 2 && [string is double -strict [lindex $times 0]] && [string is double -strict [lindex $times 1]]} {
+        return [expr {[lindex $times 0] + [lindex $times 1]}]
+    }
+    return 0.0
+}
+
 proc char::run {name text outputs} {
+    return [lindex [char::run_all [list [list $name $text $outputs]]] 0]
+}
+
+# Decks that need nothing from each other run side by side, one ngspice each; the text of
+# each log comes back in their order.
+proc char::run_all {decks} {
     variable work
     variable cpu_seconds
-    set deck [file join $work $name.sp]
-    set fh [open $deck w]
-    puts $fh $text
-    close $fh
-    foreach output $outputs { file delete -force [file join $work $output] }
-
-    set log [file join $work $name.log]
-    set status [catch {exec bash -c "cd '$work' && TIMEFORMAT='%U %S' && { time ngspice -b $name.sp > $name.log 2>&1 ; } 2> $name.cpu"} message]
-    if {![catch {open [file join $work $name.cpu]} fh]} {
-        set times [read $fh]
+    set script {}
+    foreach deck $decks {
+        lassign $deck name text outputs
+        set fh [open [file join $work $name.sp] w]
+        puts $fh $text
         close $fh
-        if {[llength $times] == 2 && [string is double -strict [lindex $times 0]]} {
-            set cpu_seconds [expr {$cpu_seconds + [lindex $times 0] + [lindex $times 1]}]
-        }
+        foreach output $outputs { file delete -force [file join $work $output] }
+        file delete -force [file join $work $name.status]
+        append script "( { time ngspice -b $name.sp > $name.log 2>&1 ; } 2> $name.cpu ; echo \$? > $name.status ) & "
     }
-    if {$status} { char::fail "$name: ngspice failed ($message); see $log" }
+    catch {exec bash -c "cd '$work' || exit 1; TIMEFORMAT='%U %S'; $script wait"}
 
-    set fh [open $log]
-    set text [read $fh]
-    close $fh
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|DC solution failed|transient op started|no such vector} $line]} {
-            char::fail "$name: ngspice reported: [string trim $line]; see $log"
+    set texts {}
+    foreach deck $decks {
+        lassign $deck name text outputs
+        set log [file join $work $name.log]
+        set cpu_seconds [expr {$cpu_seconds + [char::cpu_of $name]}]
+        set status ""
+        if {![catch {open [file join $work $name.status]} fh]} {
+            set status [string trim [read $fh]]
+            close $fh
         }
+        if {$status ne "0"} { char::fail "$name: ngspice failed (exit status '$status'); see $log" }
+        if {[catch {open $log} fh]} { char::fail "$name: no log; see $work" }
+        set text [read $fh]
+        close $fh
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|DC solution failed|transient op started|no such vector} $line]} {
+                char::fail "$name: ngspice reported: [string trim $line]; see $log"
+            }
+        }
+        foreach output $outputs {
+            if {![file exists [file join $work $output]]} { char::fail "$name: no $output; see $log" }
+        }
+        lappend texts $text
     }
-    foreach output $outputs {
-        if {![file exists [file join $work $output]]} { char::fail "$name: no $output; see $log" }
-    }
-    return $text
+    return $texts
 }
 
 # A value that a deck echoed as "name = value".
@@ -192,17 +218,18 @@ xwire_n inn vss cparasitic C=30f
 iout inp inn dc 0 ac 0"
 }
 
+# The VGA codes at each att and the CTLE codes run as three decks side by side, each from the
+# reference codes; the first also gives the common mode handed to the DFE decks.
 proc char::frontend {} {
     variable ref_vga
     variable ref_att
     variable ref_ctle
     variable vdd
     set ac [char::ac_line]
-    set outputs {}
-    set steps {}
-    lappend steps [char::alters ctle_c $ref_ctle 3]
+    set parts {}
     foreach att {0 1} {
-        lappend steps "alter vatt dc=[expr {$att * $vdd}]"
+        set outputs {}
+        set steps [list "alter vatt dc=[expr {$att * $vdd}]"]
         for {set code 0} {$code < 64} {incr code} {
             set file fe_vga_${att}_$code.txt
             lappend outputs $file
@@ -214,8 +241,10 @@ proc char::frontend {} {
             }
             lappend steps "destroy all"
         }
+        lappend parts [list frontend_vga$att $outputs $steps]
     }
-    lappend steps [char::alters vga_k $ref_vga 6] "alter vatt dc=[expr {$ref_att * $vdd}]"
+    set outputs {}
+    set steps {}
     for {set code 0} {$code < 8} {incr code} {
         lappend outputs fe_ctle_$code.txt zout_$code.txt
         lappend steps [char::alters ctle_c $code 3] $ac \
@@ -224,9 +253,17 @@ proc char::frontend {} {
             "let z = v(inp) - v(inn)" "wrdata zout_$code.txt z" "destroy all" \
             "alter vs ac=1" "alter iout ac=0"
     }
+    lappend parts [list frontend_ctle $outputs $steps]
 
-    # common mode handed to the DFE decks, at the reference codes
-    set deck "[char::header {front end open at the DFE wire, every code}]
+    set decks {}
+    foreach part $parts {
+        lassign $part name outputs steps
+        # common mode handed to the DFE decks, at the reference codes
+        set op [expr {$name eq "frontend_vga0" ? "op
+let out_cm = (v(inp) + v(inn)) / 2
+echo \"out_cm = \$&out_cm\"
+destroy all" : ""}]
+        lappend decks [list $name "[char::header "front end open at the DFE wire, $name"]
 [char::afe_circuit]
 
 .control
@@ -237,15 +274,13 @@ option numdgt=8
 [char::alters vga_k $ref_vga 6]
 alter vatt dc=[expr {$ref_att * $vdd}]
 [char::alters ctle_c $ref_ctle 3]
-op
-let out_cm = (v(inp) + v(inn)) / 2
-echo \"out_cm = \$&out_cm\"
-destroy all
+$op
 [join $steps \n]
 .endc
-.end"
-    set text [char::run frontend $deck $outputs]
-    return [char::value $text out_cm frontend]
+.end" $outputs]
+    }
+    set texts [char::run_all $decks]
+    return [char::value [lindex $texts 0] out_cm frontend_vga0]
 }
 
 # DFE
@@ -1005,6 +1040,9 @@ proc characterise {root folder} {
     write_spiceinit $char::work
 
     # SIMULATIONS
+    # The clocked dlev deck needs nothing from the other decks, so a second tclsh runs it beside
+    # them; its table, log and CPU time land in the same folders.
+    set clocked_child [open "|[list [info nameofexecutable] [file join $root model characterise.tcl] clocked $root $folder] 2>@1" r]
     set cm [char::frontend]
     char::dfe $cm
     set clock_delay [char::clock $cm]
@@ -1023,13 +1061,17 @@ proc characterise {root folder} {
         char::fail "measure_char.py load: $load"
     }
     set before $char::cpu_seconds
-    char::clocked $measure
-    set clocked_cpu [expr {$char::cpu_seconds - $before}]
-    set before $char::cpu_seconds
     char::sensitivity $cm $clock_delay {*}[char::latch_start $folder]
     if {[catch {exec {*}$measure sensitivity 2>@1} message]} { char::fail "measure_char.py sensitivity: $message" }
     set sensitivity_cpu [expr {$char::cpu_seconds - $before}]
     set ampm [char::ampm {*}$load]
+
+    set clocked_output [read $clocked_child]
+    if {[catch {close $clocked_child} message]} {
+        char::fail "clocked dlev deck: [string trim $clocked_output] ($message)"
+    }
+    set clocked_cpu [char::cpu_of clocked]
+    set char::cpu_seconds [expr {$char::cpu_seconds + $clocked_cpu}]
 
     # WRITE
     char::write_table [file join $folder ampm.txt] "# swing_mvppd att vga_code delay_ps" $ampm 4
@@ -1054,4 +1096,19 @@ proc characterise {root folder} {
     puts $fh "# of which the clocked dlev thresholds [format %.1f $clocked_cpu] and the latch sensitivity [format %.1f $sensitivity_cpu]"
     close $fh
     return $char::cpu_seconds
+}
+
+# CLOCKED DECK ALONE
+# characterise starts this file as a second tclsh with "clocked ROOT FOLDER".
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3 || [lindex $argv 0] ne "clocked"} {
+        puts stderr "usage: tclsh model/characterise.tcl clocked ROOT FOLDER"
+        exit 2
+    }
+    lassign $argv - char::root folder
+    set char::vcc [char::number SIGNOFF_VCC]
+    set char::vdd [char::number SIGNOFF_VDD]
+    set char::work [file join $folder work]
+    char::clocked [list python3 [file join $char::root model measure_char.py] --work $char::work --out $folder]
+    exit 0
 }

@@ -13,65 +13,75 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (SystemVerilog), tra
 
 ## Status
 
-This revision adds the lane's control logic and the statistical model that it trains on. `rx_ctrl` (rtl/rx_ctrl.sv) calibrates the four latch offsets, runs two AGC passes on runs and on isolated ones, picks the CTLE code from their gain difference, and adapts the VGA and the first DFE tap together (doc/rx_ctrl.rst). The model (model/) takes every block from short ngspice decks at the corner and builds pulse responses and a statistical eye at 1e-12. Its logic bench closes `rx_ctrl`'s loops around the model in cocotb on Icarus and passes all nine cases, and the reset test counts no unknown output. The lane bench now characterises the blocks at its corner, trains `rx_ctrl` on the model there, and runs the whole transistor lane on the codes it settled on, with the clock phase from the model's eye centre and the characterised clock path. On those codes the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast.
+This revision makes the trained lane's figures its own. The CTLE's boost banks now have keepers that hold their plates at vss while the bank is on, so the CTLE settles within 5.4 to 8.5 ns of power-up and within 2.4 ns of a code change (doc/notes/ctle-bank-settling.md). The lane bench opens its eye window where each summer's windowed cursor fit has settled, samples the summers at the latch's decision instant, finds the branch rotation itself and holds the main cursor against the error latch's threshold as it decides on the clock. The model now trains on that clocked threshold, takes `rx_ctrl`'s register defaults and AGC rules from one package (rtl/rx_ctrl_pkg.sv), and puts the data latch's measured sensitivity and residual offset into its statistical eye. The PRBS7 checker no longer locks on a dead lane, and the logic bench checks lock, error count, main cursor, h1 and trims in every channel case (doc/rx_ctrl.rst).
 
-What is still open is listed in `signoff/pending` with its reason. The model's eye height agrees with the transistors' within 19% at fast but not at the other corners, because the transistors' summer output is still settling in the first part of the compare window (doc/notes/model-agreement.md). The latch tails are 0.43 to 0.56 V forward base to collector at cold, the CMOS tree's clocked nodes ride 20 to 30 mV over the 1.32 V limit at fast, the error-latch threshold falls short of the plan's 120 mV range, and the flow, the short channel run and the drawn `dfe_core` are not built yet.
+On codes trained this way the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within 10 to 16%. The lane now runs at the gain that its own error latch would choose, with a main cursor of 43 to 46 mV, so the summer eye at slow is 53.5 mV against the 60 mV row. Raising the threshold's reach with a threshold pair was tried in five more attempts, none of which passed every errlatch row at every corner (doc/notes/error-latch-threshold.md).
+
+What is still open is listed in `signoff/pending` with its reason. Besides the summer eye at slow, that covers the error-latch range and held level, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the data latch's sensitivity in a bit stream at slow (doc/notes/data-latch-sensitivity.md), the flow, the short channel run, the drawn `dfe_core` and the review findings T3 to T5.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). Rows marked CI are from the CI run on a clean clone of commit 66155c8. The lane's figures there are the same as in `sim lane C` at each corner on commit ccc68ce, which had the same circuits, RTL and model. `sim B C` stands for `signoff sim signoff/lane.toml B --corner C`, and the block rows marked with it are from the CI run on a clean clone of commit 7d770c7, whose circuits are the same. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter and the measured AM-to-PM as deterministic jitter.
+Every figure is from the schematic (no block is drawn yet). Unless a row says otherwise, figures are from the CI run on a clean clone of commit ef90768 (`bash .ci/run` with an empty HOME and CI=true). That run ended in SIGNOFF FAIL for three reasons that the configuration has since mended, with no circuit, RTL or model change: the errlatch bench hit its old 30-minute time-out at slow, cold and fast (it now has 60 minutes), the pending list still held `model_agreement`, which that run met at every corner, and it lacked `summer_eye_height`. The errlatch figures at slow, cold and fast are therefore from the CI run of commit 7d770c7 on the same latch. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
 
 | figure | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
 | lane: bits compared at the eight branches, errors | 0 errors in at least 127 | 424, 0 | 424, 0 | 424, 0 | 424, 0 | CI |
 | lane: word bits of branch 0 through the tree and gearbox, errors | 0 errors in at least 15 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | CI |
-| lane: trained codes, VGA / att / CTLE / h1 | | 42 / 1 / 4 / 7 | 48 / 1 / 6 / 12 | 37 / 1 / 4 / 10 | 45 / 1 / 3 / 7 | CI |
-| lane: clock phase from the model, ps | | 9.5 | 19.2 | 16.0 | 1.4 | CI |
-| lane: word latency found by the compare, UI |  | 319.8 | 329.6 | 329.0 | 313.2 | CI |
+| lane: branch rotation found (runner-up errors) | | 4 (176) | 4 (176) | 4 | 4 | CI |
+| lane: trained codes, VGA / att / CTLE / h1 | | 17 / 1 / 4 / 4 | 23 / 1 / 5 / 7 | 16 / 1 / 4 / 5 | 19 / 1 / 3 / 4 | CI |
+| lane: clock phase from the model, ps | | 9.5 | 18.7 | 16.0 | 1.4 | CI |
+| lane: word latency found by the compare, UI | | 319.8 | 329.6 | 329.0 | 313.2 | CI |
 | lane: error bits unlike their data bit (dlev 0) | 0 | 0 | 0 | 0 | 0 | CI |
-| lane: eye height at the summer output, mV | at least 60 at slow | 35.4 | 70.5 | 20.5 | 110.9 | CI |
-| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.581 | 0.751 | 0.555 | 0.825 | CI |
-| lane: h0 / h1 at the summer output, mV | | 78 / 4 | 74 / 0 | 67 / 0 | 91 / -6 | CI |
-| model: eye height for the lane's bits, codes and phase, mV | | 135.5 | 110.0 | 116.5 | 132.0 | CI |
-| model against transistors, eye height, % | at most 20 | 283 | 56 | 468 | 19.0 | CI |
-| lane: energy, pJ/bit | at most 12 at tt | 10.57 | 8.89 | 8.91 | 12.56 | CI |
+| lane: eye window opens, ns; decisions a summer | settled; at least 127 | 10.74; 206 | 10.75; 206 | 10.75; 206 | 10.73; 206 | CI |
+| lane: eye height at the summer output, mV | at least 60 at slow | 61.6 | 53.5 | 58.4 | 57.3 | CI |
+| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.862 | 0.767 | 0.786 | 0.835 | CI |
+| lane: h0 at the summer output / clocked threshold of dlev 48, mV | | 43.3 / 49.9 | 43.6 / 45.7 | 43.9 / 46.4 | 45.9 / 52.7 | CI |
+| lane: h0 from the clocked threshold, % | own: at most 15 | 13.2 | 4.7 | 5.5 | 12.9 | CI |
+| lane: h1 left at the summer output, mV | | -0.5 | -0.8 | -0.1 | -2.2 | CI |
+| model: eye height for the lane's bits, codes and instant, mV | | 67.9 | 59.7 | 66.5 | 66.7 | CI |
+| model against transistors, eye height, % | at most 20 | 10.2 | 11.6 | 13.9 | 16.4 | CI |
+| lane: energy, pJ/bit | at most 12 at tt | 10.56 | 8.87 | 8.89 | 12.54 | CI |
 | lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | CI |
-| lane: latency found by the compare, UI |  | 47.0 | 48.8 | 48.8 | 45.8 | CI |
-| lane: CPU minutes of the transistor run (36.6 ns simulated) |  | 47.6 | 43.8 | 46.5 | 51.8 | CI |
-| model: long-channel eye width at 1e-12, UI (estimate) | at least 0.20 | 0.628 | 0.626 | 0.616 | 0.665 | CI |
-| model: long-channel eye height at 1e-12, mV (estimate) | | 124.9 | 106.1 | 111.6 | 149.2 | CI |
-| model: short-channel eye width at 1e-12, UI (estimate) | stretch: at least 0.6 | 0.824 | 0.803 | 0.809 | 0.840 | CI |
-| model: main-cursor spread, both channels, CTLE ends, 200 and 1000 mVppd, dB | | 28.0 | 27.4 | 28.2 | 28.3 | CI |
+| lane: latency found by the compare, UI | | 47.0 | 48.8 | 48.8 | 45.8 | CI |
+| lane: CPU minutes of the transistor run (36.6 ns simulated) | | 81.1 | 74.2 | 79.1 | 88.4 | CI |
+| model: long-channel eye width at 1e-12, UI (estimate) | at least 0.20 | 0.531 | 0.347 | 0.489 | 0.575 | CI |
+| model: long-channel eye height at 1e-12, mV (estimate) | | 39.9 | 18.2 | 31.2 | 47.1 | CI |
+| model: short-channel eye width at 1e-12, UI (estimate) | stretch: at least 0.6 | 0.754 | 0.614 | 0.709 | 0.790 | CI |
+| model: codes, long / short, VGA / att / CTLE | | 19/1/4, 12/1/0 | 25/1/4, 16/1/0 | 19/1/3, 10/1/0 | 15/1/5, 7/1/1 | CI |
+| model: clocked dlev threshold slope, mV per code | | 1.10 | 0.98 | 1.03 | 1.17 | CI |
+| model: data latch sensitivity / residual offset, mV | | 2.15 / 0.42 | 8.03 / 0.48 | 2.87 / 0.43 | 1.80 / 0.37 | CI |
+| model: main-cursor spread, both channels, CTLE ends, 200 and 1000 mVppd, dB | | 28.0 | 27.3 | 28.2 | 28.2 | CI |
 | model: AM-to-PM from its eight cases, ps | | 1.02 | 1.16 | 1.38 | 0.79 | CI |
 | model: CTLE codes whose boost is not above the previous code's | own: 0 | 0 | 0 | 0 | 0 | CI |
-| logic bench: cases, failures | 0 failures | 9, 0 | | | | CI |
+| logic bench: cases, failures | 0 failures | 12, 0 | | | | CI |
 | reset test: outputs unknown after reset | 0 | 0 | | | | CI |
-| VGA gain range, dB | at least 16 | 17.12 | 16.89 | 17.35 | 17.20 | sim vga_gain |
-| VGA non-monotonic steps (64 codes, both att) | 0 | 0 | 0 | 0 | 0 | sim vga_gain |
-| VGA deviation from linear in k, % |  | 2.31 | 1.64 | 3.03 | 2.56 | sim vga_gain |
-| att step, dB |  | 9.51 | 9.59 | 9.42 | 9.46 | sim vga_gain |
-| AM-to-PM through VGA and CTLE, ps | at most 4 | 2.48 | 2.74 | 2.88 | 2.14 | sim ampm |
-| CTLE boost at 8 GHz, code 0 to code 7, dB | | 1.7 to 10.5 | 1.7 to 8.8 | 1.7 to 10.2 | 1.5 to 11.3 | sim ctle_boost |
-| CTLE mute rejection, dB | own: at least 40 | 51.9 | 51.7 | 50.4 | 51.6 | sim ctle_boost |
-| return loss to 8 GHz, real front end, dB | at least 8 | 11.91 | 10.89 | 10.95 | 12.82 | sim return_loss |
-| DFE loop slack (h1 full scale), ps | at least 10 at slow | 28.6 | 12.9 | 22.8 | 37.3 | sim dfe_timing |
+| CTLE settling after power-up (codes 4 and 7), ns | own: at most 8 | 6.4 | 7.3 | 8.5 | 5.4 | CI |
+| CTLE settling after a code change, worst, ns | own: at most 16 | 1.75 | 2.25 | 2.38 | 1.38 | CI |
+| VGA gain range, dB | at least 16 | 17.12 | 16.89 | 17.35 | 17.20 | CI |
+| VGA non-monotonic steps (64 codes, both att) | 0 | 0 | 0 | 0 | 0 | CI |
+| VGA deviation from linear in k, % |  | 2.31 | 1.64 | 3.03 | 2.56 | CI |
+| att step, dB |  | 9.51 | 9.59 | 9.42 | 9.46 | CI |
+| AM-to-PM through VGA and CTLE, ps | at most 4 | 2.47 | 2.74 | 2.88 | 2.14 | CI |
+| CTLE boost at 8 GHz, code 0 to code 7, dB | | 1.8 to 10.5 | 1.8 to 8.8 | 1.8 to 10.2 | 1.6 to 11.3 | CI |
+| CTLE mute rejection, dB | own: at least 40 | 51.9 | 51.8 | 50.4 | 51.6 | CI |
+| return loss to 8 GHz, real front end, dB | at least 8 | 11.91 | 10.89 | 10.95 | 12.82 | CI |
+| DFE loop slack (h1 full scale), ps | at least 10 at slow | 28.6 | 12.9 | 22.8 | 37.3 | CI |
 | residual offset after trim, mV, worst of 20 mismatch samples | at most 8 | 0.66 | | | | sim offset tt --samples 20 |
-| data-latch tail Vce at the clock crossing, V | own: at least 0.3 | 0.526 | 0.514 | 0.339 | 0.603 | sim dfe_timing |
-| 4 GHz demux sampling margin, ps | own: at least 25 | 46.0 | 40.0 | 43.6 | 50.0 | sim demux |
-| 2 GHz clock duty after c2c, % | own: 45 to 55 | 50.8 | 47.9 | 52.9 | 51.5 | sim c2c |
-| 2 GHz clock c2c delay, ps |  | 214 | 282 | 273 | 162 | sim c2c |
-| bias settling after a 1 ns supply ramp, ns | own: at most 10 | 6.71 | 8.50 | 8.23 | 5.51 | sim bias |
-| clock swing per side at the latches, mV | own: at least 80 | 96 | 85 | 93 | 103 | sim clock |
-| error-latch threshold slope, mV per dlev code | own: at least 2.5 | 1.12 | 0.92 | 0.92 | 1.30 | sim errlatch |
-| error-latch held level over what err_retime needs, mV | own: at least 0 | 69.5 | -6.7 | 59.8 | 106.5 | sim errlatch |
-| largest sg13_lv terminal voltage, lane in parts, V | own: at most 1.32 | 1.288 | 1.235 | 1.259 | 1.349 | sim oplimit |
-| largest npn13G2 Vce, V | own: at most 1.6 | 1.456 | 1.387 | 1.525 | 1.553 | sim oplimit |
-| largest npn13G2 forward Vbc, V | own: at most 0.4 | 0.353 | 0.321 | 0.548 | 0.379 | sim oplimit |
-| cell operating points that fail without rshunt | own: 0 | 0 | 0 | 0 | 0 | sim dcpath |
+| data-latch tail Vce at the clock crossing, V | own: at least 0.3 | 0.526 | 0.514 | 0.339 | 0.603 | CI |
+| 4 GHz demux sampling margin, ps | own: at least 25 | 46.0 | 40.0 | 43.6 | 50.0 | CI |
+| 2 GHz clock duty after c2c, % | own: 45 to 55 | 50.8 | 47.9 | 52.9 | 51.5 | CI |
+| 2 GHz clock c2c delay, ps |  | 214 | 282 | 273 | 162 | CI |
+| bias settling after a 1 ns supply ramp, ns | own: at most 10 | 6.71 | 8.50 | 8.23 | 5.51 | CI |
+| error-latch threshold slope, mV per dlev code | own: at least 2.5 | 1.12 | 0.92 | 0.92 | 1.30 | CI at tt, CI of 7d770c7 |
+| error-latch held level over what err_retime needs, mV | own: at least 0 | 69.5 | -6.7 | 59.8 | 106.5 | CI at tt, CI of 7d770c7 |
+| largest sg13_lv terminal voltage, lane in parts, V | own: at most 1.32 | 1.288 | 1.235 | 1.259 | 1.349 | CI |
+| largest npn13G2 Vce, V | own: at most 1.6 | 1.455 | 1.387 | 1.525 | 1.552 | CI |
+| largest npn13G2 forward Vbc, V | own: at most 0.4 | 0.353 | 0.321 | 0.548 | 0.379 | CI |
+| cell operating points that fail without rshunt | own: 0 | 0 | 0 | 0 | 0 | CI |
 
-The lane figures come from 36.6 ns of simulated time a corner: 424 PRBS7 bits compared at the first CMOS stage of the eight 2 Gb/s branches (53 a branch, from 2 ns after the reset release) and 16 bits of branch 0 through its CMOS tree and the gearbox into the word. Such a run proves no error rate. The eye at the summer output is measured in the same window (about 212 bits a half-rate summer).
+The lane figures come from 36.6 ns of simulated time a corner: 424 PRBS7 bits compared at the first CMOS stage of the eight 2 Gb/s branches (53 a branch, from 2 ns after the reset release) and 16 bits of branch 0 through its CMOS tree and the gearbox into the word. Such a run proves no error rate. The eye at the summer output is measured at the latch's decision instant (the clock crossing plus the characterised aperture) over 206 decisions a summer, from where each summer's 4 ns cursor fit stays within 2% in h0, and within 5% of h0 in common mode, of the fit one PRBS7 period later. The model's agreement figure is taken over the same 413 sent bits.
 
-The model's statistical eye and bathtub of the long channel at tt (doc/plots/model_eye_long_tt.png, doc/plots/model_bathtub_long_tt.png) and the training trace of `rx_ctrl` on the model, long channel at 800 mVppd (doc/plots/training_trace.png), are drawn by `make model-plots` from the characterisation of `sim model tt` on commit f34e5c0; the trace was redrawn with the RTL of commit ccc68ce from the same characterisation. The model's characterisation leaves some things out, listed in doc/notes/model-characterisation.md: its `dlev` thresholds are static (1.94 mV a code at tt against 1.12 mV clocked), and its AM-to-PM comes from eight cases (1.0 ps at tt against 2.48 ps from the full bench). The lane runs with `dlev` at zero, so the first does not reach the lane's figures.
+The model's statistical eye and bathtub of the long channel at tt (doc/plots/model_eye_long_tt.png, doc/plots/model_bathtub_long_tt.png) and the training trace of `rx_ctrl` on the model (doc/plots/training_trace.png) were drawn by `make model-plots` from the characterisation of `sim model tt` on commit f34e5c0, before the clocked threshold and the latch sensitivity; they were not redrawn in this revision. What the characterisation leaves out is listed in doc/notes/model-characterisation.md.
 
 The channels are the project's own RLGC ladders (channel/rlgc.py): 4.00 dB and 16.00 dB at 8 GHz in ngspice `.ac`, checked by tests/test_channel.py. Their loss is plotted in doc/plots/channel_loss.png. No compliance with a standard is claimed.
 
@@ -108,4 +118,6 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-In the CI run on a clean clone of commit 66155c8 (`bash .ci/run` with an empty HOME and CI=true, 8 cores) the whole CI took 4034 s (67 minutes) and 432 CPU minutes. pytest passed 299 tests, signoff ended in `SIGNOFF OPEN` (every failing row stands on the pending list), and all three planted faults were caught (the VGA's lost Ix, the CTLE capacitor on one emitter, the h1 sign). The lane bench now characterises the blocks (3.8 to 5.2 CPU minutes) and trains `rx_ctrl` on the model (about 10 CPU s) before the transistor run, which took 44 to 52 CPU minutes a corner for 36.6 ns of simulated time with the four corners running side by side with the other benches. That is over the 30-minute aim, and the lane's four corners set the CI's wall time. The front end and the DFE alone cost about 11 CPU s a ns, so the demux, the eleven c2c and the CMOS tree take most of it, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The bench's `minutes` is 90. The model bench takes 4 to 5 CPU minutes a corner, the logic bench about 5 at tt, the errlatch bench about 13 a corner, oplimit 3 to 5, and the other block benches 1 to 3.
+The CI run on a clean clone of commit ef90768 (8 cores) took about 128 minutes of wall time, over the 120 that CI allows: the spec benches took 106 minutes and the three planted faults about 20 more. pytest passed 403 tests. The lanes set that time: their transistor runs took 74 to 88 CPU minutes a corner on this machine (44 to 52 in the CI run of commit 66155c8 on an earlier machine, for the same 36.6 ns), after 13 to 16 minutes of characterisation and training, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The ngspice log shows 32,032 time points, about 1.1 ps a step, because the word gearbox's XSPICE devices make ngspice lower `trtol` to 1 for the whole circuit.
+
+After that run three changes cut the time without changing any deck or figure: pytest runs beside signoff in `make test`, the characterisation runs its clocked-threshold deck and the three parts of its front-end sweep side by side (doc/notes/model-characterisation.md), and the logic bench runs its twelve cases in four cocotb simulations at once (identical case lines on the CI run's characterisation). The whole CI was not rerun after them.

@@ -84,3 +84,7 @@ From the model bench on the committed circuits, 800 mVppd, at `DLEV_TARGET` 48, 
 | CPU s of the whole characterisation | 710 | 887 |
 
 The target is the clocked threshold, so both channels settle at `att` 1 and the short channel no longer works at `att` 0 code 8. Before this change the model gave the long channel 124.9 mV and 0.628 UI at tt, at a target of about 122 mV (`dlev` 63 on the static table). A tt run on the threshold-pair latch (build/h3/model-tt, same command, not the committed circuit) gave 0.626 UI and 147.4 mV on the long channel at `att` 0 code 18 and a 143.8 mV target.
+
+## Decks side by side
+
+The characterisation runs decks that need nothing from each other at the same time, one ngspice each: the clocked-threshold deck runs in a second tclsh (`tclsh model/characterise.tcl clocked ROOT FOLDER`) beside everything else, and the front-end sweep runs as three decks (the VGA codes at `att` 0, at `att` 1, and the CTLE codes), each starting from the reference codes. A model bench at tt with this (`signoff sim signoff/lane.toml model --corner tt --out build/lead/model-tt2`, commit after ef90768) printed the same figures and wrote byte-identical tables to those of the CI run of commit ef90768, and its characterisation took 6.7 minutes of wall time beside the CI's planted faults, against about 14 in that CI run.
