@@ -355,9 +355,10 @@ built yet; they stand on the pending list.
        where a windowed cursor fit of each summer stays within 2% in h0 (5% in common mode)
        of its twin one PRBS7 period later, with at least 127 decisions a summer.
      - ``ctle_settle`` bench: power-up and code changes, rows ``ctle_settle_code`` (at most
-       16 ns, rx_ctrl's wait) and ``ctle_settle_powerup`` (at most 8 ns; 8.5 ns at cold,
-       pending, set by the bias cell's start-up). The lane prints ``eye_start_ns``,
-       ``eye_decisions`` and the criterion's figures.
+       16 ns, rx_ctrl's wait; 1.4 to 2.4 ns) and ``ctle_settle_powerup`` (at most 8 ns; 5.4 to
+       7.3 ns, but 8.5 ns at cold, pending, set by the bias cell's start-up). The lane prints
+       ``eye_start_ns`` (10.7 ns at every corner), ``eye_decisions`` (206) and the criterion's
+       figures; ``model_agreement`` is 10 to 16% at every corner (CI run of commit ef90768).
    * - T2
      - high
      - The model's ``dlev`` table was static (1.94 mV a code at tt) while the error latch
@@ -369,8 +370,9 @@ built yet; they stand on the pending list.
        tried in five more attempts (doc/notes/error-latch-threshold.md, attempts 8 to 12);
        none passed every errlatch row at every corner, so the latch is unchanged and the
        range stays pending.
-     - Own lane row ``lane_h0_threshold`` (h0 within 15% of the clocked threshold of the
-       trained code, every corner); ``errlatch`` bench rows; summer-eye rows at slow.
+     - Own lane row ``lane_h0_threshold``: h0 within 4.7 to 13.2% of the clocked threshold of
+       the trained code at every corner. On those codes the summer eye at slow is 53.5 mV
+       against 60 (pending); ``errlatch`` bench rows (CI run of commit ef90768).
    * - T3
      - high
      - ``dfe_timing`` times the transparent path from the opening edge with about 200 mV of
@@ -421,16 +423,16 @@ built yet; they stand on the pending list.
        cycles against the clocked threshold of the final ``dlev`` within one VGA step, h1
        against the model's best at the final gain, and each trim within one code of the code
        that cancels the offset drawn into the model.
-     - Logic bench (doc/rx_ctrl.rst).
+     - Logic bench, 12 cases and no failure in the CI run of commit ef90768 (doc/rx_ctrl.rst).
    * - T10
      - medium
      - The lane bench assumed the branch order of its first run, which rotates with the
        channel's delay.
      - The bench finds the one rotation of the wiring's order common to all eight branches
        (fewest errors, a tie fails), prints it and uses it for the word.
-     - The lane prints ``branch_rotation``; tests/test_measure_lane.py finds rotation 3 on a
-       synthetic lane and counts errors on a wrongly wired branch. Logic bench case
-       ``rotated_word``.
+     - The lane prints ``branch_rotation`` (4 at every corner, the runner-up 176 errors);
+       tests/test_measure_lane.py finds rotation 3 on a synthetic lane and counts errors on a
+       wrongly wired branch. Logic bench case ``rotated_word``.
 
 Building the model's latch figures raised one more case, which is not mended:
 

@@ -577,12 +577,12 @@ The bench prints one line a case with its figures, then ``cases = N`` and ``fail
 ``tests/faults/rx_ctrl_h1_sign.patch`` is a planted fault of the configuration and must
 make it fail.
 
-The figures below are from ``signoff sim signoff/lane.toml logic --corner tt --out
-build/h2/logic_fix3``, which printed ``cases = 12`` and ``failures = 0``. Its model takes
-the error latch's threshold decided on the clock from the characterisation of that run
-(``clocked_dlev.txt``), 143.85 mV at ``dlev`` 48 after calibration.
+The figures below are from the logic bench of the CI run on a clean clone of commit
+ef90768, which printed ``cases = 12`` and ``failures = 0``. Its model takes the error latch's
+threshold decided on the clock from the characterisation of that run (``clocked_dlev.txt``),
+49.85 mV at ``dlev`` 48 after calibration.
 
-.. list-table:: Channel cases, build/h2/logic_fix3
+.. list-table:: Channel cases, CI run of commit ef90768
    :header-rows: 1
 
    * - case
@@ -591,49 +591,53 @@ the error latch's threshold decided on the clock from the characterisation of th
      - main cursor against threshold, mV (one step)
      - trims (cancelling codes)
    * - long 200
-     - 28 / 0 / 4 (4) / 4 (4)
-     - 16
-     - 47.66 against 47.70 (1.30)
-     - 5, 14, -6, -8 (5, 14, -6, -8)
-   * - long 800
-     - 19 / 0 / 4 (4) / 13 (12)
+     - 29 / 0 / 4 (4) / 3 (4)
      - 48
-     - 143.96 against 143.85 (5.06)
+     - 49.42 against 49.85 (1.30)
+     - 5, 14, -7, -8 (5, 14, -6, -8)
+   * - long 800
+     - 21 / 1 / 4 (4) / 4 (4)
+     - 48
+     - 49.94 against 49.85 (1.69)
      - -6, -18, -9, 8 (-6, -18, -9, 8)
    * - long 1000
-     - 53 / 1 / 4 (4) / 12 (11)
+     - 13 / 1 / 4 (4) / 4 (4)
      - 48
-     - 142.75 against 143.85 (2.45)
+     - 49.82 against 49.85 (2.07)
      - -10, 8, -7, 9 (-10, 8, -7, 9)
    * - short 200
-     - 57 / 0 / 1 (1) / 0 (0)
+     - 20 / 0 / 0 (0) / 2 (2)
      - 48
-     - 145.55 against 143.85 (2.42)
+     - 50.09 against 49.85 (1.66)
      - -5, -5, 4, -1 (-5, -5, 4, -1)
    * - short 1000
-     - 42 / 1 / 0 (0) / 6 (6)
-     - 48
-     - 144.28 against 143.85 (2.97)
+     - 16 / 1 / 0 (0) / 2 (3)
+     - 63
+     - 69.65 against 68.88 (2.84)
      - -1, -11, -17, -1 (-1, -11, -18, -1)
    * - rotated_word
-     - 19 / 0 / 4 (4) / 13 (12)
+     - 19 / 1 / 4 (4) / 4 (4)
      - 48
-     - 144.08 against 143.85 (5.06)
+     - 49.96 against 49.85 (1.71)
      - -6, -18, -9, 8 (-6, -18, -9, 8)
 
-Every channel case read ``prbs_lock`` 1 and ``prbs_errors`` 0 and used 512 or 513 samples
-in each AGC pass with none outside its pattern. The long channel at 200 mVppd backs the
-target off to ``dlev`` 16 and used 2180 and 769. ``h1_from_both_gains`` ended on h1 12 from
-both starts against the model's 12. ``retrain`` ended on trims (-4, 13, -1, -17) and then
+Every channel case read ``prbs_lock`` 1 and ``prbs_errors`` 0 and used at least 512
+samples in each AGC pass with none outside its pattern. The short channel at 1000 mVppd
+raises the target to ``dlev`` 63. ``h1_from_both_gains`` ended on h1 4 from both starts
+against the model's 4. ``retrain`` ended on trims (-4, 13, -1, -17) and then
 (-4, 13, -1, -16) against (-4, 13, -1, -16). ``cal_fail`` ended in FAIL with status 9 for
-an offset of 53.0 mV against a reach of 35.3 mV. ``zeros_from_reset`` never set the lock.
-``signal_lost`` counted 63 errors and cleared the lock.
+an offset of 53.0 mV against a reach of 35.3 mV. ``registers`` found every reset value equal
+to the package's. ``zeros_from_reset`` never set the lock. ``signal_lost`` counted 63 errors
+and cleared the lock.
+
+The twelve cases run in four cocotb simulations side by side, each from reset with its own
+seeds; on the characterisation of that CI run the split bench printed the same case lines
+(``python3 -m logic.run --char ... --out build/lead/logic-par``).
 
 With ``tests/faults/rx_ctrl_h1_sign.patch`` applied to a copy of the tree, ``long_800`` and
-``h1_from_both_gains`` ended on h1 0 against the model's 12 and failed (``python3 -m
-logic.run --char ../logic_fix3/spec/logic/tt/char --out ../logic_fix3_h1fault --case
-long_800 --case h1_from_both_gains`` from ``build/h2/fault3``). The other cases were not
-run with the fault.
+``h1_from_both_gains`` ended on h1 0 against the model's 12 and failed (a run on an earlier
+characterisation, ``build/h2/fault3``, with only those two cases). In CI the fault is planted
+by signoff and must fail the logic bench.
 
 .. image:: plots/training_trace.png
 

@@ -36,3 +36,18 @@ From 10 ns after the release the model is 16% to 26% above the transistors. A la
 The next attempt belongs with the corners, where the lane's start and run time are taken up: find what settles (the bias and DAC currents after the release, or the thermal nodes of the npn13G2 after the power-up) and either let it settle before the window or measure the eye where it has.
 
     signoff sim signoff/lane.toml lane --corner tt --out build/lane3-tt
+
+## Attempt 3: a settled lane, one sampling instant, the same bits
+
+The residual of attempt 2 was the CTLE's boost banks switching in 17 ns late after power-up (design review, finding T1). With keepers on the bank plates the CTLE settles within 5.4 to 8.5 ns of power-up (doc/notes/ctle-bank-settling.md). The lane bench now also opens its eye window where each summer's 4 ns cursor fit stays within 2% of its twin one PRBS7 period later, samples the transistors at the clock crossing plus the characterised latch aperture (where the model samples), and gives the model the same 413 sent bits. The codes come from training on the error latch's clocked threshold.
+
+In the CI run of commit ef90768 the window opened at 10.7 ns at every corner (the first window already passed), with 206 decisions a summer:
+
+| corner | transistors' eye | model's eye | difference |
+|---|---|---|---|
+| tt | 61.6 mV | 67.9 mV | 10.2% |
+| slow | 53.5 mV | 59.7 mV | 11.6% |
+| cold | 58.4 mV | 66.5 mV | 13.9% |
+| fast | 57.3 mV | 66.7 mV | 16.4% |
+
+`model_agreement` is met at every corner, and the row has left the pending list. The model stays above the transistors by 6 to 9 mV at every corner. Where that difference comes from was not analysed.
