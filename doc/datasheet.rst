@@ -128,23 +128,23 @@ Typical figures
      - 50.8 %
      - sim c2c tt
    * - codes trained by ``rx_ctrl`` on the model, long channel, 800 mVppd
-     - VGA 42, ``att`` 1, CTLE 4, h1 7
-     - sim lane tt, commit ccc68ce
+     - VGA 17, ``att`` 1, CTLE 4, h1 4, ``dlev`` 48 (49.9 mV as the error latch decides it)
+     - CI, commit ef90768
    * - PRBS7 through the long channel, transistor lane, trained codes
-     - 0 errors in 424 branch bits and in 16 word bits (branch 0 through its CMOS tree and the gearbox)
-     - sim lane tt, commit ccc68ce
-   * - eye at the summer output (same bits)
-     - 35.4 mV, 0.58 UI
-     - sim lane tt, commit ccc68ce
+     - 0 errors in 424 branch bits and in 16 word bits (branch 0 through its CMOS tree and the gearbox), also at slow, cold and fast
+     - CI, commit ef90768
+   * - eye at the summer output, settled window of 206 decisions a summer, at the latch's decision instant
+     - 61.6 mV, 0.86 UI (slow: 53.5 mV, 0.77 UI, under the 60 mV row)
+     - CI, commit ef90768
    * - energy per bit (both supplies, clock buffers, eight CMOS trees)
      - 10.6 pJ/bit (169 mW)
-     - sim lane tt, commit ccc68ce
+     - CI, commit ef90768
    * - model estimate, long channel at 1e-12: eye width, eye height at the summer output
-     - 0.628 UI, 124.9 mV
-     - sim model tt, commit f34e5c0
+     - 0.531 UI, 39.9 mV (with the data latch's sensitivity and residual offset)
+     - CI, commit ef90768
    * - model estimate, short channel at 1e-12: eye width, eye height
-     - 0.824 UI, 191.8 mV
-     - sim model tt, commit f34e5c0
+     - 0.754 UI, 62.8 mV (VGA 12, ``att`` 1, CTLE 0 by ``rx_ctrl``'s rules)
+     - CI, commit ef90768
    * - area
      - not drawn
      -
@@ -152,5 +152,7 @@ Typical figures
 ``sim B C`` stands for ``signoff sim signoff/lane.toml B --corner C``. A model figure is
 an estimate that assumes 2 mV rms noise at the summer input, 0.5 ps rms clock jitter and the
 AM-to-PM of the model's characterisation as deterministic jitter (1.0 ps at tt, from eight
-cases, against 2.48 ps from the full AM-to-PM bench). A transient run of 424 bits proves no
+cases, against 2.47 ps from the full AM-to-PM bench), and takes the data latch's sensitivity
+in a bit stream and half a trim step off either side of zero. CI stands for the CI run on a
+clean clone of the commit named. A transient run of 424 bits proves no
 error rate.
