@@ -118,6 +118,6 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-The CI run on a clean clone of commit ef90768 (8 cores) took about 128 minutes of wall time, over the 120 that CI allows: the spec benches took 106 minutes and the three planted faults about 20 more. pytest passed 403 tests. The lanes set that time: their transistor runs took 74 to 88 CPU minutes a corner on this machine (44 to 52 in the CI run of commit 66155c8 on an earlier machine, for the same 36.6 ns), after 13 to 16 minutes of characterisation and training, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The ngspice log shows 32,032 time points, about 1.1 ps a step, because the word gearbox's XSPICE devices make ngspice lower `trtol` to 1 for the whole circuit.
+The CI run on a clean clone of commit ef90768 (8 cores) took 8073 s (134.5 minutes) of wall time, over the 120 minutes that CI allows: the spec benches took 6367 s and the three planted faults 1553 s, the CTLE fault's model bench running two corners at a time. pytest passed 403 tests. The lanes set that time: their transistor runs took 74 to 88 CPU minutes a corner on this machine (44 to 52 in the CI run of commit 66155c8 on an earlier machine, for the same 36.6 ns), after 13 to 16 minutes of characterisation and training, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The ngspice log shows 32,032 time points, about 1.1 ps a step, because the word gearbox's XSPICE devices make ngspice lower `trtol` to 1 for the whole circuit.
 
-After that run three changes cut the time without changing any deck or figure: pytest runs beside signoff in `make test`, the characterisation runs its clocked-threshold deck and the three parts of its front-end sweep side by side (doc/notes/model-characterisation.md), and the logic bench runs its twelve cases in four cocotb simulations at once (identical case lines on the CI run's characterisation). The whole CI was not rerun after them.
+After that run three changes cut the time without changing any deck or figure: pytest runs beside signoff in `make test`, the characterisation runs its clocked-threshold deck and the three parts of its front-end sweep side by side (doc/notes/model-characterisation.md), and the logic bench runs its twelve cases in four cocotb simulations at once (identical case lines on the CI run's characterisation). We estimate that they bring the run to about 115 to 120 minutes, which is still at the limit; the whole CI was not rerun after them. The next cut is the lane itself: with the word gearbox out of the transistor deck (its tree outputs fed to the RTL afterwards), ngspice would keep its own `trtol`.
