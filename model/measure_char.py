@@ -109,19 +109,25 @@ def read_real(path, columns):
     return np.array(rows)
 
 
-def read_segments(path):
+def segment_rows(path, valid, form):
+    """The three words of each row of a segment file, each row checked by valid(words)."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"missing {path}")
-    segments = {}
+    rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
-        if len(words) != 3 or not words[0].isdigit() or words[1] not in ("trim", "h1p", "h1n"):
-            raise MeasureError(f"{path}:{number}: not a segment: {line.strip()}")
-        segments[int(words[0])] = (words[1], int(words[2]))
-    return segments
+        if len(words) != 3 or not words[0].isdigit() or not valid(words):
+            raise MeasureError(f"{path}:{number}: {form}: {line.strip()}")
+        rows.append(words)
+    return rows
+
+
+def read_segments(path):
+    rows = segment_rows(path, lambda words: words[1] in ("trim", "h1p", "h1n"), "not a segment")
+    return {int(index): (kind, int(code)) for index, kind, code in rows}
 
 
 def crossing(block, column, name):
@@ -186,18 +192,9 @@ def dfe(work, out):
 
 
 def read_clocked_segments(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing {path}")
-    segments = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if (len(words) != 3 or not words[0].isdigit() or not words[1].isdigit()
-                or words[2] not in ("-1", "1")):
-            raise MeasureError(f"{path}:{number}: not 'segment code after': {line.strip()}")
-        segments[int(words[0])] = (int(words[1]), int(words[2]))
+    rows = segment_rows(path, lambda words: words[1].isdigit() and words[2] in ("-1", "1"),
+                        "not 'segment code after'")
+    segments = {int(index): (int(code), int(after)) for index, code, after in rows}
     if not segments:
         raise MeasureError(f"{path}: no segments")
     return segments
