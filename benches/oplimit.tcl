@@ -517,9 +517,18 @@ foreach part $parts {
 }
 
 # MEASURE
-# Figures of the runs that finished are printed even when another run failed.
+# Figures of the runs that finished are printed even when another run failed. The back part's
+# clock receiver is the lane's own, so its devices are counted under their names in rx_lane.
+set aliases {}
+foreach line $lane_body {
+    if {[lindex [instance_model $line] 1] eq "rx_dfe"} {
+        set clock_name [string tolower [lindex $clock_line 0]]
+        lappend aliases --alias $clock_name=[string tolower [lindex $line 0]].$clock_name
+    }
+}
 if {[llength $measured]} {
-    set measure [list python3 -m measure.oplimit {*}$netlists {*}$measured --report [file join $folder oplimit_devices.txt]]
+    set measure [list python3 -m measure.oplimit {*}$netlists {*}$measured {*}$aliases \
+        --report [file join $folder oplimit_devices.txt]]
     if {[catch {exec {*}$measure 2>@1} output]} {
         puts stderr "oplimit.tcl: measurement failed: $output"
         exit 1

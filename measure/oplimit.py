@@ -11,6 +11,7 @@ MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 NPN = {"npn13g2"}
 GROUND = {"0", "gnd"}
 WORST = 5
+VBC_LIMIT = 0.4  # V, the oplimit_vbc row
 
 
 # NETLIST
@@ -198,8 +199,12 @@ def device_worsts(devices, waves):
     return worsts
 
 
-def oplimit(netlists, runs, worst=WORST):
-    """Figures and worst devices over runs, each a top-level deck and its wrdata tables."""
+def oplimit(netlists, runs, worst=WORST, aliases=()):
+    """Figures and worst devices over runs, each a top-level deck and its wrdata tables.
+
+    An alias (old, new) renames the devices under instance old to their names under new, so a
+    part that places a cell at its top level counts the same devices as the lane does.
+    """
     if not runs:
         raise InputError("no run (a deck and its tables)")
     worsts = {"max_lv_v": [], "max_vce_v": [], "max_vbc_fwd_v": []}
@@ -210,6 +215,10 @@ def oplimit(netlists, runs, worst=WORST):
         subckts, top = read_netlists([*netlists, deck])
         # Devices at the top level are the bench's own drivers, not the lane's.
         devices = [device for device in flatten(subckts, top) if device.cell != "top"]
+        for device in devices:
+            for old, new in aliases:
+                if device.name.startswith(old + "."):
+                    device.name = new + device.name[len(old):]
         if not devices:
             raise InputError(f"{deck}: no sg13_lv MOS or npn13G2 under the top level")
         waves = {}
@@ -236,13 +245,35 @@ def oplimit(netlists, runs, worst=WORST):
         # No forward bias at all reads as zero, not as the smallest reverse voltage.
         "max_vbc_fwd_v": max(0.0, worsts["max_vbc_fwd_v"][0][0]) if worsts["max_vbc_fwd_v"] else 0.0,
     }
-    return figures, {figure: entries[:worst] for figure, entries in worsts.items()}, sorted(left_out)
+    over, stages = vbc_stages(worsts["max_vbc_fwd_v"])
+    figures["vbc_over_count"] = len(over)
+    for cell, entry in stages.items():
+        figures[f"vbc_worst_{cell}_v"] = max(0.0, entry[0])
+    shown = {figure: entries[:worst] for figure, entries in worsts.items()}
+    shown["vbc_over"] = over
+    shown["vbc_stage"] = sorted(stages.values(), key=lambda entry: -entry[0])
+    return figures, shown, sorted(left_out)
+
+
+def vbc_stages(entries, limit=VBC_LIMIT):
+    """Devices over the forward Vbc limit, and the worst device of each cell, from one entry a device."""
+    over = sorted((entry for entry in entries if entry[0] > limit), key=lambda entry: -entry[0])
+    stages = {}
+    for entry in entries:
+        cell = re.sub(r"\W", "_", entry[1].cell)
+        if cell not in stages or entry[0] > stages[cell][0]:
+            stages[cell] = entry
+    return over, dict(sorted(stages.items()))
 
 
 def report_lines(worsts, left_out):
+    headings = {
+        "vbc_over": f"npn13G2 over {VBC_LIMIT} V forward base-collector: {len(worsts.get('vbc_over', []))}",
+        "vbc_stage": "max_vbc_fwd_v: worst device of each cell",
+    }
     lines = []
     for figure, entries in worsts.items():
-        lines.append(f"{figure}: worst devices")
+        lines.append(headings.get(figure, f"{figure}: worst devices"))
         for value, device, pair, label, time in entries:
             lines.append(f"  {value:8.4f} V  {pair}  {device.name} ({device.cell})  {label} t {time * 1e9:.3f} ns")
     lines.append(f"diode-connected npn13G2 left out of max_vbc_fwd_v: {len(left_out)}")
@@ -262,6 +293,8 @@ def main(argv=None):
                         help="print the nodes that the tables must hold, the last --netlist being the top level")
     parser.add_argument("--report", help="file for the worst devices of each figure")
     parser.add_argument("--worst", type=int, default=WORST)
+    parser.add_argument("--alias", action="append", default=[], metavar="OLD=NEW",
+                        help="count the devices under top-level instance OLD as those under NEW")
 
     if argv is None:
         argv = sys.argv[1:]
@@ -280,7 +313,13 @@ def main(argv=None):
 
     def compute(args):
         runs = [(run[0], run[1:]) for run in args.run]
-        figures, worsts, left_out = oplimit(args.netlist, runs, args.worst)
+        aliases = []
+        for alias in args.alias:
+            old, _, new = alias.lower().partition("=")
+            if not old or not new or "=" in new:
+                raise InputError(f"--alias {alias}: not OLD=NEW")
+            aliases.append((old, new))
+        figures, worsts, left_out = oplimit(args.netlist, runs, args.worst, aliases)
         lines = report_lines(worsts, left_out)
         if args.report:
             Path(args.report).write_text("\n".join(lines) + "\n")

@@ -22,6 +22,10 @@ pairs into saturation. The tail sources need a lower base than vbn (a larger emi
 resistor with a lower base bias, for example), which changes the bias plan for every latch,
 so it is left to the lead.
 
+A lower base made inside `demux2` and `demux2_2g` by dividing `vbn`, with smaller emitter
+resistors, brought these tails to 0.37 V at cold but cost the demux margin 0.05 to 0.10 ps,
+so it was not kept (attempt 4 in `latch-tail-cold-forward-bias.md`).
+
 The pass was run with `build/c2c/hr_run.sh` (a helper in the build folder that lists every
 npn13G2 and sg13_lv device of the chosen instances from the run's netlist and appends the
 checks to the deck) on `signoff sim build/c2c/try.toml demux --corner cold`.

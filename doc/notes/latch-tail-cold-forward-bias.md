@@ -2,7 +2,22 @@
 
 Every npn13G2 tail source of a CML latch sits on `vbn`, and its collector is the common emitter of the clock pair, one Vbe under the higher clock base. At the cold corner (ss, VCC 2.375 V, VDD 1.14 V, -10 C, res, cap and hbt wcs) this collector is lower than the base by more than the plan's 0.4 V limit for any npn13G2 outside the bias diodes. The worst cases in the first lane are the error latch tail (`cml_latch` XQ3, 0.548 V), the data latch tails (`dfe_core` XQ11 and XQ28, 0.547 V), the clock receiver's second stage (`clk_rx` XQ6, 0.528 V) and the demux latch tails (0.43 to 0.44 V). At tt, slow and fast they are 0.2 to 0.35 V.
 
-We tried three changes on copies of the data latch. None of them is applied to a product cell.
+The same holds for every clocked stage on `vbn`. `oplimit` at cold counts 50 npn13G2 over the limit, all of them tails, and the worst of each cell is listed below (`build/t4_base_cold`, measured again with the clock receiver counted once). At tt, slow and fast none is over.
+
+| cell | tails over 0.4 V | worst tail | forward Vbc |
+|---|---|---|---|
+| `cml_latch` | 2 | `xdfe.xerro.xq3` | 0.548 V |
+| `dfe_core` | 2 | `xdfe.xcore.xq28` | 0.547 V |
+| `clk_rx` | 2 | `xdfe.xclk.xq6` | 0.528 V |
+| `demux2` (front latch) | 2 | `xdmx.xdo.xqft` | 0.517 V |
+| `err_retime` | 8 | `xdmx.xro.xqslt` | 0.490 V |
+| `div2` | 4 | `xdmx.xdiv8.xqst` | 0.486 V |
+| `demux2_latch` | 10 | `xdmx.xde.xbh.xqt` | 0.442 V |
+| `demux2_2g_latch` | 20 | `xdmx.xe1.xbh.xqt` | 0.427 V |
+
+The first `clk_rx` stage (XQ3) is at 0.512 V, the other three tails of each `err_retime` at 0.42 to 0.43 V, and both tails of the 4 GHz divider (`xdiv4`) at 0.438 V. The 4 GHz and 2 GHz latch tails differ by less than 3 mV across their instances.
+
+We tried three changes on copies of the data latch and a fourth in the demux stages of the lane. None of them is applied to a product cell.
 
 ## Cause
 
@@ -55,6 +70,43 @@ Then the data and clock levels were both lowered by common load resistors: one r
 
 At cold the sum of the two forward voltages in the data latch is 0.770 V in the product, 0.772 V with the clock raised and 0.862 V with the data 91 mV lower, as the cause above predicts. No level plan within the 0.3 V clock pair limit brings the tail to 0.4 V, and a lower plan moves it further away.
 
+### Attempt 4: a divided-down tail base in the demux stages
+
+This attempt keeps the npn13G2 tail at its own size and takes its base lower than `vbn`, with a smaller emitter resistor so that the current stays. The lower base is made inside each stage from `vbn`, so no port changes. A new `bias` output would have changed the ports of `bias`, `demux2` and `demux2_2g` in every bench that places them, and `clk_rx` and `cml_latch` are placed in `rx_dfe`, which could not change in this round.
+
+Each `demux2` and `demux2_2g` divides `vbn` down to a local `vbt` through two rppd (Rbt1, w=0.5u l=2.4u in `demux2` and l=2.2u in `demux2_2g`, over Rbt2, w=0.5u l=40u) with a 20 um square MIM capacitor on `vbt`, and its five latch tails sit on `vbt`. The divider draws about 44 uA. The 4 GHz latch tail (`demux2_latch` XQt) gets three unit emitter resistors in parallel, and the 2 GHz latch tail (`demux2_2g_latch` XQt) two of its longer ones. The latch symbols call the pin `vbt`. The front latch of `demux2` (XQft) stays on `vbn`.
+
+We first tried an npn13G2 sink on `vbn` that pulls about 10 uA through a series resistor. It runs at a twentieth of the tail's current density, and its Vbe and the tail base currents follow temperature and process differently from the tails, so with the shift set right at tt the tail current was 0.73 of the product at slow and 1.20 at fast. The divider takes a fixed fraction of `vbn` and tracks within the figures below. The current was checked in an operating point of the `bias` cell with five tails on the divider and one product tail on `vbn`, each collector held at 0.55 V.
+
+| corner | 4 GHz latch: base below vbn | tail current against product | 2 GHz latch: base below vbn | tail current against product |
+|---|---|---|---|---|
+| cold | 66 mV | 0.965 (426 uA) | 59 mV | 0.969 (265 uA) |
+| tt | 63 mV | 1.028 (504 uA) | 57 mV | 1.012 (310 uA) |
+| slow | 65 mV | 0.958 (419 uA) | 56 mV | 1.005 (278 uA) |
+| fast | 63 mV | 1.077 (590 uA) | 58 mV | 1.016 (346 uA) |
+
+At cold `oplimit` puts the 4 GHz latch tails at 0.372 V forward (0.442 V in the product) and the 2 GHz latch tails at 0.366 V (0.427 V), so both meet the limit with 28 and 34 mV to spare. The count over the limit falls from 50 to 20. The six dividers load `vbn` with 0.27 mA, which lowers the `bias` follower's collector (XQF, through XRF) from 2.21 V to 1.95 V at cold while its base is at 1.85 V, and `vbn` itself by 0.6 mV. The forward Vbc of the other tails in the back part falls by about 4 mV.
+
+The same change cannot bring the other stages under the limit. The base can come down by no more than the unit tail's emitter drop, 94 mV at cold, less what is left for degeneration. With a third of it left the tail current already moves by about 1.4% for each millivolt of error in the base, which is why the shift was held to 57 to 66 mV. In every stage still over the limit the worst tail is at 0.49 to 0.55 V and needs 90 to 150 mV, so these stages need a lower current density as in attempt 1, which adds collector area, and this change was not tried on them.
+
+We then ran the stage benches and `oplimit` at the other corners with the change. Each pair below is the product, then attempt 4.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| demux margin (ps) | 46.05, 45.97 | 40.00, 39.95 | 50.01, 49.91 |
+| demux errors | 0, 0 | 0, 0 | 0, 0 |
+| c2c clock duty (%) | 50.84, 50.84 | 47.86, 47.87 | 51.51, 51.51 |
+| c2c data delay (ps) | 212.9, 212.7 | 295.6, 295.3 | 158.3, 158.1 |
+| c2c forward Vbc (V) | 0.191, 0.191 | 0.191, 0.191 | 0.200, 0.199 |
+| clock swing (mV) | 96.1, 96.0 | 85.1, 84.8 | 103.0, 102.8 |
+| clock stage 2 Vbc (V) | 0.235, 0.235 | 0.218, 0.218 | 0.242, 0.242 |
+| clock tail Vce (V) | 0.545, 0.546 | 0.531, 0.533 | 0.620, 0.621 |
+| divider tail Vce (V) | 0.575, 0.576 | 0.577, 0.579 | 0.642, 0.643 |
+
+In `oplimit` the worst forward Vbc of every other cell moves by 5 mV at most, and `vbn` by less than a millivolt. At tt the back part alone puts the worst forward Vbc of `demux2_latch` at 0.239 V (0.234 V in the product), now on a data pair (XQ2) rather than the tail, that of `demux2_2g_latch` at 0.238 V (0.236 V) and that of the c2c input pairs at 0.194 V (0.190 V). With the change, `oplimit` counts no device over the limit at tt, slow and fast, and its three figures there are 1.288, 1.455 and 0.353 V at tt, 1.349, 1.552 and 0.379 V at fast. At slow the CMOS part did not finish within the bench's 20 minutes on the loaded machine, and the other parts give 0.321 V as the largest forward Vbc.
+
+The change meets the limit for both demux latches at cold, but it does not leave the rest of those stages as it was. The divider follows `vbn`, not the tail's own emitter drop, so the tail current is up to 8% high at tt and fast and up to 4% low at cold and slow. The demux margin falls by 0.05 to 0.10 ps at tt, slow and fast, the clock swing by 0.1 to 0.3 mV, and the latch data pairs and the c2c inputs they drive sit up to 5 mV further forward at tt and slow. These losses are small, but they are losses, so the cells were left as they were and only this record is kept. A lower base that tracks the tail needs a replica of the tail with the smaller emitter resistor, fed from the bias current, so it belongs in the `bias` cell as in attempt 1.
+
 ## Applying it to every latch
 
 Attempt 1 is the one we would carry forward. It is the only one that keeps the npn13G2 tails and their replica-tracked current at every corner, and it meets the limit at cold with the smallest loss of speed (0.2 ps). Its margin is thin, 14 mV at the peak in this bench, and the demux and clock tails sit under a different clock level, so each cell has to be checked after the change. Attempt 2 removes the junction altogether and leaves 0.46 V across the tail, but its current no longer follows the npn13G2 tails (10 to 15% high at fast) and its capacitance costs 0.24 to 0.39 ps. Attempt 3 cannot work.
@@ -92,3 +144,5 @@ The decks are in `build/tails/`: `tails_base.sp` (the product circuit), `tails_a
     build/tails/run.sh a3b fast
     build/tails/run.sh unit cold
     build/tails/run.sh unit fast
+
+Attempt 4 ran through `signoff sim` from the tree with the changed cells, into `build/t4/try_oplimit_CORNER` (cold, tt, slow and fast) and `build/t4/try_BENCH_CORNER` (clock, demux and c2c at tt, slow and fast). The product figures come from an unchanged copy of the tree (`build/t4/base_tree`): `build/t4_base_cold` for `oplimit` at cold, `build/t4/base_BENCH_CORNER` for the stage benches, and `build/t4/base_oplimit_back_tt` and `base_oplimit_back_slow` for the back part alone (`tclsh benches/oplimit.tcl --parts back` with the corner's header and the product cells). The `oplimit` folders were measured again with the clock receiver counted once (`oplimit_devices_remeasured.txt`). The tail currents come from `build/t4/shift/div.py` (`currents.txt`), and the changed cells with their diff are kept in `build/t4/attempt4_cells/`.

@@ -2,6 +2,8 @@
 
 The `oplimit` bench (`benches/oplimit.tcl`, measured by `measure/oplimit.py`) runs every block of the lane with its real neighbours through an operating point and a 1 ns transient (2.5 ns for the CMOS tree), and prints the largest voltage between two terminals of any sg13_lv device, the largest npn13G2 Vce and the largest forward Vbc of any npn13G2 whose base is not tied to its collector. Diode-connected devices (the bias diodes, the clock receiver's load clamps XD1 and XD2, and a few more) have Vbc of zero by wiring and are listed in the report as left out. Devices that the bench itself adds at the top level are left out too.
 
+For the forward base-collector row it also prints the number of npn13G2 over 0.4 V (`vbc_over_count`) and the worst forward Vbc in each cell (`vbc_worst_CELL_v`). The cell is the subcircuit that holds the device, so the latches inside `demux2` report as `demux2_latch`. The devices over the limit and the worst device of each cell are listed by name in `oplimit_devices.txt` in the run folder. The back part places the lane's own clock receiver at its top level, and its devices are counted under their names in the lane (`xdfe.xclk`), so each device is counted once.
+
 We wanted the lane in one or two decks, but it finds no operating point that way, so the bench runs it in four parts cut at the natural interfaces.
 
 | part | blocks | fed by |
