@@ -383,8 +383,14 @@ built yet; they stand on the pending list.
      - medium
      - At cold about 40 npn13G2 are over the 0.4 V forward base-collector row, not only the
        latch tails.
-     - Not built yet; the lower tail base for the clocked stages is the fix to try.
-     - Pending rows ``review-T4-cold-vbc-stages`` and ``oplimit_vbc``.
+     - oplimit prints the count over the row and the worst device of each cell. A base
+       divided down from ``vbn`` inside the demux stages, with smaller emitter resistors,
+       brought the demux latch tails to 0.37 V at cold (count 50 to 20) but cost 0.05 to
+       0.10 ps of demux margin and was not kept (attempt 4 in
+       doc/notes/latch-tail-cold-forward-bias.md). The other stages need 90 to 150 mV more
+       than their tail's emitter drop gives, so they need a tracking base from the bias cell.
+     - oplimit at cold, ``vbc_over_count`` and ``vbc_worst_*`` (50 devices on commit
+       0532be8); pending row ``oplimit_vbc`` names every stage.
    * - T5
      - medium
      - ``dfe_core`` has single-device pairs, no dummies and unestimated h1 routes.
