@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist channel pytest test lane lane-short model-plots clean
+.PHONY: all netlist channel pytest test lane lane-short model-plots crossed clean
 
 all: netlist
 
@@ -28,6 +28,29 @@ model-plots: netlist
 	signoff sim signoff/lane.toml model --corner tt --out $(MODEL_RUN)
 	$(PYTHON) -m model.plot --char $(MODEL_CHAR) --out doc/plots
 	$(PYTHON) -m logic.plot_trace --char $(MODEL_CHAR) --work build/trace
+
+# CROSSED CORNERS
+# Each block's shortest bench once at the crossings of sweeps/crossed.toml, three at a time.
+# Outside CI. A run's log, CPU seconds and exit status sit beside its folder.
+CROSSED_CONFIG := sweeps/crossed.toml
+CROSSED_CORNERS := fast_hot_low slow_cold_high slow_rc_fast fast_rc_slow
+CROSSED_BENCHES := oplimit offset ctle_settle dfe_timing clock demux c2c ctle_boost vga_gain bias return_loss dcpath
+CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_BENCHES:%=build/crossed/$(corner)/%.status))
+
+# offset runs once without mismatch, since its row's 20 samples are a typical-corner statistic
+CROSSED_FLAGS_offset := --samples 0
+
+crossed: netlist
+	rm -f $(CROSSED_RUNS)
+	$(MAKE) -j3 $(CROSSED_RUNS)
+	@grep -H . $(CROSSED_RUNS) | grep -v ':0$$' || echo "every crossed run exited 0"
+	@grep -h -E '^row .*(missed|not measured)' $(CROSSED_RUNS:.status=.log) || true
+
+build/crossed/%.status:
+	@mkdir -p $(@D)
+	/usr/bin/time -f '%U %S' -o build/crossed/$*.cpu \
+	  signoff sim -j 1 $(CROSSED_CONFIG) $(*F) --corner $(*D) $(CROSSED_FLAGS_$(*F)) \
+	  --out build/crossed/$* > build/crossed/$*.log 2>&1; echo $$? > $@
 
 # TESTS
 # pytest runs beside signoff, whose lanes set the wall time; its log is printed once both are

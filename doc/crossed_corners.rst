@@ -1,0 +1,299 @@
+Crossed corners
+===============
+
+The locked corners move every model card in one direction: slow puts ss MOS, wcs HBT and wcs
+resistors and capacitors at 105 C with both supplies 5% low, cold does the same at -10 C, and
+fast puts ff and bcs at -10 C with both supplies 5% high. The specification allows any
+combination of the process corners, -10 to 105 C and each supply 5% either way, so we ran each
+block's shortest bench once at four crossings that no locked corner reaches. These runs are
+outside CI. They use the schematics of commit 0532be8 and the configuration
+``sweeps/crossed.toml``, which includes ``signoff/lane.toml`` with its rows and adds the four
+corners below. The configuration sits outside ``signoff/`` because the specification has CI run
+every configuration there.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - HBT
+     - res, cap
+     - temp
+     - vdd, vcc
+   * - fast_hot_low
+     - ff
+     - bcs
+     - bcs
+     - 105 C
+     - 1.14 V, 2.375 V
+   * - slow_cold_high
+     - ss
+     - wcs
+     - wcs
+     - -10 C
+     - 1.26 V, 2.625 V
+   * - slow_rc_fast
+     - ss
+     - wcs
+     - bcs
+     - 105 C
+     - 1.14 V, 2.375 V
+   * - fast_rc_slow
+     - ff
+     - bcs
+     - wcs
+     - -10 C
+     - 1.26 V, 2.625 V
+
+We chose them for these reasons:
+
+- fast_hot_low takes the fast process to the other ends of temperature and supply. It has the
+  lowest Vbe, the largest MOS leakage and the least supply for the fastest devices, and no
+  locked corner puts the fast process at 105 C.
+- slow_cold_high is how we treat slow process at cold. The locked cold corner is already ss at
+  -10 C with both supplies low, which is the headroom case, so we keep the process and
+  temperature and raise both supplies. This puts the highest Vbe beside the highest supplies,
+  which bounds the largest Vce and sg13_lv terminal voltages on the slow process.
+- slow_rc_fast and fast_rc_slow cross the passives against the transistors. The bias reference
+  sets its current through rppd, so bcs resistors (rppd 10% low) give about 10% more tail
+  current and wcs resistors about 10% less. The CML swing (current times load) stays near its
+  value, but the current density and the RC time constants of the loads now move against the
+  transistors. slow_rc_fast runs the slowest devices hot and at low supply with the most
+  current. fast_rc_slow runs the fastest devices cold and at high supply with the least
+  current and the largest load RC, so the settling of the summer and the CTLE
+  zero is limited by the loads there.
+
+Benches
+-------
+
+``make crossed`` runs the benches below once at each crossing, three at a time, each into
+``build/crossed/CORNER/BENCH``, with its log, CPU seconds and exit status beside the folder.
+Every run is one ngspice thread at the default seed. The offset bench runs once without
+mismatch (``--samples 0``), because its row's 20 samples are a statistic of the typical corner.
+It therefore reports the trim step and whether every latch was bracketed, and not a residual
+under mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench
+   * - rx_term
+     - return_loss
+   * - bias
+     - bias
+   * - vga, vga_dac
+     - vga_gain
+   * - ctle
+     - ctle_boost, ctle_settle
+   * - dfe_core, cml_latch, idac
+     - dfe_timing, offset
+   * - clk_rx
+     - clock
+   * - demux2, demux2_2g, div2, err_retime
+     - demux
+   * - c2c, cmos_div2
+     - c2c
+   * - cmos_demux2, cmos_flop and every other cell
+     - oplimit (headroom), dcpath (DC paths)
+
+These benches were not run at the crossings:
+
+- errlatch, because it takes 27 to over 30 minutes a corner.
+- lane, because its transistor run alone takes 74 to 88 CPU minutes a corner.
+- model, because it characterises the whole lane (12 to 15 CPU minutes) and is no block bench.
+- logic and reset, because they have no analog corner.
+- ampm and ctle_headroom, because they are longer benches of blocks that vga_gain,
+  ctle_boost and oplimit already cover.
+
+Results
+-------
+
+Every figure is from the schematic of commit 0532be8, printed by ``signoff sim`` with the
+configuration above. The run of each cell is ``build/crossed/CORNER/BENCH``. ``signoff sim
+--corner`` judges every row at the corner that it is given, so the rows that the specification
+sets at slow alone (``dfe_timing``) are held to the same bound here. A time-out or a run that
+was not made is written as such and is never a pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - fast_hot_low
+     - slow_cold_high
+     - slow_rc_fast
+     - fast_rc_slow
+   * - return loss to 8 GHz, dB
+     - at least 8
+     - 12.71
+     - 10.98
+     - 12.64
+     - 11.03
+   * - bias settling after a 1 ns supply ramp, ns
+     - own: at most 10
+     - 6.67
+     - 6.99
+     - 7.52
+     - 6.44
+   * - vcc less vterm, V
+     - own: 0.78 to 0.82
+     - 0.789
+     - 0.804
+     - 0.808
+     - 0.791
+   * - cell operating points that fail without rshunt
+     - own: 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - VGA gain range, dB; non-monotonic steps; codes
+     - at least 16; 0; at least 32
+     - 16.81; 0; 64
+     - not run
+     - not run
+     - not run
+   * - CTLE boost at 8 GHz, code 0 to 7, dB; non-monotonic steps
+     - own: 0 steps
+     - 1.69 to 9.98; 0
+     - not run
+     - not run
+     - not run
+   * - CTLE mute rejection, dB
+     - own: at least 40
+     - 45.5
+     - not run
+     - not run
+     - not run
+   * - CTLE settling after a code change, worst, ns
+     - own: at most 16
+     - 1.75
+     - 2.00
+     - not run
+     - not run
+   * - CTLE settling after power-up, ns
+     - own: at most 8
+     - 6.38
+     - 7.13
+     - not run
+     - not run
+   * - DFE loop slack (h1 full scale), ps
+     - at least 10 (at slow in the specification)
+     - 32.4
+     - time-out
+     - time-out
+     - time-out
+   * - data-latch tail Vce at the clock crossing, V
+     - own: at least 0.3
+     - 0.542
+     - time-out
+     - time-out
+     - time-out
+   * - summer tail Vce, V; dfe_core largest Vce, V
+     - own: at least 0.3; at most 1.6
+     - 0.989; 1.271
+     - time-out
+     - time-out
+     - time-out
+   * - dfe_core largest forward Vbc, V
+     - own: at most 0.4
+     - 0.281
+     - time-out
+     - time-out
+     - time-out
+   * - offset without mismatch: trim step, mV; latches not bracketed
+     -
+     - 1.06; 0
+     - 1.17; 0
+     - not run
+     - not run
+   * - clk_rx tail Vce; div2 tail Vce, V
+     - own: at least 0.3
+     - 0.559; 0.598
+     - 0.599; 0.626
+     - 0.497; 0.541
+     - 0.647; 0.673
+   * - clk_rx forward Vbc, first and second pair, V
+     - own: at most 0.4
+     - 0.199; 0.228
+     - 0.209; 0.237
+     - 0.187; 0.224
+     - 0.214; 0.230
+   * - clock amplitude per side at the latches, mV
+     - own: at least 80
+     - 94.4
+     - 95.2
+     - 85.5
+     - 97.4
+   * - 4 GHz demux sampling margin, ps; bit errors
+     - own: at least 25; 0
+     - 47.3; 0
+     - 43.7; 0
+     - 43.3; 0
+     - not run
+   * - 2 GHz clock duty after c2c, %; delay, ps
+     - own: 45 to 55
+     - 48.1; 195
+     - not run
+     - not run
+     - not run
+   * - largest sg13_lv terminal voltage, lane in parts, V
+     - own: at most 1.32
+     - 1.215
+     - time-out
+     - time-out
+     - **1.347, missed**
+   * - largest npn13G2 Vce, V
+     - own: at most 1.6
+     - 1.413
+     - time-out
+     - time-out
+     - 1.569
+   * - largest npn13G2 forward Vbc, V
+     - own: at most 0.4
+     - 0.347
+     - time-out
+     - time-out
+     - 0.376
+
+Failures and missed rows
+------------------------
+
+- oplimit at fast_rc_slow misses ``oplimit_lv``: 1.347 V against 1.32 V, on the clocked nodes of
+  ``cmos_demux2`` (``xtree.xs2a.xmbt3n`` drain to bulk and its neighbours, ``cmos_s1``
+  transient at 1.405 ns). This is the overshoot already pending at the locked fast corner
+  (1.349 V), and the crossing gives about the same figure.
+- oplimit at slow_cold_high timed out at its 20-minute limit. The part ``back_s2`` (demux,
+  err_retime, div2 and c2c with ``rstn`` low) reported "The temperature limiting function
+  received NaN" from the VBIC model, failed dynamic gmin, true gmin and source stepping, and was
+  still in its transient operating point when the time-out stopped it. No figure was printed.
+- oplimit at slow_rc_fast timed out at its 20-minute limit in the transient of ``back_s2``,
+  after its operating point had converged. Every part took two to three times as long as at
+  fast_hot_low on the loaded machine. No figure was printed.
+- dfe_timing timed out at its 30-minute limit at slow_cold_high, slow_rc_fast and fast_rc_slow,
+  after 843 to 853 CPU s each (the whole bench took 997 CPU s at fast_hot_low). The limit is wall
+  time, and these runs shared 8 cores with other simulations at a load of 10 to 15. The DFE loop slack and
+  the dfe_core headroom rows are therefore unmeasured at those crossings.
+- The runs marked "not run" in the table were not started before the deadline of this round.
+
+The five time-outs all started before ``patience = 2`` was added to the configuration, and
+every run started after it finished inside its limit. The next ``make crossed`` should rerun the
+time-outs and the runs not made, dfe_timing first.
+
+Every other figure meets its row. Among the crossings, slow_rc_fast gives the lowest clock
+amplitude (85.5 mV, against 80 mV) and the lowest clk_rx tail Vce (0.497 V). fast_hot_low
+gives the lowest CTLE mute rejection (45.5 dB, against 50.4 to 51.9 dB at the locked corners)
+and a VGA range of 16.81 dB, close to the 16.89 dB of slow.
+
+CPU time
+--------
+
+The 34 runs that ended took 9338 CPU s (155.6 minutes) by ``/usr/bin/time`` on the signoff
+command. The two oplimit time-outs count less than they used, because the ngspice that the
+time-out stopped is not included. The 14 runs not made are vga_gain, ctle_boost and c2c at
+slow_cold_high, vga_gain, ctle_boost, ctle_settle, offset and c2c at slow_rc_fast, and demux,
+c2c, ctle_boost, ctle_settle, offset and vga_gain at fast_rc_slow.
