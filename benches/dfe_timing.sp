@@ -27,11 +27,24 @@ vdl5 dlev_5 0 {vdd}
 vtz tz 0 0
 
 * CTLE-LIKE DATA SOURCE
-* Bits 0 1 1 1 1 1 1 1 repeat every 500 ps. The even latch holds the 0 while the input
-* moves to 1, so its output rises when the falling clock edge opens it.
+* In the transparent-path runs, bits 0 1 1 1 1 1 1 1 repeat every 500 ps. The even latch
+* holds the 0 while the input moves to 1, so its output rises when the falling clock edge
+* opens it. The marginal-case pattern below is added in series.
 .param amp=0.11 tr=20p ui=62.5p
-vsp sp 0 pulse({vcc-0.25+amp} {vcc-0.25-amp} 100p {tr} {tr} {ui-tr} {8*ui})
-vsn sn 0 pulse({vcc-0.25-amp} {vcc-0.25+amp} 100p {tr} {tr} {ui-tr} {8*ui})
+vsp spt 0 pulse({vcc-0.25+amp} {vcc-0.25-amp} 100p {tr} {tr} {ui-tr} {8*ui})
+vsn snt 0 pulse({vcc-0.25-amp} {vcc-0.25+amp} 100p {tr} {tr} {ui-tr} {8*ui})
+esp sp spt dm 0 0.5
+esn sn snt dm 0 -0.5
+
+* MARGINAL-CASE DATA
+* Differential levels of 16 bits that repeat every 1 ns, zero in the transparent-path runs:
+* six ones, the searched zero, a one, six zeros, the searched one and a zero. Each searched bit
+* follows a run of the other sign, so the summer approaches its decided level from the other
+* side, and the odd bit after it arrives during the hold with the other sign again.
+.param sure=0 one=0 zero=0
+vdm dm 0 pwl(0 {-sure} 20p {sure} 375p {sure} 395p {zero} 437.5p {zero} 457.5p {sure}
++ 500p {sure} 520p {-sure} 875p {-sure} 895p {one} 937.5p {one} 957.5p {-sure} 1000p {-sure})
++ r=0 td=100p
 xrsp sp inp 0 rppd w=4e-6 l=2.04e-6 m=1 b=0
 xrsn sn inn 0 rppd w=4e-6 l=2.04e-6 m=1 b=0
 xwire_p inp vss cparasitic C=30f
@@ -75,6 +88,7 @@ linearize v(sum_op) v(sum_on)
 set reference = $curplot
 
 set failed = 0
+set h1_full_mv = 80
 foreach code 8 31
   alterparam code = $code
   reset
@@ -231,6 +245,7 @@ foreach code 8 31
       echo "settle_full_ps = $&settle_ps"
       echo "slack_full_ps = $&slack_code_ps"
       echo "h1_full_mv = $&h1_mv"
+      set h1_full_mv = $&h1_mv
       echo "h1_step_full_mv = $&h1_step_mv"
       set slack_b = $&slack_code_ps
       set tail_b = $&tail_run
@@ -242,12 +257,189 @@ foreach code 8 31
   end
 end
 
-* WORST OVER BOTH CODES
+* MARGINAL CASE
+* h1 at full scale on the 16-bit pattern. The searched one and zero are set so that the even
+* summer holds +30 and -30 mV at the even latch's deciding edge (the rising ckp-ckn crossing),
+* half the 60 mV eye. The first guess takes 0.85 of the odd summer's h1 and 0.66 of the searched
+* level at that edge, as in trial runs at tt, and secant steps follow, four runs at most. The
+* search stops within 1 mV, which moves the regeneration by about 3% of the latch's time
+* constant.
+alterparam code = 31
+alterparam amp = 0
+alterparam sure = 0.22
+let guess = (0.85 * $h1_full_mv - 30) / 660
+let guess_one = -guess
+set one_x = $&guess_one
+set zero_x = $&guess
+set found = 0
+set runs = 0
+set marginal_failed = 0
+repeat 4
+  if $found eq 0
+    if $marginal_failed eq 0
+      alterparam one = $one_x
+      alterparam zero = $zero_x
+      reset
+      tran 0.5p 1.84n
+      let ck = v(ckp) - v(ckn)
+      let sume = v(sum_ep) - v(sum_en)
+      let t_dec_one = -1e3
+      let t_dec_zero = -1e3
+      let v_one = -1e3
+      let v_zero = -1e3
+      meas tran t_dec_one when ck=0 rise=1 from=975p
+      meas tran t_dec_zero when ck=0 rise=1 from=1475p
+      meas tran v_one find sume at=$&t_dec_one
+      meas tran v_zero find sume at=$&t_dec_zero
+      let n = $runs + 1
+      set runs = $&n
+
+      let check = vector(4)
+      let check[0] = t_dec_one
+      let check[1] = t_dec_zero
+      let check[2] = v_one
+      let check[3] = v_zero
+      if vecmin(check) lt -999
+        echo "dfe_timing: the deciding edge or the summer was not found in search run $runs"
+        set marginal_failed = 1
+      else
+        let err_one = v_one - 0.03
+        let err_zero = v_zero + 0.03
+        let err_worst = (abs(err_one) + abs(err_zero) + abs(abs(err_one) - abs(err_zero))) / 2
+        echo "search run $runs: one $one_x V gives $&v_one V, zero $zero_x V gives $&v_zero V"
+        if err_worst lt 1e-3
+          set found = 1
+          set marginal = $curplot
+        else
+          let slope_one = 0.66
+          let slope_zero = 0.66
+          if $runs gt 1
+            let slope_one = (v_one - ($one_v_last)) / (($one_x) - ($one_x_last))
+            let slope_zero = (v_zero - ($zero_v_last)) / (($zero_x) - ($zero_x_last))
+          end
+          * a flat or reversed step falls back to the nominal slope
+          if slope_one lt 0.2
+            let slope_one = 0.66
+          end
+          if slope_zero lt 0.2
+            let slope_zero = 0.66
+          end
+          let next_one = ($one_x) - err_one / slope_one
+          let next_zero = ($zero_x) - err_zero / slope_zero
+          set one_x_last = $one_x
+          set zero_x_last = $zero_x
+          set one_v_last = $&v_one
+          set zero_v_last = $&v_zero
+          set one_x = $&next_one
+          set zero_x = $&next_zero
+        end
+      end
+    end
+  end
+end
+if $found eq 0
+  echo "dfe_timing: the marginal search did not reach 30 mV within 1 mV in $runs runs"
+  set marginal_failed = 1
+end
+
+* MARGINAL REFERENCE
+* The same pattern with the h1 DAC at code 0. The even latch takes the searched bits the other
+* way here, so its output flips only when it tracks the next sure bit, up to 120 ps after the
+* searched decision. The odd bit after the searched one makes the main run's output dip in
+* the same place.
+if $marginal_failed eq 0
+  alterparam code = 0
+  reset
+  tran 0.5p 1.84n
+  linearize v(sum_op) v(sum_on)
+  set marginal_reference = $curplot
+  setplot $marginal
+  linearize v(ckp) v(ckn) v(de_p) v(de_n) v(sum_ep) v(sum_en) v(sum_op) v(sum_on)
+  let ck = v(ckp) - v(ckn)
+  let de = v(de_p) - v(de_n)
+  let sume = v(sum_ep) - v(sum_en)
+  let h1 = v(sum_op) - v(sum_on) - {$marginal_reference}.v(sum_op) + {$marginal_reference}.v(sum_on)
+
+  * TIMING OF THE MARGINAL BITS
+  * The odd summer's h1 step runs from its mean over the clock period before the even latch
+  * opens to its mean over the clock period that starts 187.5 ps after the decision. Both lie
+  * inside the runs of sure bits, where the even output of both runs holds.
+  foreach k 1 2
+    if $k eq 1
+      set bit = one
+      set edge = 975p
+      set sense = rise
+    else
+      set bit = zero
+      set edge = 1475p
+      set sense = fall
+    end
+    let t_dec = -1e3
+    let t_open = -1e3
+    let t_q = -1e3
+    let t_90 = -1e3
+    let h1_before = -1e3
+    let h1_after = -1e3
+    let v_dec = -1e3
+    let de_dec = -1e3
+    meas tran t_dec when ck=0 rise=1 from=$edge
+    let open_from = t_dec - 100e-12
+    meas tran t_open when ck=0 fall=1 from=$&open_from
+    let before_from = t_dec - 187.5e-12
+    let before_to = t_dec - 62.5e-12
+    let after_from = t_dec + 187.5e-12
+    let after_to = t_dec + 312.5e-12
+    meas tran h1_before avg h1 from=$&before_from to=$&before_to
+    meas tran h1_after avg h1 from=$&after_from to=$&after_to
+    meas tran v_dec find sume at=$&t_dec
+    meas tran de_dec find de at=$&t_dec
+    meas tran t_q when de=0 $sense=1 from=$&t_open
+    let h1_90 = h1_before + 0.9 * (h1_after - h1_before)
+    meas tran t_90 when h1=$&h1_90 cross=1 from=$&t_open
+
+    let check = vector(8)
+    let check[0] = t_dec
+    let check[1] = t_open
+    let check[2] = t_q
+    let check[3] = t_90
+    let check[4] = h1_before
+    let check[5] = h1_after
+    let check[6] = v_dec
+    let check[7] = de_dec
+    if vecmin(check) lt -999
+      echo "dfe_timing: a measurement of the marginal $bit failed"
+      set marginal_failed = 1
+    else
+      if $k eq 1
+        let input_mv = $one_x * 1e3
+      else
+        let input_mv = $zero_x * 1e3
+      end
+      let summer_mv = v_dec * 1e3
+      let latch_mv = de_dec * 1e3
+      let clk_to_q_ps = (t_q - t_dec) * 1e12
+      let settle_ps = (t_90 - t_q) * 1e12
+      let slack_bit_ps = 62.5 - (t_90 - t_dec) * 1e12
+      let h1_step_mv = abs(h1_after - h1_before) * 1e3
+      echo "input_marginal_{$bit}_mv = $&input_mv"
+      echo "summer_marginal_{$bit}_mv = $&summer_mv"
+      echo "latch_marginal_{$bit}_mv = $&latch_mv"
+      echo "clk_to_q_marginal_{$bit}_ps = $&clk_to_q_ps"
+      echo "settle_marginal_{$bit}_ps = $&settle_ps"
+      echo "h1_step_marginal_{$bit}_mv = $&h1_step_mv"
+      echo "slack_marginal_{$bit}_ps = $&slack_bit_ps"
+      set slack_marginal_$bit = $&slack_bit_ps
+    end
+  end
+end
+
+* WORST CASES
 if $failed eq 0
   let both = vector(2)
   let both[0] = $slack_a
   let both[1] = $slack_b
-  let slack_ps = vecmin(both)
+  let slack_transparent_ps = vecmin(both)
+  set slack_transparent = $&slack_transparent_ps
   let both[0] = $tail_a
   let both[1] = $tail_b
   let tail_vce_min_v = vecmin(both)
@@ -263,7 +455,20 @@ if $failed eq 0
   let both[0] = $cascode_a
   let both[1] = $cascode_b
   let h1_cascode_vce_min_v = vecmin(both)
-  print slack_ps tail_vce_min_v vce_max_v vbc_forward_max_v summer_tail_vce_min_v h1_cascode_vce_min_v
+  print slack_transparent_ps tail_vce_min_v vce_max_v vbc_forward_max_v summer_tail_vce_min_v h1_cascode_vce_min_v
+end
+if $marginal_failed eq 0
+  let both = vector(2)
+  let both[0] = $slack_marginal_one
+  let both[1] = $slack_marginal_zero
+  let slack_marginal_ps = vecmin(both)
+  print slack_marginal_ps
+  if $failed eq 0
+    let both[0] = $slack_transparent
+    let both[1] = $&slack_marginal_ps
+    let slack_ps = vecmin(both)
+    print slack_ps
+  end
 end
 .endc
 .end

@@ -1,0 +1,62 @@
+# dfe_timing: the marginal bit
+
+`dfe_timing` now also times the h1 loop from the even latch's deciding edge on the bit it must only just resolve. The even summer holds 30 mV differential at the rising ckp-ckn crossing that ends tracking (half the 60 mV eye-height row), the latch held the opposite decision before, and h1 is at full scale (code 31). The bit regenerates and switches h1 in the odd summer, and the odd summer must reach 90% of its h1 step before the odd latch decides, 62.5 ps after the deciding edge. The transparent-path case from the opening edge is kept as it was.
+
+## Stimulus
+
+The marginal runs have their own pattern of 16 bits at 16 Gb/s, added in series with the transparent-path source, which is held at its mid level in these runs: six ones, the searched zero, a one, six zeros, the searched one and a zero. Each searched bit is placed as follows:
+
+- It follows a run of the other sign. The even latch holds the opposite decision, and the odd latch puts the full h1 on the even summer in the direction of the searched bit, so the summer comes up from the other side and is still moving at the deciding edge.
+- The odd bit after it has the other sign and arrives while the latch holds, as in the sensitivity deck of the model's characterisation.
+- Sure bits of its own sign follow, so that the even output holds and the settled h1 can be read.
+
+Sure bits are 220 mV differential at the source, as in the transparent-path runs. The level of each searched bit is found by a secant search on the even summer voltage at its deciding edge, to within 1 mV of +30 and -30 mV, in four runs at most (alterparam and reset between them). Both directions sit in every run and both are timed.
+
+## Measurement
+
+The h1 waveform is the odd summer output less its value in a run with the h1 DAC at code 0 and the same pattern, as in the transparent-path case. The step runs from its mean over the clock period before the even latch opens to its mean over the clock period that starts 187.5 ps after the deciding edge. In the code-0 run the latch takes the searched bits the other way, because no h1 pushes them, and its output flips only when it tracks the next sure bit.
+
+Note that the even latch passes the odd bit before each even bit while it tracks, so its output dips whenever the odd bit has the other sign. Our first pattern averaged the settled h1 over such dips and read half the step. The windows must lie inside runs of one sign, which sets the pattern's length.
+
+| figure (for `one` and `zero`) | meaning |
+|---|---|
+| `input_marginal_one_mv` | searched level, differential at the source |
+| `summer_marginal_one_mv` | even summer output at the deciding edge |
+| `latch_marginal_one_mv` | even latch output at the deciding edge |
+| `clk_to_q_marginal_one_ps` | deciding edge to the latch output's zero crossing |
+| `settle_marginal_one_ps` | latch output crossing to 90% of the odd summer's h1 step |
+| `h1_step_marginal_one_mv` | size of that step |
+| `slack_marginal_one_ps` | 62.5 ps less the time from the deciding edge to 90% |
+
+`slack_marginal_ps` is the worse direction, `slack_transparent_ps` is the former `slack_ps` (the worse of codes 8 and 31 from the opening edge), and `slack_ps` is the worse of the two. The headroom figures still come from the transparent-path runs only.
+
+## Results
+
+At slow the marginal one fails the row by 81 ps. The latch holds only 7.2 mV at the deciding edge, and the odd summer's h1 reaches 90% of its step 134 ps after the edge, which is after the even latch has opened again and tracked the next sure one. The 30 mV one after a run of zeros is therefore not resolved within its hold at slow, as doc/notes/data-latch-sensitivity.md found for 14 mV. The zero at slow (26.7 ps) and the transparent path (12.86 ps) meet the row. The cause inside the latch has not been found yet, and the circuit was not changed here.
+
+At cold and tt the marginal bit does not bind. The summer rises through zero while the latch still tracks, so the latch output has already crossed zero when the deciding edge arrives (a clock-to-output of -3 to -5 ps). The latch then holds only 10 to 18 mV and regenerates from there, so the h1 pair switches late and the settling from the output crossing is 10 to 11 ps longer than in the transparent path. The searched one is the slower direction at every corner run, and needs a smaller input than the zero (an offset in the bit stream, as in doc/notes/data-latch-sensitivity.md).
+
+| corner | `slack_ps` | `slack_transparent_ps` | `slack_marginal_one_ps` | `slack_marginal_zero_ps` | run folder |
+|---|---|---|---|---|---|
+| tt | 28.59 | 28.59 | 32.34 | 42.11 | build/t3/base-tt and build/t3/dev3-tt |
+| slow | -71.26 | 12.86 | -71.26 | 26.73 | build/t3/slow |
+| cold | 22.84 | 22.84 | 24.19 | 36.95 | build/t3/cold |
+| fast | not run | | | | |
+
+The searched one in detail:
+
+| corner | input (mV) | summer at the edge (mV) | latch at the edge (mV) | clock-to-output (ps) | settling (ps) | h1 step (mV) |
+|---|---|---|---|---|---|---|
+| tt | -46.8 | 29.99 | 17.8 | -5.4 | 35.6 | 172.2 |
+| slow | -27.9 | 30.00 | 7.2 | -2.7 | 136.4 | 151.8 |
+| cold | -28.3 | 30.02 | 10.5 | -3.2 | 41.5 | 162.4 |
+
+The tt row of the marginal case comes from a hand run of the deck's marginal part alone (build/t3/dev3-tt), with the h1 of the transparent-path run in build/t3/base-tt as its first guess. That transparent-path run used the deck before this change, whose figures the new deck reproduces at slow and cold (12.856 and 22.842 ps, and the same headroom figures). Fast was not run in time.
+
+The slow and cold runs used build/t3/lane.toml, a copy of signoff/lane.toml whose dfe_timing bench has `minutes = 60`:
+
+    signoff sim build/t3/lane.toml dfe_timing --corner CORNER --out build/t3/CORNER
+
+## Run time
+
+The cold run took 24.5 CPU minutes (33.7 minutes on the shared machine) and the slow run 46.5 CPU minutes (58.5 minutes), against 14.2 CPU minutes for the old deck at tt. The marginal case adds three search runs at cold and slow (two at tt) and the code-0 run, each 1.84 ns long. The bench therefore needs a time-out above the default 30 minutes.
