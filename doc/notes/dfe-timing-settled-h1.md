@@ -28,3 +28,5 @@ The deck needs an operating point of the DFE together with the dividers and reti
 Shown by (CORNER is tt, slow, cold or fast; the log lists the Vce and forward Vbc of every pair):
 
     signoff sim build/dfe/try.toml dfe_timing --corner CORNER --out build/dfe/final-CORNER
+
+Since the marginal bit was added (doc/notes/dfe-timing-marginal.md), `slack_ps` is the worse of this transparent-path slack, now printed as `slack_transparent_ps`, and the marginal bit's.
