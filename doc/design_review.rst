@@ -377,8 +377,15 @@ built yet; they stand on the pending list.
      - high
      - ``dfe_timing`` times the transparent path from the opening edge with about 200 mV of
        overdrive, not the deciding edge with 30 mV.
-     - Not built yet.
-     - Pending row ``review-T3-dfe-timing-marginal``.
+     - ``dfe_timing`` now also times the marginal bit: the even summer at 30 mV at its
+       deciding edge after a run of the other sign, h1 at full scale, found by a bounded
+       search in each direction, timed from the deciding edge to 90% of the odd summer's h1
+       step; ``slack_ps`` is the worse of that and the transparent path
+       (doc/notes/dfe-timing-marginal.md). At slow the one after zeros is not resolved in
+       its hold, -71.3 ps against 10 ps, the same stream asymmetry as D1. Not mended yet;
+       the wire stand-in has not run.
+     - ``dfe_timing`` at every corner in CI; pending rows ``dfe_timing`` and
+       ``review-T3-dfe-timing-marginal``.
    * - T4
      - medium
      - At cold about 40 npn13G2 are over the 0.4 V forward base-collector row, not only the
@@ -394,8 +401,13 @@ built yet; they stand on the pending list.
    * - T5
      - medium
      - ``dfe_core`` has single-device pairs, no dummies and unestimated h1 routes.
-     - Not built yet.
-     - Pending row ``review-T5-dfe-core-drawable``.
+     - A split version was drawn: two units a side in every pair (ABBA), twelve end dummies
+       with every terminal at vss, the h1 crossing at 20 ohm and 16 fF a route and the wire
+       to the error latches at 9 ohm and 7.5 fF, all scaled by ``wire_scale``. It took the
+       transparent-path slack at slow from 12.86 to 6.53 ps, so it is held out of the lane
+       until the loop has room.
+     - Pending row ``review-T5-dfe-core-drawable``; ``dfe_timing`` at slow on the split
+       schematic.
    * - T6
      - high
      - The PRBS7 checker counted a word of zeros as clean, so a dead lane locked with no
