@@ -13,11 +13,13 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (SystemVerilog), tra
 
 ## Status
 
-This revision makes the trained lane's figures its own. The CTLE's boost banks now have keepers that hold their plates at vss while the bank is on, so the CTLE settles within 5.4 to 8.5 ns of power-up and within 2.4 ns of a code change (doc/notes/ctle-bank-settling.md). The lane bench opens its eye window where each summer's windowed cursor fit has settled, samples the summers at the latch's decision instant, finds the branch rotation itself and holds the main cursor against the error latch's threshold as it decides on the clock. The model now trains on that clocked threshold, takes `rx_ctrl`'s register defaults and AGC rules from one package (rtl/rx_ctrl_pkg.sv), and puts the data latch's measured sensitivity and residual offset into its statistical eye. The PRBS7 checker no longer locks on a dead lane, and the logic bench checks lock, error count, main cursor, h1 and trims in every channel case (doc/rx_ctrl.rst).
+This revision times the DFE loop on the bit that binds it and prepares `dfe_core` for drawing. `dfe_timing` now also starts the loop at the even latch's deciding edge with 30 mV at its summer, after a run of the other sign and with h1 at full scale, in both directions, and its slack is the worse of that and the transparent path (doc/notes/dfe-timing-marginal.md). At slow the one that follows a run of zeros is not resolved within the latch's hold, so the row is missed by far (SLOWSLACK ps against 10); this is the same bit-stream asymmetry that the model's sensitivity deck found (doc/notes/data-latch-sensitivity.md), and its cause is being traced. A drawable `dfe_core`, with every pair split into two units a side, end dummies and the h1 crossing and error-latch wires estimated, was drawn and run, but it cost the transparent path 6.3 ps at slow, so it is held out of the lane until the loop has room (doc/notes/dfe-core-floorplan.md, doc/notes/dfe-core-split-loop-timing.md).
 
-On codes trained this way the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within 10 to 16%. The lane now runs at the gain that its own error latch would choose, with a main cursor of 43 to 46 mV, so the summer eye at slow is 53.5 mV against the 60 mV row. Raising the threshold's reach with a threshold pair was tried in five more attempts, none of which passed every errlatch row at every corner (doc/notes/error-latch-threshold.md).
+oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (doc/notes/latch-tail-cold-forward-bias.md). Each block's shortest bench was run at four crossed corners outside CI (`make crossed`, doc/crossed_corners.rst); 34 of the 48 runs ended, and besides the CMOS tree's overshoot that is already pending at fast they found a convergence failure in oplimit's back part at slow process, cold and high supply. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (doc/notes/lane-trtol.md).
 
-What is still open is listed in `signoff/pending` with its reason. Besides the summer eye at slow, that covers the error-latch range and held level, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the data latch's sensitivity in a bit stream at slow (doc/notes/data-latch-sensitivity.md), the flow, the short channel run, the drawn `dfe_core` and the review findings T3 to T5.
+On the codes that `rx_ctrl` trains on the model with the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within {AGREE}. The main cursor sits at the threshold that the lane's own error latch decides, so the summer eye at slow is {EYESLOW} mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (doc/notes/error-latch-threshold.md).
+
+What is still open is listed in `signoff/pending` with its reason. Besides the DFE loop's marginal bit and the summer eye at slow, that covers the error-latch range and held level, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the drawable `dfe_core` and its wire stand-in, the crossed corners not yet run, the flow, the short channel on the product deck and the two block budgets explained below.
 
 ## Results
 
@@ -84,6 +86,20 @@ The lane figures come from 36.6 ns of simulated time a corner: 424 PRBS7 bits co
 The model's statistical eye and bathtub of the long channel at tt (doc/plots/model_eye_long_tt.png, doc/plots/model_bathtub_long_tt.png) and the training trace of `rx_ctrl` on the model (doc/plots/training_trace.png) were drawn by `make model-plots` from the characterisation of `sim model tt` on commit f34e5c0, before the clocked threshold and the latch sensitivity; they were not redrawn in this revision. What the characterisation leaves out is listed in doc/notes/model-characterisation.md.
 
 The channels are the project's own RLGC ladders (channel/rlgc.py): 4.00 dB and 16.00 dB at 8 GHz in ngspice `.ac`, checked by tests/test_channel.py. Their loss is plotted in doc/plots/channel_loss.png. No compliance with a standard is claimed.
+
+## Power by block group
+
+The lane's supplies are split by block group, so the transistor lane at tt measures each group against the plan's budget (all at tt, mean over the compare window, CI run of {RUN}):
+
+| supply | blocks | plan's budget, mW | tt, mW |
+|---|---|---|---|
+| vcc_afe | bias, termination, VGA, vga_dac, CTLE | 28.8 (bias 1.5, VGA 6, CTLE 4 mA) | {AFE} |
+| vcc_dfe, vcc_dmx | clock receiver and buffers, summers, data and error latches, idac, both 1:4 demuxes, dividers, error retimers | 117.5 (47 mA) | {DFE} + {DMX} |
+| vcc_c2c | eleven c2c | 8.3 (3.3 mA) | {C2C} |
+| vdd, vdd_tree | c2c outputs, DAC logic, the eight CMOS trees (branch 0's counted eight times) | 9.6 (8 mA) | {VDD} + {TREE} |
+| all | | 165 (10.3 pJ/bit) | {ALL} ({EPB} pJ/bit) |
+
+Two blocks are over their budgets, and the lane is under 12 pJ/bit with them. The bias cell draws 2.41 mA from vcc at tt (2.19 to 2.66 mA over the corners) against 1.5 mA, because its start-up and the `vgn` follower were made fast enough to settle within 10 ns of the supply ramp (doc/notes/bias-settling.md). Each c2c draws 0.47 mA from vcc against 0.3 mA, because its folded output keeps its tops on vcc so that the whole tail current is folded into the vdd domain (doc/notes/c2c-folded-output.md, doc/notes/c2c-level-plan.md), so the eleven draw 5.2 mA against 3.3 mA. Together that is about 7 mW, 4% of the lane, and the groups under their budgets carry it. Both stay on the pending list as budget items.
 
 ## Using it
 
