@@ -121,9 +121,9 @@ Typical figures
    * - AM-to-PM through VGA and CTLE
      - 2.48 ps
      - sim ampm tt
-   * - DFE loop slack
-     - 28.6 ps
-     - sim dfe_timing tt
+   * - DFE loop slack, worse of the transparent path and the marginal bit (30 mV at the summer from the deciding edge), h1 at full scale
+     - 28.6 ps (marginal bit 32.3 ps; at slow -71.3 ps, under the 10 ps row)
+     - sim dfe_timing tt, commit a663a9a
    * - 2 GHz clock c2c duty cycle
      - 50.8 %
      - sim c2c tt

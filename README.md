@@ -13,11 +13,11 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (SystemVerilog), tra
 
 ## Status
 
-This revision times the DFE loop on the bit that binds it and prepares `dfe_core` for drawing. `dfe_timing` now also starts the loop at the even latch's deciding edge with 30 mV at its summer, after a run of the other sign and with h1 at full scale, in both directions, and its slack is the worse of that and the transparent path (doc/notes/dfe-timing-marginal.md). At slow the one that follows a run of zeros is not resolved within the latch's hold, so the row is missed by far (SLOWSLACK ps against 10); this is the same bit-stream asymmetry that the model's sensitivity deck found (doc/notes/data-latch-sensitivity.md), and its cause is being traced. A drawable `dfe_core`, with every pair split into two units a side, end dummies and the h1 crossing and error-latch wires estimated, was drawn and run, but it cost the transparent path 6.3 ps at slow, so it is held out of the lane until the loop has room (doc/notes/dfe-core-floorplan.md, doc/notes/dfe-core-split-loop-timing.md).
+This revision times the DFE loop on the bit that binds it and prepares `dfe_core` for drawing. `dfe_timing` now also starts the loop at the even latch's deciding edge with 30 mV at its summer, after a run of the other sign and with h1 at full scale, in both directions, and its slack is the worse of that and the transparent path (doc/notes/dfe-timing-marginal.md). At slow the one that follows a run of zeros is not resolved within the latch's hold, so the row is missed by far (-71.3 ps against 10 in `sim dfe_timing slow` of the deck as committed, on the same cells); this is the same bit-stream asymmetry that the model's sensitivity deck found (doc/notes/data-latch-sensitivity.md), and its cause is being traced. A drawable `dfe_core`, with every pair split into two units a side, end dummies and the h1 crossing and error-latch wires estimated, was drawn and run, but it cost the transparent path 6.3 ps at slow, so it is held out of the lane until the loop has room (doc/notes/dfe-core-floorplan.md, doc/notes/dfe-core-split-loop-timing.md).
 
 oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (doc/notes/latch-tail-cold-forward-bias.md). Each block's shortest bench was run at four crossed corners outside CI (`make crossed`, doc/crossed_corners.rst); 34 of the 48 runs ended, and besides the CMOS tree's overshoot that is already pending at fast they found a convergence failure in oplimit's back part at slow process, cold and high supply. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (doc/notes/lane-trtol.md).
 
-On the codes that `rx_ctrl` trains on the model with the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within {AGREE}. The main cursor sits at the threshold that the lane's own error latch decides, so the summer eye at slow is {EYESLOW} mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (doc/notes/error-latch-threshold.md).
+On the codes that `rx_ctrl` trains on the model with the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within 10 to 16%. The main cursor sits at the threshold that the lane's own error latch decides, so the summer eye at slow is 53.5 mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (doc/notes/error-latch-threshold.md).
 
 What is still open is listed in `signoff/pending` with its reason. Besides the DFE loop's marginal bit and the summer eye at slow, that covers the error-latch range and held level, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the drawable `dfe_core` and its wire stand-in, the crossed corners not yet run, the flow, the short channel on the product deck and the two block budgets explained below.
 
@@ -67,7 +67,9 @@ Every figure is from the schematic (no block is drawn yet). Unless a row says ot
 | CTLE boost at 8 GHz, code 0 to code 7, dB | | 1.8 to 10.5 | 1.8 to 8.8 | 1.8 to 10.2 | 1.6 to 11.3 | CI |
 | CTLE mute rejection, dB | own: at least 40 | 51.9 | 51.8 | 50.4 | 51.6 | CI |
 | return loss to 8 GHz, real front end, dB | at least 8 | 11.91 | 10.89 | 10.95 | 12.82 | CI |
-| DFE loop slack (h1 full scale), ps | at least 10 at slow | 28.6 | 12.9 | 22.8 | 37.3 | CI |
+| DFE loop slack, worse of the transparent path and the marginal bit (h1 full scale), ps | at least 10 at slow | 28.6 | -71.3 | 22.8 | 37.3 | sim dfe_timing, deck of commit a663a9a |
+| DFE loop: transparent path from the opening edge, ps | | 28.6 | 12.9 | 22.8 | 37.3 | sim dfe_timing, deck of commit a663a9a |
+| DFE loop: marginal one / zero from the deciding edge, 30 mV at the summer, ps | | 32.3 / 42.1 | -71.3 / 26.7 | 24.2 / 36.9 | 43.7 / 49.3 | sim dfe_timing, deck of commit a663a9a |
 | residual offset after trim, mV, worst of 20 mismatch samples | at most 8 | 0.66 | | | | sim offset tt --samples 20 |
 | data-latch tail Vce at the clock crossing, V | own: at least 0.3 | 0.526 | 0.514 | 0.339 | 0.603 | CI |
 | 4 GHz demux sampling margin, ps | own: at least 25 | 46.0 | 40.0 | 43.6 | 50.0 | CI |
@@ -79,6 +81,7 @@ Every figure is from the schematic (no block is drawn yet). Unless a row says ot
 | largest sg13_lv terminal voltage, lane in parts, V | own: at most 1.32 | 1.288 | 1.235 | 1.259 | 1.349 | CI |
 | largest npn13G2 Vce, V | own: at most 1.6 | 1.455 | 1.387 | 1.525 | 1.552 | CI |
 | largest npn13G2 forward Vbc, V | own: at most 0.4 | 0.353 | 0.321 | 0.548 | 0.379 | CI |
+| npn13G2 over the 0.4 V forward Vbc row, lane in parts | | 0 | 0 | 50 | 0 | sim oplimit, commit a663a9a |
 | cell operating points that fail without rshunt | own: 0 | 0 | 0 | 0 | 0 | CI |
 
 The lane figures come from 36.6 ns of simulated time a corner: 424 PRBS7 bits compared at the first CMOS stage of the eight 2 Gb/s branches (53 a branch, from 2 ns after the reset release) and 16 bits of branch 0 through its CMOS tree and the gearbox into the word. Such a run proves no error rate. The eye at the summer output is measured at the latch's decision instant (the clock crossing plus the characterised aperture) over 206 decisions a summer, from where each summer's 4 ns cursor fit stays within 2% in h0, and within 5% of h0 in common mode, of the fit one PRBS7 period later. The model's agreement figure is taken over the same 413 sent bits.
@@ -89,15 +92,15 @@ The channels are the project's own RLGC ladders (channel/rlgc.py): 4.00 dB and 1
 
 ## Power by block group
 
-The lane's supplies are split by block group, so the transistor lane at tt measures each group against the plan's budget (all at tt, mean over the compare window, CI run of {RUN}):
+The lane's supplies are split by block group, so the transistor lane at tt measures each group against the plan's budget (at tt, mean over the compare window, from the tt lane run with ngspice's `trtol` at 7 in doc/notes/lane-trtol.md, whose energy of 10.56 pJ/bit equals that of the CI run of commit ef90768):
 
 | supply | blocks | plan's budget, mW | tt, mW |
 |---|---|---|---|
-| vcc_afe | bias, termination, VGA, vga_dac, CTLE | 28.8 (bias 1.5, VGA 6, CTLE 4 mA) | {AFE} |
-| vcc_dfe, vcc_dmx | clock receiver and buffers, summers, data and error latches, idac, both 1:4 demuxes, dividers, error retimers | 117.5 (47 mA) | {DFE} + {DMX} |
-| vcc_c2c | eleven c2c | 8.3 (3.3 mA) | {C2C} |
-| vdd, vdd_tree | c2c outputs, DAC logic, the eight CMOS trees (branch 0's counted eight times) | 9.6 (8 mA) | {VDD} + {TREE} |
-| all | | 165 (10.3 pJ/bit) | {ALL} ({EPB} pJ/bit) |
+| vcc_afe | bias, termination, VGA, vga_dac, CTLE | 28.8 (bias 1.5, VGA 6, CTLE 4 mA) | 31.0 |
+| vcc_dfe, vcc_dmx | clock receiver and buffers, summers, data and error latches, idac, both 1:4 demuxes, dividers, error retimers | 117.5 (47 mA) | 60.0 + 57.3 |
+| vcc_c2c | eleven c2c | 8.3 (3.3 mA) | 12.9 |
+| vdd, vdd_tree | c2c outputs, DAC logic, the eight CMOS trees (branch 0's counted eight times) | 9.6 (8 mA) | 6.1 + 1.7 |
+| all | | 165 (10.3 pJ/bit) | 168.9 (10.56 pJ/bit) |
 
 Two blocks are over their budgets, and the lane is under 12 pJ/bit with them. The bias cell draws 2.41 mA from vcc at tt (2.19 to 2.66 mA over the corners) against 1.5 mA, because its start-up and the `vgn` follower were made fast enough to settle within 10 ns of the supply ramp (doc/notes/bias-settling.md). Each c2c draws 0.47 mA from vcc against 0.3 mA, because its folded output keeps its tops on vcc so that the whole tail current is folded into the vdd domain (doc/notes/c2c-folded-output.md, doc/notes/c2c-level-plan.md), so the eleven draw 5.2 mA against 3.3 mA. Together that is about 7 mW, 4% of the lane, and the groups under their budgets carry it. Both stay on the pending list as budget items.
 
@@ -134,6 +137,6 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-The CI run on a clean clone of commit ef90768 (8 cores) took 8073 s (134.5 minutes) of wall time, over the 120 minutes that CI allows: the spec benches took 6367 s and the three planted faults 1553 s, the CTLE fault's model bench running two corners at a time. pytest passed 403 tests. The lanes set that time: their transistor runs took 74 to 88 CPU minutes a corner on this machine (44 to 52 in the CI run of commit 66155c8 on an earlier machine, for the same 36.6 ns), after 13 to 16 minutes of characterisation and training, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The ngspice log shows 32,032 time points, about 1.1 ps a step, because the word gearbox's XSPICE devices make ngspice lower `trtol` to 1 for the whole circuit.
+The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine. The last clean-clone CI run that ended on this machine, of commit ef90768 (8 cores), took 8073 s (134.5 minutes): the spec benches took 6367 s and the three planted faults 1553 s. The lanes set that time: their transistor runs took 74 to 88 CPU minutes a corner, after 13 to 16 minutes of characterisation and training, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The ngspice log shows 32,032 time points, about 1.1 ps a step, because the word gearbox's XSPICE devices make ngspice lower `trtol` to 1 for the whole circuit. Giving the deck its default `trtol` back saved 15% of the CPU time but moved the eye by 3 mV, so it was not kept (doc/notes/lane-trtol.md).
 
-After that run three changes cut the time without changing any deck or figure: pytest runs beside signoff in `make test`, the characterisation runs its clocked-threshold deck and the three parts of its front-end sweep side by side (doc/notes/model-characterisation.md), and the logic bench runs its twelve cases in four cocotb simulations at once (identical case lines on the CI run's characterisation). We estimate that they bring the run to about 115 to 120 minutes, which is still at the limit; the whole CI was not rerun after them. The next cut is the lane itself: with the word gearbox out of the transistor deck (its tree outputs fed to the RTL afterwards), ngspice would keep its own `trtol`.
+A clean-clone CI run of commit cd80582, with the marginal bit in `dfe_timing`, was started on this machine and stopped after 87 minutes without a verdict, because it could not end within the working session. By then its lanes had used about 42 CPU minutes each at about 65% of a core, beside the other benches and one other simulation, and its `dfe_timing` run at slow had reached the bench's 60-minute time-out at 34 CPU minutes (the marginal bit's searches took 25 to 47 CPU minutes a corner on their own). The time-out is now 120 minutes, and the `dfe_timing` and errlatch rows come first among the project's own rows so that both start early. The marginal bit adds about 10 to 30 CPU minutes a corner to `dfe_timing`, which runs beside the lanes.

@@ -38,20 +38,21 @@ At cold and tt the marginal bit does not bind. The summer rises through zero whi
 
 | corner | `slack_ps` | `slack_transparent_ps` | `slack_marginal_one_ps` | `slack_marginal_zero_ps` | run folder |
 |---|---|---|---|---|---|
-| tt | 28.59 | 28.59 | 32.34 | 42.11 | build/t3/base-tt and build/t3/dev3-tt |
+| tt | 28.59 | 28.59 | 32.34 | 42.11 | build/s19/dfe-tt |
 | slow | -71.26 | 12.86 | -71.26 | 26.73 | build/t3/slow |
 | cold | 22.84 | 22.84 | 24.19 | 36.95 | build/t3/cold |
-| fast | not run | | | | |
+| fast | 37.33 | 37.33 | 43.73 | 49.25 | build/s19/dfe-fast |
 
 The searched one in detail:
 
 | corner | input (mV) | summer at the edge (mV) | latch at the edge (mV) | clock-to-output (ps) | settling (ps) | h1 step (mV) |
 |---|---|---|---|---|---|---|
 | tt | -46.8 | 29.99 | 17.8 | -5.4 | 35.6 | 172.2 |
+| fast | -59.4 | 30.02 | 25.7 | -6.9 | 25.7 | 185.5 |
 | slow | -27.9 | 30.00 | 7.2 | -2.7 | 136.4 | 151.8 |
 | cold | -28.3 | 30.02 | 10.5 | -3.2 | 41.5 | 162.4 |
 
-The tt row of the marginal case comes from a hand run of the deck's marginal part alone (build/t3/dev3-tt), with the h1 of the transparent-path run in build/t3/base-tt as its first guess. That transparent-path run used the deck before this change, whose figures the new deck reproduces at slow and cold (12.856 and 22.842 ps, and the same headroom figures). Fast was not run in time.
+The tt and fast rows come from `signoff sim signoff/lane.toml dfe_timing --corner C --out build/s19/dfe-C` on commit a663a9a, whose deck is the one described here; the tt run reproduces a first hand run of the marginal part alone. The transparent-path figures of the new deck equal those of the old one at every corner run (12.856 ps at slow, 22.842 ps at cold, 28.59 ps at tt, and the same headroom figures).
 
 The slow and cold runs used build/t3/lane.toml, a copy of signoff/lane.toml whose dfe_timing bench has `minutes = 60`:
 
@@ -59,4 +60,4 @@ The slow and cold runs used build/t3/lane.toml, a copy of signoff/lane.toml whos
 
 ## Run time
 
-The cold run took 24.5 CPU minutes (33.7 minutes on the shared machine) and the slow run 46.5 CPU minutes (58.5 minutes), against 14.2 CPU minutes for the old deck at tt. The marginal case adds three search runs at cold and slow (two at tt) and the code-0 run, each 1.84 ns long. The bench therefore needs a time-out above the default 30 minutes.
+The cold run took 24.5 CPU minutes (33.7 minutes on the shared machine) and the slow run 46.5 CPU minutes (58.5 minutes), against 14.2 CPU minutes for the old deck at tt. On a machine with little else running, tt, cold and fast took 27 minutes each. The marginal case adds three search runs at cold and slow (two at tt) and the code-0 run, each 1.84 ns long. The bench therefore needs a time-out above the default 30 minutes.
