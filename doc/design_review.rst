@@ -382,8 +382,11 @@ built yet; they stand on the pending list.
        search in each direction, timed from the deciding edge to 90% of the odd summer's h1
        step; ``slack_ps`` is the worse of that and the transparent path
        (doc/notes/dfe-timing-marginal.md). At slow the one after zeros is not resolved in
-       its hold, -71.3 ps against 10 ps, the same stream asymmetry as D1. Not mended yet;
-       the wire stand-in has not run.
+       its hold, -71.3 ps against 10 ps. The asymmetry, here and in D1, is a thermal offset
+       that the bench's operating point leaves in the latch (a sure zero for all past time),
+       which PRBS7 does not produce; the bench does not start balanced yet. The wire stand-in
+       on attempt 1 of the split cell gave -13.07 ps at slow
+       (doc/notes/dfe-core-split-loop-timing.md).
      - ``dfe_timing`` at every corner in CI; pending rows ``dfe_timing`` and
        ``review-T3-dfe-timing-marginal``.
    * - T4
