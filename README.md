@@ -13,7 +13,7 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (SystemVerilog), tra
 
 ## Status
 
-This revision times the DFE loop on the bit that binds it and prepares `dfe_core` for drawing. `dfe_timing` now also starts the loop at the even latch's deciding edge with 30 mV at its summer, after a run of the other sign and with h1 at full scale, in both directions, and its slack is the worse of that and the transparent path (doc/notes/dfe-timing-marginal.md). At slow the one that follows a run of zeros is not resolved within the latch's hold, so the row is missed by far (-71.3 ps against 10 in `sim dfe_timing slow` of the deck as committed, on the same cells); the asymmetry, here and in the model's sensitivity deck, was traced to a thermal offset that the bench's operating point leaves in the latch, a sure zero held for all past time, which no PRBS7 stream produces (doc/notes/data-latch-sensitivity.md). The bench does not start balanced yet. A drawable `dfe_core`, with every pair split into two units a side, end dummies and the h1 crossing and error-latch wires estimated, was drawn and run, but it cost the transparent path 6.3 ps at slow, so it is held out of the lane until the loop has room (doc/notes/dfe-core-floorplan.md, doc/notes/dfe-core-split-loop-timing.md).
+This revision times the DFE loop on the bit that binds it and prepares `dfe_core` for drawing. `dfe_timing` now also starts the loop at the even latch's deciding edge with 30 mV at its summer, after a run of the other sign and with h1 at full scale, in both directions, and its slack is the worse of that and the transparent path (doc/notes/dfe-timing-marginal.md). At slow the one that follows a run of zeros is not resolved within the latch's hold, so the row is missed by far (-71.3 ps against 10 in `sim dfe_timing slow` of the deck as committed, on the same cells); the asymmetry, here and in the model's sensitivity deck, was traced to a thermal offset that the bench's operating point leaves in the latch, a sure zero held for all past time, which no PRBS7 stream produces (doc/notes/data-latch-sensitivity.md). The bench does not start balanced yet. A drawable `dfe_core`, with every pair split into two units a side, end dummies and the h1 crossing and error-latch wires estimated, was drawn and run, but it cost the transparent path 6.3 ps at slow, so it is held out of the lane until the loop has room (doc/notes/dfe-core-floorplan.md, doc/notes/dfe-core-split-loop-timing.md). Of three recorded attempts on the split cell, the third (latch tails doubled, a 50% larger latch swing) meets the transparent path at slow with 10.40 ps, with its other corners not yet run, and the wire stand-in on the first took the slack to -13.07 ps.
 
 oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (doc/notes/latch-tail-cold-forward-bias.md). Each block's shortest bench was run at four crossed corners outside CI (`make crossed`, doc/crossed_corners.rst); 34 of the 48 runs ended, and besides the CMOS tree's overshoot that is already pending at fast they found a convergence failure in oplimit's back part at slow process, cold and high supply. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (doc/notes/lane-trtol.md).
 
