@@ -66,6 +66,25 @@ xdfe inp inn clkp clkn de_p de_n do_p do_n ee_p ee_n eo_p eo_n ckp ckn sum_ep su
 + tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz tz
 + dlev_0 dlev_1 dlev_2 dlev_3 dlev_4 dlev_5 vbn vgn vcc vdd vss rx_dfe
 
+* THERMAL START
+* The npn13G2 self-heats with a 4.9 ns thermal time constant. An operating point with a fixed
+* input and a still clock leaves the on side of every pair 2 to 3 K hotter than its partner,
+* which a run of a few nanoseconds keeps, and which the lane's PRBS7 and running clock never
+* produce (note "Data latch sensitivity in the bit stream", section on its cause). Every run
+* therefore starts the thermal nodes of each switching pair of dfe_core at the pair's mean in
+* its own operating point, as a balanced bit stream and a running clock leave them; `.ic` holds
+* them there during the operating point and lets go at t=0. The trim cascodes and the tails
+* carry static currents and keep their own temperatures.
+.param tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=0 tb6=0 tb7=0 tb8=0 tb9=0
+.ic v(xdfe.xcore.xq1.t)={tb0} v(xdfe.xcore.xq3.t)={tb0} v(xdfe.xcore.xq2.t)={tb0}
++ v(xdfe.xcore.xq4.t)={tb0} v(xdfe.xcore.xq18.t)={tb1} v(xdfe.xcore.xq20.t)={tb1}
++ v(xdfe.xcore.xq19.t)={tb1} v(xdfe.xcore.xq21.t)={tb1} v(xdfe.xcore.xq6.t)={tb2}
++ v(xdfe.xcore.xq7.t)={tb2} v(xdfe.xcore.xq23.t)={tb3} v(xdfe.xcore.xq24.t)={tb3}
++ v(xdfe.xcore.xq9.t)={tb4} v(xdfe.xcore.xq10.t)={tb4} v(xdfe.xcore.xq26.t)={tb5}
++ v(xdfe.xcore.xq27.t)={tb5} v(xdfe.xcore.xq12.t)={tb6} v(xdfe.xcore.xq13.t)={tb6}
++ v(xdfe.xcore.xq14.t)={tb7} v(xdfe.xcore.xq15.t)={tb7} v(xdfe.xcore.xq29.t)={tb8}
++ v(xdfe.xcore.xq30.t)={tb8} v(xdfe.xcore.xq31.t)={tb9} v(xdfe.xcore.xq32.t)={tb9}
+
 * DEMUX INPUTS
 * The stages of rx_demux that load the DFE outputs and the clock, wired as in the lane: both
 * dividers, both 4 GHz demux stages and both error retimers. The 2 GHz stages are left out.
@@ -83,6 +102,29 @@ set num_threads=1
 * REFERENCE
 * The h1 waveform is the odd summer output less its value with the h1 DAC at code 0, so
 * the data and the kickback of the odd latch cancel.
+* thermal start: each switching pair at its mean (THERMAL START)
+op
+let tb0 = (v(xdfe.xcore.xq1.t) + v(xdfe.xcore.xq3.t) + v(xdfe.xcore.xq2.t) + v(xdfe.xcore.xq4.t)) / 4
+let tb1 = (v(xdfe.xcore.xq18.t) + v(xdfe.xcore.xq20.t) + v(xdfe.xcore.xq19.t) + v(xdfe.xcore.xq21.t)) / 4
+let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t)) / 2
+let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t)) / 2
+let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t)) / 2
+let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t)) / 2
+let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t)) / 2
+let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t)) / 2
+let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t)) / 2
+let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t)) / 2
+alterparam tb0 = $&tb0
+alterparam tb1 = $&tb1
+alterparam tb2 = $&tb2
+alterparam tb3 = $&tb3
+alterparam tb4 = $&tb4
+alterparam tb5 = $&tb5
+alterparam tb6 = $&tb6
+alterparam tb7 = $&tb7
+alterparam tb8 = $&tb8
+alterparam tb9 = $&tb9
+reset
 tran 0.2p 1.4n
 linearize v(sum_op) v(sum_on)
 set reference = $curplot
@@ -91,6 +133,29 @@ set failed = 0
 set h1_full_mv = 80
 foreach code 8 31
   alterparam code = $code
+  reset
+  * thermal start: each switching pair at its mean (THERMAL START)
+  op
+  let tb0 = (v(xdfe.xcore.xq1.t) + v(xdfe.xcore.xq3.t) + v(xdfe.xcore.xq2.t) + v(xdfe.xcore.xq4.t)) / 4
+  let tb1 = (v(xdfe.xcore.xq18.t) + v(xdfe.xcore.xq20.t) + v(xdfe.xcore.xq19.t) + v(xdfe.xcore.xq21.t)) / 4
+  let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t)) / 2
+  let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t)) / 2
+  let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t)) / 2
+  let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t)) / 2
+  let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t)) / 2
+  let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t)) / 2
+  let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t)) / 2
+  let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t)) / 2
+  alterparam tb0 = $&tb0
+  alterparam tb1 = $&tb1
+  alterparam tb2 = $&tb2
+  alterparam tb3 = $&tb3
+  alterparam tb4 = $&tb4
+  alterparam tb5 = $&tb5
+  alterparam tb6 = $&tb6
+  alterparam tb7 = $&tb7
+  alterparam tb8 = $&tb8
+  alterparam tb9 = $&tb9
   reset
   tran 0.2p 1.4n
 
@@ -280,6 +345,29 @@ repeat 4
       alterparam one = $one_x
       alterparam zero = $zero_x
       reset
+      * thermal start: each switching pair at its mean (THERMAL START)
+      op
+      let tb0 = (v(xdfe.xcore.xq1.t) + v(xdfe.xcore.xq3.t) + v(xdfe.xcore.xq2.t) + v(xdfe.xcore.xq4.t)) / 4
+      let tb1 = (v(xdfe.xcore.xq18.t) + v(xdfe.xcore.xq20.t) + v(xdfe.xcore.xq19.t) + v(xdfe.xcore.xq21.t)) / 4
+      let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t)) / 2
+      let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t)) / 2
+      let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t)) / 2
+      let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t)) / 2
+      let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t)) / 2
+      let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t)) / 2
+      let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t)) / 2
+      let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t)) / 2
+      alterparam tb0 = $&tb0
+      alterparam tb1 = $&tb1
+      alterparam tb2 = $&tb2
+      alterparam tb3 = $&tb3
+      alterparam tb4 = $&tb4
+      alterparam tb5 = $&tb5
+      alterparam tb6 = $&tb6
+      alterparam tb7 = $&tb7
+      alterparam tb8 = $&tb8
+      alterparam tb9 = $&tb9
+      reset
       tran 0.5p 1.84n
       let ck = v(ckp) - v(ckn)
       let sume = v(sum_ep) - v(sum_en)
@@ -349,6 +437,29 @@ end
 * the same place.
 if $marginal_failed eq 0
   alterparam code = 0
+  reset
+  * thermal start: each switching pair at its mean (THERMAL START)
+  op
+  let tb0 = (v(xdfe.xcore.xq1.t) + v(xdfe.xcore.xq3.t) + v(xdfe.xcore.xq2.t) + v(xdfe.xcore.xq4.t)) / 4
+  let tb1 = (v(xdfe.xcore.xq18.t) + v(xdfe.xcore.xq20.t) + v(xdfe.xcore.xq19.t) + v(xdfe.xcore.xq21.t)) / 4
+  let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t)) / 2
+  let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t)) / 2
+  let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t)) / 2
+  let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t)) / 2
+  let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t)) / 2
+  let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t)) / 2
+  let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t)) / 2
+  let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t)) / 2
+  alterparam tb0 = $&tb0
+  alterparam tb1 = $&tb1
+  alterparam tb2 = $&tb2
+  alterparam tb3 = $&tb3
+  alterparam tb4 = $&tb4
+  alterparam tb5 = $&tb5
+  alterparam tb6 = $&tb6
+  alterparam tb7 = $&tb7
+  alterparam tb8 = $&tb8
+  alterparam tb9 = $&tb9
   reset
   tran 0.5p 1.84n
   linearize v(sum_op) v(sum_on)
