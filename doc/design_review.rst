@@ -381,12 +381,14 @@ built yet; they stand on the pending list.
        deciding edge after a run of the other sign, h1 at full scale, found by a bounded
        search in each direction, timed from the deciding edge to 90% of the odd summer's h1
        step; ``slack_ps`` is the worse of that and the transparent path
-       (doc/notes/dfe-timing-marginal.md). At slow the one after zeros is not resolved in
-       its hold, -71.3 ps against 10 ps. The asymmetry, here and in D1, is a thermal offset
-       that the bench's operating point leaves in the latch (a sure zero for all past time),
-       which PRBS7 does not produce; the bench does not start balanced yet. The wire stand-in
-       on attempt 1 of the split cell gave -13.07 ps at slow
-       (doc/notes/dfe-core-split-loop-timing.md).
+       (note "dfe_timing: the marginal bit"). Its first start held a sure zero for all past
+       time, a thermal offset that PRBS7 does not produce, and the one after zeros failed at
+       slow (-71.3 ps). From commit 569ff7a each switching pair of ``dfe_core`` starts at its
+       pair's mean temperature: the one and the zero resolve alike (19.2 and 18.4 ps at slow)
+       and the transparent path binds, 9.52 ps at slow against 10. The same cause explains
+       D1; the model's sensitivity deck is not yet changed. The wire stand-in on attempt 1 of
+       the split cell gave -13.07 ps at slow (note "dfe_core loop timing after the split and
+       the wire estimates").
      - ``dfe_timing`` at every corner in CI; pending rows ``dfe_timing`` and
        ``review-T3-dfe-timing-marginal``.
    * - T4

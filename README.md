@@ -13,7 +13,7 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (SystemVerilog), tra
 
 ## Status
 
-This revision times the DFE loop on the bit that binds it and prepares `dfe_core` for drawing. `dfe_timing` now also starts the loop at the even latch's deciding edge with 30 mV at its summer, after a run of the other sign and with h1 at full scale, in both directions, and its slack is the worse of that and the transparent path (doc/notes/dfe-timing-marginal.md). At slow the one that follows a run of zeros is not resolved within the latch's hold, so the row is missed by far (-71.3 ps against 10 in `sim dfe_timing slow` of the deck as committed, on the same cells); the asymmetry, here and in the model's sensitivity deck, was traced to a thermal offset that the bench's operating point leaves in the latch, a sure zero held for all past time, which no PRBS7 stream produces (doc/notes/data-latch-sensitivity.md). The bench does not start balanced yet. A drawable `dfe_core`, with every pair split into two units a side, end dummies and the h1 crossing and error-latch wires estimated, was drawn and run, but it cost the transparent path 6.3 ps at slow, so it is held out of the lane until the loop has room (doc/notes/dfe-core-floorplan.md, doc/notes/dfe-core-split-loop-timing.md). Of three recorded attempts on the split cell, the third (latch tails doubled, a 50% larger latch swing) meets the transparent path at slow with 10.40 ps, with its other corners not yet run, and the wire stand-in on the first took the slack to -13.07 ps.
+This revision times the DFE loop on the bit that binds it and prepares `dfe_core` for drawing. `dfe_timing` also starts the loop at the even latch's deciding edge with 30 mV at its summer, after a run of the other sign and with h1 at full scale, in both directions, and its slack is the worse of that and the transparent path (note "dfe_timing: the marginal bit"). The bench first left a thermal offset in the latch: its operating point held a sure zero for all past time, which no PRBS7 stream produces, and the one after a run of zeros failed by far at slow (-71.3 ps). From commit 569ff7a every switching pair of `dfe_core` starts at its pair's mean temperature, as a balanced bit stream and a running clock leave it; the one and the zero then resolve alike at every corner (19.2 and 18.4 ps at slow), and the transparent path binds, 9.5 ps at slow against 10, which stays pending. A drawable `dfe_core`, with every pair split into two units a side, end dummies and the h1 crossing and error-latch wires estimated, was drawn and run, but it cost the transparent path 6.3 ps at slow, so it is held out of the lane until the loop has room (notes "dfe_core floorplan" and "dfe_core loop timing after the split and the wire estimates"). Of three recorded attempts on the split cell, the third (latch tails doubled, a 50% larger latch swing) met the transparent path at slow with 10.40 ps under the old thermal start, with its other corners not yet run, and the wire stand-in on the first took the slack to -13.07 ps.
 
 oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (doc/notes/latch-tail-cold-forward-bias.md). Each block's shortest bench was run at four crossed corners outside CI (`make crossed`, doc/crossed_corners.rst); 34 of the 48 runs ended, and besides the CMOS tree's overshoot that is already pending at fast they found a convergence failure in oplimit's back part at slow process, cold and high supply. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (doc/notes/lane-trtol.md).
 
@@ -67,9 +67,9 @@ Every figure is from the schematic (no block is drawn yet). Unless a row says ot
 | CTLE boost at 8 GHz, code 0 to code 7, dB | | 1.8 to 10.5 | 1.8 to 8.8 | 1.8 to 10.2 | 1.6 to 11.3 | CI |
 | CTLE mute rejection, dB | own: at least 40 | 51.9 | 51.8 | 50.4 | 51.6 | CI |
 | return loss to 8 GHz, real front end, dB | at least 8 | 11.91 | 10.89 | 10.95 | 12.82 | CI |
-| DFE loop slack, worse of the transparent path and the marginal bit (h1 full scale), ps | at least 10 at slow | 28.6 | -71.3 | 22.8 | 37.3 | sim dfe_timing, deck of commit a663a9a |
-| DFE loop: transparent path from the opening edge, ps | | 28.6 | 12.9 | 22.8 | 37.3 | sim dfe_timing, deck of commit a663a9a |
-| DFE loop: marginal one / zero from the deciding edge, 30 mV at the summer, ps | | 32.3 / 42.1 | -71.3 / 26.7 | 24.2 / 36.9 | 43.7 / 49.3 | sim dfe_timing, deck of commit a663a9a |
+| DFE loop slack, worse of the transparent path and the marginal bit (h1 full scale), ps | at least 10 at slow | 26.7 | 9.5 | 21.1 | 36.3 | sim dfe_timing, deck of commit 569ff7a |
+| DFE loop: transparent path from the opening edge, ps | | 26.7 | 9.5 | 21.1 | 36.3 | sim dfe_timing, deck of commit 569ff7a |
+| DFE loop: marginal one / zero from the deciding edge, 30 mV at the summer, ps | | 39.7 / 38.8 | 19.2 / 18.4 | 33.9 / 33.1 | 47.8 / 46.8 | sim dfe_timing, deck of commit 569ff7a |
 | residual offset after trim, mV, worst of 20 mismatch samples | at most 8 | 0.66 | | | | sim offset tt --samples 20 |
 | data-latch tail Vce at the clock crossing, V | own: at least 0.3 | 0.526 | 0.514 | 0.339 | 0.603 | CI |
 | 4 GHz demux sampling margin, ps | own: at least 25 | 46.0 | 40.0 | 43.6 | 50.0 | CI |

@@ -38,3 +38,7 @@ With the thermal nodes started as a balanced bit stream would leave them, the on
 The lane's traffic does not produce this offset. It carries PRBS7, whose longest run is seven bits, and `rx_ctrl` trims with the CTLE muted, where the decisions are balanced. The offset of the benches stands for an infinitely long run of zeros. The sensitivity deck starts with its sure bits at zero too, so the same offset very probably sets the shift of the band's centre (10.7 to 11.8 mV) and much of the band's width at slow. That deck has not been rerun with balanced thermal nodes.
 
 The runs are in build/latch/diag: d1.sp, d2.sp and d3.sp, with their logs and raw files, and op.sp for the operating-point temperatures of every device. The `.ic` line of d3.sp holds each pair's thermal nodes at the pair's mean during the operating point and releases them at t=0.
+
+## Applied to dfe_timing
+
+`dfe_timing` starts every switching pair of `dfe_core` at its pair's mean temperature from commit 569ff7a (note "dfe_timing: the marginal bit", section on the balanced thermal start). Its marginal one and zero now resolve alike at every corner. The model's sensitivity deck still starts from sure zeros and has not been changed, because its figures feed the model's eye, the training and the lane's clock phase, and that change needs the lane rerun at every corner.

@@ -61,3 +61,22 @@ The slow and cold runs used build/t3/lane.toml, a copy of signoff/lane.toml whos
 ## Run time
 
 The cold run took 24.5 CPU minutes (33.7 minutes on the shared machine) and the slow run 46.5 CPU minutes (58.5 minutes), against 14.2 CPU minutes for the old deck at tt. On a machine with little else running, tt, cold and fast took 27 minutes each. The marginal case adds three search runs at cold and slow (two at tt) and the code-0 run, each 1.84 ns long. The bench therefore needs a time-out above the default 30 minutes.
+
+## Balanced thermal start
+
+The cause of the one/zero asymmetry was the bench's start state (note "Data latch sensitivity in the bit stream", section on its cause). From commit 569ff7a every run of `dfe_timing` first finds its own operating point (`op`, which ignores `.ic`), sets the thermal node of each device in the ten switching pairs of `dfe_core` (both summers' main pairs, both h1 pairs, both latches' clock, track and hold pairs) to the mean of its pair, and starts the transient from there: `.ic` holds those nodes during the transient's operating point and lets go at t=0. That is the state a balanced bit stream and a running clock leave. The trim cascodes and the tails keep their own temperatures, since they carry static currents. The transparent-path runs start the same way, because in the lane a transition after a run of PRBS7 also starts from balanced pairs.
+
+| corner | `slack_ps` | `slack_transparent_ps` | `slack_marginal_one_ps` | `slack_marginal_zero_ps` | CPU s |
+|---|---|---|---|---|---|
+| tt | 26.72 | 26.72 | 39.66 | 38.82 | 463 |
+| slow | 9.52 | 9.52 | 19.23 | 18.37 | 1036 |
+| cold | 21.05 | 21.05 | 33.92 | 33.06 | 364 |
+| fast | 36.29 | 36.29 | 47.81 | 46.78 | 334 |
+
+Run: `signoff sim signoff/lane.toml dfe_timing --corner C --out build/t/dfeB_C`, deck of commit 569ff7a, one corner a process on a machine with eight cores and five to eight other runs.
+
+- The one and the zero now resolve alike at every corner, within 0.9 ps. At slow the searched levels are -29.3 and +37.6 mV at the source, the latch holds 14.2 and -12.4 mV at the deciding edge, and the h1 step reaches 90% 47.7 and 47.8 ps after the output crossing.
+- The marginal bit no longer binds. The transparent path does, and it lost 1 to 3.3 ps against the unbalanced start (12.86 to 9.52 ps at slow, 28.59 to 26.72 at tt, 22.84 to 21.05 at cold, 37.33 to 36.29 at fast). The old start held the clock, summer and h1 pairs 2 to 3 K apart, which happened to help the transparent path's transition.
+- At slow the row is missed by 0.48 ps and stays pending. The lane's cell was not changed here.
+
+The slow run took 17.3 CPU minutes, three search runs; the other corners 5.6 to 7.7.
