@@ -41,7 +41,7 @@ Findings on the plan
        28.0 dB at tt against the 26.6 dB of fine range and ``att`` step, so ``rx_ctrl`` also
        backs its error-latch target off when a pass rails with no ``att`` step left (the long
        channel at 200 mVppd ends at ``dlev`` 32), and takes a large swing on the taps below
-       ``att_floor`` (doc/notes/model-agreement.md).
+       ``att_floor`` (note "Model against the transistors at the summer output").
    * - R3
      - high
      - A CTLE pick from gains settled at the lowest and highest boost separates the channels
@@ -185,8 +185,8 @@ was repaired in its cell or bench.
        A ramped start died on a NaN in the VBIC model.
      - Every node has a DC path by design (idac bleeds, CTLE off-tail paths, div2 reset
        bleeds). The lane starts by a power-up transient from zero, with the bench's common
-       modes ramped with the supplies (doc/notes/lane-power-up.md). The NaN came from the bias
-       cell's vterm pull-down cascode at power-up (doc/notes/bias-power-up-nan.md).
+       modes ramped with the supplies (note "Lane start: a power-up transient from zero"). The NaN came from the bias
+       cell's vterm pull-down cascode at power-up (note "Bias: QPC's base-collector junction ended the lane's power-up in a NaN").
      - The lane bench at tt, slow, cold and fast in CI. The ``dcpath`` bench converges each
        cell alone at code 0, full scale and rstn low, without rshunt.
    * - V2
@@ -194,7 +194,7 @@ was repaired in its cell or bench.
      - ``vgn`` charged about 1900 um² of gate from a few uA, and the bias took 30 to 60 ns to
        settle after the supplies.
      - Reference buses split, an npn follower drives ``vgn``, a start-up bleed on
-       ``base_ref`` (doc/notes/bias-settling.md).
+       ``base_ref`` (note "Bias: vbn, vgn and vterm took 30 to 60 ns to settle").
      - ``bias`` bench, own row ``bias_settle`` (at most 10 ns at every corner) and
        ``bias_vterm``.
    * - V3
@@ -212,7 +212,7 @@ was repaired in its cell or bench.
      - Every c2c input pair was saturated, 0.47 to 0.68 V forward base-collector.
      - The input bases hang on a divider from each follower to a shared diode, so they sit a
        Vbe plus a fixed share above ground and track the pair's own Vbe
-       (doc/notes/c2c-level-plan.md). 0.15 to 0.20 V forward now.
+       (note "c2c: saturated input pair, and the new level plan"). 0.15 to 0.20 V forward now.
      - ``oplimit`` row ``oplimit_vbc``; ``c2c`` bench with the real bias cell and a real
        demux2_2g and div2 chain as drivers.
    * - V5
@@ -220,37 +220,37 @@ was repaired in its cell or bench.
      - The dlev and trim idac cascode emitters floated to 1.44 to 1.54 V at code 0, over the
        sg13_lv limit of the off switches.
      - A small always-on bleed in every idac output, equal on both sides of a signed trim
-       (doc/notes/idac-code-zero-bleed.md).
+       (note "DAC outputs with no current at code 0").
      - ``oplimit`` row ``max_lv_v`` at code 0 and full scale; ``dcpath``.
    * - V6
      - medium
      - vga_dac ``tpad`` reached 1.321 V at fast, and the pad pair was 0.35 to 0.40 V forward at
        1000 mVppd.
      - npn13G2 tails switched at their bases replace the sg13_lv tail switches, so no MOS
-       touches ``tpad`` or ``ttap`` (doc/notes/vga-dac-idle-tail.md). The pad pair stays
+       touches ``tpad`` or ``ttap`` (note "vga_dac: the idle input pair's tail put 1.32 V on sg13_lv devices"). The pad pair stays
        0.386 V forward at cold and 1000 mVppd, inside the 0.4 V limit with little margin.
      - ``oplimit`` rows at 1000 mVppd in both ``att`` settings.
    * - V7
      - medium
      - The CTLE overloaded at VGA code 63 and 1000 mVppd, its input pair 0.50 V forward.
      - Each boost bit is one switch between the bottom plates of its two capacitors, so the
-       capacitors carry only differential current (doc/notes/ctle-overload-bridged-caps.md).
+       capacitors carry only differential current (note "CTLE input pair saturated on large edges at high boost").
        The input pair is at most 0.28 V forward.
      - ``ctle_headroom`` rows and ``oplimit`` rows at code 63 and 1000 mVppd.
    * - V8
      - medium
      - The bias cell's vterm pull-down QP sat in saturation.
-     - QPC's base on ``ota_mirror`` through 50 kohm (doc/notes/bias-vterm-pulldown.md,
-       doc/notes/bias-power-up-nan.md).
+     - QPC's base on ``ota_mirror`` through 50 kohm (note "Bias: the vterm pull-down sat in saturation",
+       note "Bias: QPC's base-collector junction ended the lane's power-up in a NaN").
      - ``oplimit`` rows.
    * - V9
      - high
      - At cold the latch and demux tails were 0.45 to 0.49 V forward at the clock crossing,
        because the clock common mode was a fixed divider of VCC.
      - The clock receiver's loads carry diodes, so the clock level tracks Vbe
-       (doc/notes/clock-common-mode.md). Tail Vce at the crossing is now at least 0.34 V at
+       (note "Clock common mode from a Vbe replica"). Tail Vce at the crossing is now at least 0.34 V at
        cold, but the tails stay 0.43 to 0.56 V forward base to collector there. Three attempts
-       are recorded (doc/notes/latch-tail-cold-forward-bias.md); a low-density tail on its own
+       are recorded (note "Latch tails forward-biased at cold"); a low-density tail on its own
        lower bias met 0.4 V on one data latch and is not applied to the latches yet (pending).
      - ``dfe_timing`` rows ``dfe_tail_vce`` and ``dfe_core_vbc``; ``clock`` bench rows;
        ``oplimit_vbc`` (pending at cold).
@@ -258,7 +258,7 @@ was repaired in its cell or bench.
      - medium
      - The error latch took ``dlev`` as an unclocked single-ended current into its output.
      - ``dlev`` is a differential offset at the track pair, switched with the tail
-       (doc/notes/error-latch-threshold.md). The threshold is linear and monotonic, but reaches
+       (note "Error latch threshold from dlev"). The threshold is linear and monotonic, but reaches
        only 58 to 82 mV at code 63, and a near-threshold one holds 132 mV at slow against the
        139 mV that err_retime needs (both pending).
      - ``errlatch`` bench: threshold against the ``dlev`` code at every corner, rows
@@ -351,7 +351,7 @@ built yet; they stand on the pending list.
        main cursor rose from about 50 to 85 mV after 22 ns while the eye and compare windows
        opened 2 ns after the release at 10 ns.
      - A keeper nmos from each plate to vss, on while its bank is on, and a gate divider of
-       half the resistance (doc/notes/ctle-bank-settling.md). The lane's eye window opens
+       half the resistance (note "CTLE boost banks took 37 ns to switch on after power-up"). The lane's eye window opens
        where a windowed cursor fit of each summer stays within 2% in h0 (5% in common mode)
        of its twin one PRBS7 period later, with at least 127 decisions a summer.
      - ``ctle_settle`` bench: power-up and code changes, rows ``ctle_settle_code`` (at most
@@ -367,7 +367,7 @@ built yet; they stand on the pending list.
      - The characterisation measures the clocked threshold as the errlatch bench does
        (codes 0, 16, 32, 48, 63), and the model, rx_ctrl and the logic bench take their
        register defaults from ``rtl/rx_ctrl_pkg.sv``. The threshold pair of the plan was
-       tried in five more attempts (doc/notes/error-latch-threshold.md, attempts 8 to 12);
+       tried in five more attempts (note "Error latch threshold from dlev", attempts 8 to 12);
        none passed every errlatch row at every corner, so the latch is unchanged and the
        range stays pending.
      - Own lane row ``lane_h0_threshold``: h0 within 4.7 to 13.2% of the clocked threshold of
@@ -399,7 +399,7 @@ built yet; they stand on the pending list.
        divided down from ``vbn`` inside the demux stages, with smaller emitter resistors,
        brought the demux latch tails to 0.37 V at cold (count 50 to 20) but cost 0.05 to
        0.10 ps of demux margin and was not kept (attempt 4 in
-       doc/notes/latch-tail-cold-forward-bias.md). The other stages need 90 to 150 mV more
+       note "Latch tails forward-biased at cold"). The other stages need 90 to 150 mV more
        than their tail's emitter drop gives, so they need a tracking base from the bias cell.
      - oplimit at cold, ``vbc_over_count`` and ``vbc_worst_*`` (50 devices on commit
        0532be8); pending row ``oplimit_vbc`` names every stage.
@@ -418,7 +418,7 @@ built yet; they stand on the pending list.
      - The PRBS7 checker counted a word of zeros as clean, so a dead lane locked with no
        error and a lane lost after lock kept its lock.
      - Every bit that ends a run of seven zeros is an error: it clears the count of clean
-       words while unlocked and drops the lock while locked (doc/notes/rx-ctrl-prbs-zeros.md).
+       words while unlocked and drops the lock while locked (note "The PRBS7 checker locked on a dead lane").
      - Logic bench cases ``zeros_from_reset`` and ``signal_lost``; tests/test_rx_ctrl_checker.py
        drives the checker in Icarus and catches an RTL with the rule taken out.
    * - T7
@@ -473,6 +473,6 @@ Building the model's latch figures raised one more case, which is not mended:
      - In a bit stream at the lane's rate the even data latch needs 20.8 mV after a zero
        against 4.7 mV after a one at slow (13.9 and 9.6 mV at tt): a one of 14 mV after a zero
        ends its hold unresolved. The band costs the model's slow eye about 16 mV, and its
-       centre sits 11 to 12 mV above the static threshold (doc/notes/data-latch-sensitivity.md).
+       centre sits 11 to 12 mV above the static threshold (note "Data latch sensitivity in the bit stream").
      - Not found yet; it bears on the marginal DFE path of T3.
      - The model's sensitivity deck at every corner; pending row ``data-latch-stream-sensitivity``.

@@ -137,7 +137,7 @@ When the VGA code would step above 63 with ``att`` = 1, ``att`` goes to 0 and th
 jumps to ``jump_to_att0``. When it would step below ``att_floor`` with ``att`` = 0, ``att``
 goes to 1 and the code jumps to ``jump_to_att1``. A large swing is then taken on the -10 dB
 taps while the taps can still give the gain, because the pads' input pair is designed for
-75 mV a side and compresses the 150 mV a side of 800 mVppd (doc/notes/model-agreement.md).
+75 mV a side and compresses the 150 mV a side of 800 mVppd (note "Model against the transistors at the summer output").
 The defaults are ``att_floor`` 12 with a jump to 53 (code 11 at ``att`` = 0 and 53 at
 ``att`` = 1 give about the same gain), and 16 from 63 at ``att`` = 1. The four codes between
 them keep ``att`` from toggling on the loop's dither.

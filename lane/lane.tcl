@@ -321,7 +321,7 @@ aword_out \[w0 w1 w2 w3 w4 w5 w6 w7 w64 w65 w66 w67 w68 w69 w70 w71 word_clk_d\]
 .model word_dac dac_bridge(out_low=0 out_high=1.2 t_rise=20p t_fall=20p)
 
 * RUN
-* From zero, with Gear integration (doc/notes/lane-power-up.md).
+* From zero, with Gear integration (note 'Lane start: a power-up transient from zero').
 .option method=gear
 .tran 1p [format %.1fp $stop_ps] 0 2p uic
 .control

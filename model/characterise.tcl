@@ -429,7 +429,7 @@ xdfe [join $char::dfe_ports { }]
 # These are static thresholds. They leave out the clock kick, the latch's memory of its last
 # decision and the regeneration near threshold. The dlev thresholds are therefore taken on
 # the clock (the clocked deck below), where the decided threshold was about 55% of the static
-# one at code 63 (doc/notes/error-latch-threshold.md).
+# one at code 63 (note "Error latch threshold from dlev").
 # The holding latches get a trim code of hold_trim, because a holding latch with nothing to
 # break its symmetry stopped the operating point.
 # h1 is the static step on the even summer output when the odd latch, tracking a summer

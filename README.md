@@ -15,9 +15,9 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (SystemVerilog), tra
 
 This revision times the DFE loop on the bit that binds it and prepares `dfe_core` for drawing. `dfe_timing` also starts the loop at the even latch's deciding edge with 30 mV at its summer, after a run of the other sign and with h1 at full scale, in both directions, and its slack is the worse of that and the transparent path (note "dfe_timing: the marginal bit"). The bench first left a thermal offset in the latch: its operating point held a sure zero for all past time, which no PRBS7 stream produces, and the one after a run of zeros failed by far at slow (-71.3 ps). From commit 569ff7a every switching pair of `dfe_core` starts at its pair's mean temperature, as a balanced bit stream and a running clock leave it; the one and the zero then resolve alike at every corner (19.2 and 18.4 ps at slow), and the transparent path binds, 9.5 ps at slow against 10, which stays pending. A drawable `dfe_core`, with every pair split into two units a side, end dummies and the h1 crossing and error-latch wires estimated, was drawn and run, but it cost the transparent path 6.3 ps at slow, so it is held out of the lane until the loop has room (notes "dfe_core floorplan" and "dfe_core loop timing after the split and the wire estimates"). Of three recorded attempts on the split cell, the third (latch tails doubled, a 50% larger latch swing) met the transparent path at slow with 10.40 ps under the old thermal start, with its other corners not yet run, and the wire stand-in on the first took the slack to -13.07 ps.
 
-oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (doc/notes/latch-tail-cold-forward-bias.md). Each block's shortest bench was run at four crossed corners outside CI (`make crossed`, doc/crossed_corners.rst); 34 of the 48 runs ended, and besides the CMOS tree's overshoot that is already pending at fast they found a convergence failure in oplimit's back part at slow process, cold and high supply. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (doc/notes/lane-trtol.md).
+oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (note "Latch tails forward-biased at cold"). Each block's shortest bench was run at four crossed corners outside CI (`make crossed`, doc/crossed_corners.rst); 34 of the 48 runs ended, and besides the CMOS tree's overshoot that is already pending at fast they found a convergence failure in oplimit's back part at slow process, cold and high supply. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox").
 
-On the codes that `rx_ctrl` trains on the model with the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within 10 to 16%. The main cursor sits at the threshold that the lane's own error latch decides, so the summer eye at slow is 53.5 mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (doc/notes/error-latch-threshold.md).
+On the codes that `rx_ctrl` trains on the model with the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within 10 to 16%. The main cursor sits at the threshold that the lane's own error latch decides, so the summer eye at slow is 53.5 mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (note "Error latch threshold from dlev").
 
 What is still open is listed in `signoff/pending` with its reason. Besides the DFE loop's marginal bit and the summer eye at slow, that covers the error-latch range and held level, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the drawable `dfe_core` and its wire stand-in, the crossed corners not yet run, the flow, the short channel on the product deck and the two block budgets explained below.
 
@@ -86,13 +86,13 @@ Every figure is from the schematic (no block is drawn yet). Unless a row says ot
 
 The lane figures come from 36.6 ns of simulated time a corner: 424 PRBS7 bits compared at the first CMOS stage of the eight 2 Gb/s branches (53 a branch, from 2 ns after the reset release) and 16 bits of branch 0 through its CMOS tree and the gearbox into the word. Such a run proves no error rate. The eye at the summer output is measured at the latch's decision instant (the clock crossing plus the characterised aperture) over 206 decisions a summer, from where each summer's 4 ns cursor fit stays within 2% in h0, and within 5% of h0 in common mode, of the fit one PRBS7 period later. The model's agreement figure is taken over the same 413 sent bits.
 
-The model's statistical eye and bathtub of the long channel at tt (doc/plots/model_eye_long_tt.png, doc/plots/model_bathtub_long_tt.png) and the training trace of `rx_ctrl` on the model (doc/plots/training_trace.png) were drawn by `make model-plots` from the characterisation of `sim model tt` on commit f34e5c0, before the clocked threshold and the latch sensitivity; they were not redrawn in this revision. What the characterisation leaves out is listed in doc/notes/model-characterisation.md.
+The model's statistical eye and bathtub of the long channel at tt (doc/plots/model_eye_long_tt.png, doc/plots/model_bathtub_long_tt.png) and the training trace of `rx_ctrl` on the model (doc/plots/training_trace.png) were drawn by `make model-plots` from the characterisation of `sim model tt` on commit f34e5c0, before the clocked threshold and the latch sensitivity; they were not redrawn in this revision. What the characterisation leaves out is listed in note "The model's characterisation".
 
 The channels are the project's own RLGC ladders (channel/rlgc.py): 4.00 dB and 16.00 dB at 8 GHz in ngspice `.ac`, checked by tests/test_channel.py. Their loss is plotted in doc/plots/channel_loss.png. No compliance with a standard is claimed.
 
 ## Power by block group
 
-The lane's supplies are split by block group, so the transistor lane at tt measures each group against the plan's budget (at tt, mean over the compare window, from the tt lane run with ngspice's `trtol` at 7 in doc/notes/lane-trtol.md, whose energy of 10.56 pJ/bit equals that of the CI run of commit ef90768):
+The lane's supplies are split by block group, so the transistor lane at tt measures each group against the plan's budget (at tt, mean over the compare window, from the tt lane run with ngspice's `trtol` at 7 in note "The lane's time step under the word gearbox", whose energy of 10.56 pJ/bit equals that of the CI run of commit ef90768):
 
 | supply | blocks | plan's budget, mW | tt, mW |
 |---|---|---|---|
@@ -102,7 +102,7 @@ The lane's supplies are split by block group, so the transistor lane at tt measu
 | vdd, vdd_tree | c2c outputs, DAC logic, the eight CMOS trees (branch 0's counted eight times) | 9.6 (8 mA) | 6.1 + 1.7 |
 | all | | 165 (10.3 pJ/bit) | 168.9 (10.56 pJ/bit) |
 
-Two blocks are over their budgets, and the lane is under 12 pJ/bit with them. The bias cell draws 2.41 mA from vcc at tt (2.19 to 2.66 mA over the corners) against 1.5 mA, because its start-up and the `vgn` follower were made fast enough to settle within 10 ns of the supply ramp (doc/notes/bias-settling.md). Each c2c draws 0.47 mA from vcc against 0.3 mA, because its folded output keeps its tops on vcc so that the whole tail current is folded into the vdd domain (doc/notes/c2c-folded-output.md, doc/notes/c2c-level-plan.md), so the eleven draw 5.2 mA against 3.3 mA. Together that is about 7 mW, 4% of the lane, and the groups under their budgets carry it. Both stay on the pending list as budget items.
+Two blocks are over their budgets, and the lane is under 12 pJ/bit with them. The bias cell draws 2.41 mA from vcc at tt (2.19 to 2.66 mA over the corners) against 1.5 mA, because its start-up and the `vgn` follower were made fast enough to settle within 10 ns of the supply ramp (note "Bias: vbn, vgn and vterm took 30 to 60 ns to settle"). Each c2c draws 0.47 mA from vcc against 0.3 mA, because its folded output keeps its tops on vcc so that the whole tail current is folded into the vdd domain (note "c2c: folded stage that lost its signal or overdrove its output", note "c2c: saturated input pair, and the new level plan"), so the eleven draw 5.2 mA against 3.3 mA. Together that is about 7 mW, 4% of the lane, and the groups under their budgets carry it. Both stay on the pending list as budget items.
 
 ## Using it
 
@@ -137,6 +137,6 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine. The last clean-clone CI run that ended on this machine, of commit ef90768 (8 cores), took 8073 s (134.5 minutes): the spec benches took 6367 s and the three planted faults 1553 s. The lanes set that time: their transistor runs took 74 to 88 CPU minutes a corner, after 13 to 16 minutes of characterisation and training, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The ngspice log shows 32,032 time points, about 1.1 ps a step, because the word gearbox's XSPICE devices make ngspice lower `trtol` to 1 for the whole circuit. Giving the deck its default `trtol` back saved 15% of the CPU time but moved the eye by 3 mV, so it was not kept (doc/notes/lane-trtol.md).
+The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine. The last clean-clone CI run that ended on this machine, of commit ef90768 (8 cores), took 8073 s (134.5 minutes): the spec benches took 6367 s and the three planted faults 1553 s. The lanes set that time: their transistor runs took 74 to 88 CPU minutes a corner, after 13 to 16 minutes of characterisation and training, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The ngspice log shows 32,032 time points, about 1.1 ps a step, because the word gearbox's XSPICE devices make ngspice lower `trtol` to 1 for the whole circuit. Giving the deck its default `trtol` back saved 15% of the CPU time but moved the eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox").
 
 A clean-clone CI run of commit cd80582, with the marginal bit in `dfe_timing`, was started on this machine and stopped after 87 minutes without a verdict, because it could not end within the working session. By then its lanes had used about 42 CPU minutes each at about 65% of a core, beside the other benches and one other simulation, and its `dfe_timing` run at slow had reached the bench's 60-minute time-out at 34 CPU minutes (the marginal bit's searches took 25 to 47 CPU minutes a corner on their own). The time-out is now 120 minutes, and the `dfe_timing` and errlatch rows come first among the project's own rows so that both start early. The marginal bit adds about 10 to 30 CPU minutes a corner to `dfe_timing`, which runs beside the lanes.

@@ -60,7 +60,7 @@ The boost and the mute keep their figures (`signoff sim signoff/lane.toml ctle_b
 
 Neither end of the range moves by more than 0.15 dB, and the smallest step is 0.21 dB at slow (code 6 to 7).
 
-The headroom bench holds its rows, but the keepers take part of the margin that the bridged banks won (doc/notes/ctle-overload-bridged-caps.md). At att 0, VGA code 63, 1000 mVppd and CTLE code 7 an on bit's plates now have a path to vss, so a fast edge draws some common-mode current through them, and the input pair goes further forward. The worst case alone, rerun by hand with the CTLE netlist from before and after (`build/h1/hr`), gives:
+The headroom bench holds its rows, but the keepers take part of the margin that the bridged banks won (note "CTLE input pair saturated on large edges at high boost"). At att 0, VGA code 63, 1000 mVppd and CTLE code 7 an on bit's plates now have a path to vss, so a fast edge draws some common-mode current through them, and the input pair goes further forward. The worst case alone, rerun by hand with the CTLE netlist from before and after (`build/h1/hr`), gives:
 
 | corner | base-collector forward, before | after | output differential peak, before | after |
 |---|---|---|---|---|

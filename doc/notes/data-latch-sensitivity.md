@@ -1,6 +1,6 @@
 # Data latch sensitivity in the bit stream
 
-The model's characterisation now measures what the even data latch in `rx_dfe` needs to resolve a bit within its half period, with the lane's bench clock and a bit stream at the lane's rate (the sensitivity deck in `model/characterise.tcl`, described in doc/notes/model-characterisation.md). The searched bit sits between sure bits of the other sign, the latch's previous decision and the odd bit that arrives during its hold. A bit counts as resolved when the latch holds at least half of a sure decision's level at the end of the hold.
+The model's characterisation now measures what the even data latch in `rx_dfe` needs to resolve a bit within its half period, with the lane's bench clock and a bit stream at the lane's rate (the sensitivity deck in `model/characterise.tcl`, described in note "The model's characterisation"). The searched bit sits between sure bits of the other sign, the latch's previous decision and the odd bit that arrives during its hold. A bit counts as resolved when the latch holds at least half of a sure decision's level at the end of the hold.
 
 | figure (mV at the summer output) | tt | slow |
 |---|---|---|

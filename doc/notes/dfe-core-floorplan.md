@@ -1,6 +1,6 @@
 # dfe_core floorplan
 
-The split cell below was drawn and run (commit c54280d, not merged), but xschem/dfe_core.sch still holds the single-device cell, because the split costs the loop 6.3 ps at slow (doc/notes/dfe-core-split-loop-timing.md). The instance names below are those of the split drawing.
+The split cell below was drawn and run (commit c54280d, not merged), but xschem/dfe_core.sch still holds the single-device cell, because the split costs the loop 6.3 ps at slow (note "dfe_core loop timing after the split and the wire estimates"). The instance names below are those of the split drawing.
 
 `dfe_core` is drawn as one row, mirrored about its centre line: even summer, even data latch, odd data latch, odd summer. Each latch sits beside the summer that feeds it, so the summer-to-latch wires are short and local. The two h1 routes cross in the middle, each passing over the other phase's latch to reach the far summer. The error latches (`cml_latch` in `rx_dfe`) are placed beyond the outer ends of the row, one beside each summer.
 
@@ -67,4 +67,4 @@ Every estimate scales with the parameter `wire_scale` (default 1). `rx_dfe` take
 
 ## Loop timing
 
-The split and the estimates cost 5.6 ps of `dfe_timing` slack at tt (28.59 to 23.01 ps) and 6.3 ps at slow (12.86 to 6.53 ps), where the 10 ps row is now missed. The cause and the fixes to try are in doc/notes/dfe-core-split-loop-timing.md.
+The split and the estimates cost 5.6 ps of `dfe_timing` slack at tt (28.59 to 23.01 ps) and 6.3 ps at slow (12.86 to 6.53 ps), where the 10 ps row is now missed. The cause and the fixes to try are in note "dfe_core loop timing after the split and the wire estimates".

@@ -1,6 +1,6 @@
 # dfe_core loop timing after the split and the wire estimates
 
-Splitting the track, hold, clock and h1 pairs of `dfe_core` into two Nx=1 units a side, and adding the h1 crossing and the error-latch wires (doc/notes/dfe-core-floorplan.md), took the `dfe_timing` slack at slow from 12.86 ps to 6.53 ps. The row asks for at least 10 ps at slow, so it is now missed by 3.5 ps, and the split is held out of the product schematic until the loop has room. The first runs below were made before the marginal bit was added to `dfe_timing` (doc/notes/dfe-timing-marginal.md), so their slack is the transparent path's.
+Splitting the track, hold, clock and h1 pairs of `dfe_core` into two Nx=1 units a side, and adding the h1 crossing and the error-latch wires (note "dfe_core floorplan"), took the `dfe_timing` slack at slow from 12.86 ps to 6.53 ps. The row asks for at least 10 ps at slow, so it is now missed by 3.5 ps, and the split is held out of the product schematic until the loop has room. The first runs below were made before the marginal bit was added to `dfe_timing` (note "dfe_timing: the marginal bit"), so their slack is the transparent path's.
 
 | figure (slow) | before | after |
 |---|---|---|
@@ -10,7 +10,7 @@ Splitting the track, hold, clock and h1 pairs of `dfe_core` into two Nx=1 units 
 | settling, full scale (ps) | 39.2 | 42.08 |
 | slack_ps (full scale sets it) | 12.86 | 6.53 |
 
-The after figures are from build/t5-after-dfe-slow. The before run (build/t5-before-dfe-slow, on a copy of the tree before the change in build/t5-base) gave the code-8 figures and was then stopped by signoff's 30-minute limit on a loaded machine, so its full-scale column is the CI figure quoted in the design review (clock-to-output 10.4 ps, slack 12.86 ps), whose code-8 clock-to-output (7.7 ps) it matches. At tt the slack went from 28.59 to 23.01 ps (build/t5-before-dfe-tt, build/t5-after-dfe-tt). At cold the slack is now 16.64 ps and the largest forward base-collector voltage 0.529 V (build/t5-after-dfe-cold). The cold run was not repeated on the old tree, and doc/notes/dfe-timing-settled-h1.md gives 22.8 ps and 0.558 V from an earlier state of the cells.
+The after figures are from build/t5-after-dfe-slow. The before run (build/t5-before-dfe-slow, on a copy of the tree before the change in build/t5-base) gave the code-8 figures and was then stopped by signoff's 30-minute limit on a loaded machine, so its full-scale column is the CI figure quoted in the design review (clock-to-output 10.4 ps, slack 12.86 ps), whose code-8 clock-to-output (7.7 ps) it matches. At tt the slack went from 28.59 to 23.01 ps (build/t5-before-dfe-tt, build/t5-after-dfe-tt). At cold the slack is now 16.64 ps and the largest forward base-collector voltage 0.529 V (build/t5-after-dfe-cold). The cold run was not repeated on the old tree, and note "dfe_timing: settled h1 and real loads" gives 22.8 ps and 0.558 V from an earlier state of the cells.
 
 ## Cause
 
@@ -24,7 +24,7 @@ The clock-to-output grows by 2.0 ps at tt and by 3.4 to 3.5 ps at slow, and the 
 
 ## Marginal case on the split cell
 
-The marginal case of `dfe_timing` (doc/notes/dfe-timing-marginal.md) meets the row on the split cell at slow, so the transparent path alone sets `slack_ps` there (build/latch/base-slow).
+The marginal case of `dfe_timing` (note "dfe_timing: the marginal bit") meets the row on the split cell at slow, so the transparent path alone sets `slack_ps` there (build/latch/base-slow).
 
 | figure (slow, split cell) | one | zero |
 |---|---|---|
@@ -35,7 +35,7 @@ The marginal case of `dfe_timing` (doc/notes/dfe-timing-marginal.md) meets the r
 | settling (ps) | 49.81 | 44.07 |
 | slack (ps) | 12.51 | 19.68 |
 
-The one is still the harder bit. The cause is a thermal offset that the operating point leaves in the latch, not a property of the lane's bit stream (doc/notes/data-latch-sensitivity.md). The split halves each unit's dissipation, and with it that offset, which is consistent with the marginal one failing by 81 ps on the old cell and passing here.
+The one is still the harder bit. The cause is a thermal offset that the operating point leaves in the latch, not a property of the lane's bit stream (note "Data latch sensitivity in the bit stream"). The split halves each unit's dissipation, and with it that offset, which is consistent with the marginal one failing by 81 ps on the old cell and passing here.
 
 The other candidates were checked in the same runs at slow (build/latch/diag, d1 to d3):
 

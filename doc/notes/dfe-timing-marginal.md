@@ -32,9 +32,9 @@ Note that the even latch passes the odd bit before each even bit while it tracks
 
 ## Results
 
-At slow the marginal one fails the row by 81 ps. The latch holds only 7.2 mV at the deciding edge, and the odd summer's h1 reaches 90% of its step 134 ps after the edge, which is after the even latch has opened again and tracked the next sure one. The 30 mV one after a run of zeros is therefore not resolved within its hold at slow, as doc/notes/data-latch-sensitivity.md found for 14 mV. The zero at slow (26.7 ps) and the transparent path (12.86 ps) meet the row. The circuit was not changed here. The asymmetry was later traced to a thermal offset that the operating point leaves in the latch: the bench starts from a sure zero held for all past time, which no PRBS7 stream produces (doc/notes/data-latch-sensitivity.md). The old cell, whose units dissipate twice as much, was not rerun with balanced thermal nodes, and on the split cell the marginal one meets the row at slow (doc/notes/dfe-core-split-loop-timing.md).
+At slow the marginal one fails the row by 81 ps. The latch holds only 7.2 mV at the deciding edge, and the odd summer's h1 reaches 90% of its step 134 ps after the edge, which is after the even latch has opened again and tracked the next sure one. The 30 mV one after a run of zeros is therefore not resolved within its hold at slow, as note "Data latch sensitivity in the bit stream" found for 14 mV. The zero at slow (26.7 ps) and the transparent path (12.86 ps) meet the row. The circuit was not changed here. The asymmetry was later traced to a thermal offset that the operating point leaves in the latch: the bench starts from a sure zero held for all past time, which no PRBS7 stream produces (note "Data latch sensitivity in the bit stream"). The old cell, whose units dissipate twice as much, was not rerun with balanced thermal nodes, and on the split cell the marginal one meets the row at slow (note "dfe_core loop timing after the split and the wire estimates").
 
-At cold and tt the marginal bit does not bind. The summer rises through zero while the latch still tracks, so the latch output has already crossed zero when the deciding edge arrives (a clock-to-output of -3 to -5 ps). The latch then holds only 10 to 18 mV and regenerates from there, so the h1 pair switches late and the settling from the output crossing is 10 to 11 ps longer than in the transparent path. The searched one is the slower direction at every corner run, and needs a smaller input than the zero (an offset in the bit stream, as in doc/notes/data-latch-sensitivity.md).
+At cold and tt the marginal bit does not bind. The summer rises through zero while the latch still tracks, so the latch output has already crossed zero when the deciding edge arrives (a clock-to-output of -3 to -5 ps). The latch then holds only 10 to 18 mV and regenerates from there, so the h1 pair switches late and the settling from the output crossing is 10 to 11 ps longer than in the transparent path. The searched one is the slower direction at every corner run, and needs a smaller input than the zero (an offset in the bit stream, as in note "Data latch sensitivity in the bit stream").
 
 | corner | `slack_ps` | `slack_transparent_ps` | `slack_marginal_one_ps` | `slack_marginal_zero_ps` | run folder |
 |---|---|---|---|---|---|

@@ -29,4 +29,4 @@ Shown by (CORNER is tt, slow, cold or fast; the log lists the Vce and forward Vb
 
     signoff sim build/dfe/try.toml dfe_timing --corner CORNER --out build/dfe/final-CORNER
 
-Since the marginal bit was added (doc/notes/dfe-timing-marginal.md), `slack_ps` is the worse of this transparent-path slack, now printed as `slack_transparent_ps`, and the marginal bit's.
+Since the marginal bit was added (note "dfe_timing: the marginal bit"), `slack_ps` is the worse of this transparent-path slack, now printed as `slack_transparent_ps`, and the marginal bit's.

@@ -24,4 +24,4 @@ Shown by: `signoff sim signoff/lane.toml lane --corner tt --out build/lane-tt`, 
 
 ## What replaced it
 
-The lane no longer looks for an operating point. It starts by a power-up transient from zero, with the bench's common modes ramped with the supplies, and the start deck and its nodesets are gone (doc/notes/lane-power-up.md).
+The lane no longer looks for an operating point. It starts by a power-up transient from zero, with the bench's common modes ramped with the supplies, and the start deck and its nodesets are gone (note "Lane start: a power-up transient from zero").

@@ -4,7 +4,7 @@ The lane starts the way the silicon does. Every supply and every code source ram
 
 ## Why not an operating point
 
-The first lane had no operating point in ngspice-45 (doc/notes/lane-operating-point.md). An AC-coupled bench leaves every latch and divider balanced at DC, and ngspice steps gmin and sources over the whole circuit at once, so parts that converge alone fail together. The operating-point bench (`oplimit`) meets the same limit and runs the lane in four parts.
+The first lane had no operating point in ngspice-45 (note "Lane: the whole transistor lane finds no operating point"). An AC-coupled bench leaves every latch and divider balanced at DC, and ngspice steps gmin and sources over the whole circuit at once, so parts that converge alone fail together. The operating-point bench (`oplimit`) meets the same limit and runs the lane in four parts.
 
 ## The coupling capacitors
 
@@ -14,7 +14,7 @@ The two levels come from operating points of the receivers at the same corner: t
 
 ## The NaN at power-up
 
-With the settled bias cell the lane still stopped 1.3 to 2.2 ns into the ramp with "temperature limiting function received NaN". Cutting the deck down located it in the bias cell's `vterm` pull-down cascode, whose base-collector junction was more than 1 V forward while `vterm` was still low (doc/notes/bias-power-up-nan.md). A 50 kohm base resistor fixed it. Before that fix, Gear integration (`.option method=gear`) only moved the failure from 1.32 ns to 2.16 ns, so it is not what makes the start work. It stays in the deck because every lane run that carried bits used it; no whole-lane run with the trapezoidal rule has been made since the fix.
+With the settled bias cell the lane still stopped 1.3 to 2.2 ns into the ramp with "temperature limiting function received NaN". Cutting the deck down located it in the bias cell's `vterm` pull-down cascode, whose base-collector junction was more than 1 V forward while `vterm` was still low (note "Bias: QPC's base-collector junction ended the lane's power-up in a NaN"). A 50 kohm base resistor fixed it. Before that fix, Gear integration (`.option method=gear`) only moved the failure from 1.32 ns to 2.16 ns, so it is not what makes the start work. It stays in the deck because every lane run that carried bits used it; no whole-lane run with the trapezoidal rule has been made since the fix.
 
 ## The gearbox reset
 

@@ -39,7 +39,7 @@ The next attempt belongs with the corners, where the lane's start and run time a
 
 ## Attempt 3: a settled lane, one sampling instant, the same bits
 
-The residual of attempt 2 was the CTLE's boost banks switching in 17 ns late after power-up (design review, finding T1). With keepers on the bank plates the CTLE settles within 5.4 to 8.5 ns of power-up (doc/notes/ctle-bank-settling.md). The lane bench now also opens its eye window where each summer's 4 ns cursor fit stays within 2% of its twin one PRBS7 period later, samples the transistors at the clock crossing plus the characterised latch aperture (where the model samples), and gives the model the same 413 sent bits. The codes come from training on the error latch's clocked threshold.
+The residual of attempt 2 was the CTLE's boost banks switching in 17 ns late after power-up (design review, finding T1). With keepers on the bank plates the CTLE settles within 5.4 to 8.5 ns of power-up (note "CTLE boost banks took 37 ns to switch on after power-up"). The lane bench now also opens its eye window where each summer's 4 ns cursor fit stays within 2% of its twin one PRBS7 period later, samples the transistors at the clock crossing plus the characterised latch aperture (where the model samples), and gives the model the same 413 sent bits. The codes come from training on the error latch's clocked threshold.
 
 In the CI run of commit ef90768 the window opened at 10.7 ns at every corner (the first window already passed), with 206 decisions a summer:
 

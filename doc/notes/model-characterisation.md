@@ -54,7 +54,7 @@ The statistical eye takes off what the data latch itself needs, measured at the 
 | trim step / residual offset (mV) | 0.84 / 0.42 | 0.96 / 0.48 |
 | CPU s of the deck | 93 | 139 |
 
-The band's centre is not where the static table puts the latch's threshold: it sits 10.7 to 11.8 mV higher in the stream at both corners. `rx_ctrl` trims on clocked decisions with the CTLE muted, so a shift that is also there at a steady input is trimmed out on silicon. The model's own trims are taken from the static table, and the eye here assumes the trim removes the shift. If it stays in the stream after trim, it costs the eye another 21 to 24 mV. A deck that trims on clocked decisions at a steady input, as `rx_ctrl` does, would settle this. The slow corner's band is wide because a one after a zero is still regenerating at the end of the hold (doc/notes/data-latch-sensitivity.md).
+The band's centre is not where the static table puts the latch's threshold: it sits 10.7 to 11.8 mV higher in the stream at both corners. `rx_ctrl` trims on clocked decisions with the CTLE muted, so a shift that is also there at a steady input is trimmed out on silicon. The model's own trims are taken from the static table, and the eye here assumes the trim removes the shift. If it stays in the stream after trim, it costs the eye another 21 to 24 mV. A deck that trims on clocked decisions at a steady input, as `rx_ctrl` does, would settle this. The slow corner's band is wide because a one after a zero is still regenerating at the end of the hold (note "Data latch sensitivity in the bit stream").
 
 ## Codes by rx_ctrl's rules
 
