@@ -386,9 +386,11 @@ built yet; they stand on the pending list.
        slow (-71.3 ps). From commit 569ff7a each switching pair of ``dfe_core`` starts at its
        pair's mean temperature: the one and the zero resolve alike (19.2 and 18.4 ps at slow)
        and the transparent path binds, 9.52 ps at slow against 10. The same cause explains
-       D1; the model's sensitivity deck is not yet changed. The wire stand-in on attempt 1 of
-       the split cell gave -13.07 ps at slow (note "dfe_core loop timing after the split and
-       the wire estimates").
+       D1; the model's sensitivity deck is not yet changed. The wire stand-in (wire
+       capacitances doubled, 40 ohm on each h1 route) on the lane's cell at slow gives -10.13 ps
+       on the transparent path and -84.2 ps on the marginal bit, and on attempt 1 of the split
+       cell -13.07 ps (note "dfe_core loop timing after the split and the wire estimates"): the
+       loop has no room for a layout's wires yet.
      - ``dfe_timing`` at every corner in CI; pending rows ``dfe_timing`` and
        ``review-T3-dfe-timing-marginal``.
    * - T4

@@ -103,3 +103,19 @@ Review finding T3 asks for the slack at slow with every estimated wire capacitan
 With the wires doubled the transparent path misses the row by 23 ps, and 18.4 of the 21.1 ps lost are in the settling of the odd summer. The largest estimate on that node is the 30 fF of CW10 and CW11, which doubles with the rest. The run was stopped after the transparent path, to free the machine for attempt 2, so the marginal case with doubled wires was not measured. `slack_ps` with doubled wires can be no better than -13.07 ps. The stand-in has not been run on attempts 2 and 3.
 
 The schematic in this worktree is the split cell of commit c54280d. The attempts are kept as build/latch/dfe_core.a1.sch, dfe_core.a2.sch and dfe_core.a3.sch, and the row stays on the pending list until attempt 3 has been checked.
+
+## Wire stand-in on the lane's cell
+
+The stand-in was then run on the cell that the lane uses (single-device pairs, as in `xschem/dfe_core.sch`), with the balanced thermal start of commit 569ff7a, at slow. Every `cparasitic` in `dfe_core` was doubled (summer outputs 30 to 60 fF, latch outputs with the h1 crossing 20 to 40 fF, the inner nodes 3 to 6 fF and 5 to 10 fF), and each h1 route got 40 ohm in series at the far summer's h1 pair bases, twice the 20 ohm that the floorplan estimates for the split cell's route, with the route's doubled capacitance left at the latch end. The netlist was a copy of the cells' netlists with only `dfe_core` edited (build/wire/xschem), run with `signoff sim -j 1 build/wire/lane.toml dfe_timing --corner slow --out build/wire/slow`, a copy of the configuration that points at those netlists.
+
+| figure (slow, lane's cell) | estimates as drawn | doubled, 40 ohm routes |
+|---|---|---|
+| transparent path, h1 full scale: clock-to-output, ps | 10.86 | 14.04 |
+| transparent path: settling to 90%, ps | 42.12 | 58.59 |
+| `slack_transparent_ps` | 9.52 | -10.13 |
+| marginal one: searched level at the source, mV | -29.3 | -5.4 |
+| marginal one: latch at the deciding edge, mV | 14.2 | -1.2 |
+| `slack_marginal_one_ps` / `slack_marginal_zero_ps` | 19.23 / 18.37 | -84.21 / -82.94 |
+| `slack_ps` | 9.52 | -84.21 |
+
+With the wires doubled the marginal bit is no longer resolved within its hold: 30 mV at the summer leaves the latch still on the wrong side at the deciding edge (-1.2 mV for the one), and the h1 step reaches 90% only 146 ps after the output crossing. The transparent path loses 19.6 ps, most of it in the summer's settling as on the split cell. The loop therefore has no room for a layout's wires: before `dfe_core` is drawn, the summer output node and the latch need the room that the issue's second step asks for. The run took 26.4 CPU minutes.
