@@ -23,7 +23,7 @@ What is still open is listed in `signoff/pending` with its reason. Besides the D
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). Unless a row says otherwise, figures are from the CI run on a clean clone of commit ef90768 (`bash .ci/run` with an empty HOME and CI=true). That run ended in SIGNOFF FAIL for three reasons that the configuration has since mended, with no circuit, RTL or model change: the errlatch bench hit its old 30-minute time-out at slow, cold and fast (it now has 60 minutes), the pending list still held `model_agreement`, which that run met at every corner, and it lacked `summer_eye_height`. The errlatch figures at slow, cold and fast are therefore from the CI run of commit 7d770c7 on the same latch. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
+Every figure is from the schematic (no block is drawn yet). Unless a row says otherwise, figures are from the CI run on a clean clone of commit 951b5e6 on this machine (`bash .ci/run` with an empty HOME and CI=true), which ended SIGNOFF OPEN with every failing item on the pending list. Its lane, model, errlatch, demux, c2c, bias, CTLE settling, VGA, CTLE boost, return-loss, oplimit and dcpath figures were read from that run and equal those of the earlier CI run of commit ef90768, which the table carried before; the AM-to-PM, clock, CTLE headroom and offset rows still carry the earlier run's figures and were not compared, on circuits that have not changed since. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
 
 | figure | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure is from the schematic (no block is drawn yet). Unless a row says ot
 | lane: energy, pJ/bit | at most 12 at tt | 10.56 | 8.87 | 8.89 | 12.54 | CI |
 | lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | CI |
 | lane: latency found by the compare, UI | | 47.0 | 48.8 | 48.8 | 45.8 | CI |
-| lane: CPU minutes of the transistor run (36.6 ns simulated) | | 81.1 | 74.2 | 79.1 | 88.4 | CI |
+| lane: CPU minutes of the transistor run (36.6 ns simulated) | | 58.5 | 55.9 | 61.3 | 68.9 | CI |
 | model: long-channel eye width at 1e-12, UI (estimate) | at least 0.20 | 0.531 | 0.347 | 0.489 | 0.575 | CI |
 | model: long-channel eye height at 1e-12, mV (estimate) | | 39.9 | 18.2 | 31.2 | 47.1 | CI |
 | model: short-channel eye width at 1e-12, UI (estimate) | stretch: at least 0.6 | 0.754 | 0.614 | 0.709 | 0.790 | CI |
@@ -76,8 +76,8 @@ Every figure is from the schematic (no block is drawn yet). Unless a row says ot
 | 2 GHz clock duty after c2c, % | own: 45 to 55 | 50.8 | 47.9 | 52.9 | 51.5 | CI |
 | 2 GHz clock c2c delay, ps |  | 214 | 282 | 273 | 162 | CI |
 | bias settling after a 1 ns supply ramp, ns | own: at most 10 | 6.71 | 8.50 | 8.23 | 5.51 | CI |
-| error-latch threshold slope, mV per dlev code | own: at least 2.5 | 1.12 | 0.92 | 0.92 | 1.30 | CI at tt, CI of 7d770c7 |
-| error-latch held level over what err_retime needs, mV | own: at least 0 | 69.5 | -6.7 | 59.8 | 106.5 | CI at tt, CI of 7d770c7 |
+| error-latch threshold slope, mV per dlev code | own: at least 2.5 | 1.12 | 0.92 | 0.92 | 1.30 | CI |
+| error-latch held level over what err_retime needs, mV | own: at least 0 | 69.5 | -6.7 | 59.8 | 106.5 | CI |
 | largest sg13_lv terminal voltage, lane in parts, V | own: at most 1.32 | 1.288 | 1.235 | 1.259 | 1.349 | CI |
 | largest npn13G2 Vce, V | own: at most 1.6 | 1.455 | 1.387 | 1.525 | 1.552 | CI |
 | largest npn13G2 forward Vbc, V | own: at most 0.4 | 0.353 | 0.321 | 0.548 | 0.379 | CI |
@@ -137,6 +137,6 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine. The last clean-clone CI run that ended on this machine, of commit ef90768 (8 cores), took 8073 s (134.5 minutes): the spec benches took 6367 s and the three planted faults 1553 s. The lanes set that time: their transistor runs took 74 to 88 CPU minutes a corner, after 13 to 16 minutes of characterisation and training, and the run cannot be shorter than the 8.1 ns of power-up before the release plus the 28.5 ns that the first whole word needs. The ngspice log shows 32,032 time points, about 1.1 ps a step, because the word gearbox's XSPICE devices make ngspice lower `trtol` to 1 for the whole circuit. Giving the deck its default `trtol` back saved 15% of the CPU time but moved the eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox").
+The clean-clone CI run of commit 951b5e6 on this machine (8 cores) took 5782 s (96.4 minutes): 5154 s of spec benches and 618 s for the three planted faults, which signoff runs one after the other once the spec benches are done. The four transistor lanes set the spec benches' time. They started their transistor runs 7 to 9 minutes in, after characterisation and training, and took 55.9 (slow) to 68.9 (fast) CPU minutes at 88 to 93% of a core; the fast lane ended 80 minutes in. The other benches shared the remaining four of signoff's eight slots and ended 6 minutes after it. Every command bench other than the lane now runs at nice 10, so that the characterisation's parallel decks give way to the lanes. The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine, and that of commit a6c127a did not end within the 120 minutes, before the balanced thermal start made `dfe_timing` two to four times shorter and before the priorities.
 
-A clean-clone CI run of commit cd80582, with the marginal bit in `dfe_timing`, was started on this machine and stopped after 87 minutes without a verdict, because it could not end within the working session. By then its lanes had used about 42 CPU minutes each at about 65% of a core, beside the other benches and one other simulation, and its `dfe_timing` run at slow had reached the bench's 60-minute time-out at 34 CPU minutes (the marginal bit's searches took 25 to 47 CPU minutes a corner on their own). The time-out is now 120 minutes, and the `dfe_timing` and errlatch rows come first among the project's own rows so that both start early. The marginal bit adds about 10 to 30 CPU minutes a corner to `dfe_timing`, which runs beside the lanes.
+Where the lane's time goes: a profile of its first 12 ns (note "Lane run time: where the time goes") puts 47% of the CPU time in the CMOS back end (one tree branch, the error trees and the clock tree), 29% in the demux and c2c and 24% in the front end and DFE. All three take the same 1.2 ps steps, which the 16 Gb/s front end, the sources' breakpoints and the `trtol` of 1 that the word gearbox's XSPICE devices impose set; giving the deck ngspice's default `trtol` back saved 15% but moved the eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox"). The cut we plan runs the CMOS back end in a second deck from the c2c outputs; it is pending (`lane-run-time`), and the lane is still one deck of 55.9 to 68.9 CPU minutes a corner against the 40 aimed at.

@@ -1,6 +1,6 @@
 # Lane run time: where the time goes
 
-The transistor lane takes 74 to 88 CPU minutes a corner for its 36.6 ns, against the 40 that the corners' issue aims at. To see where the time goes we ran the tt lane deck of this revision (codes 17/1/4/4 as trained, long channel) for its first 12 ns three ways, with ngspice stopped at 4 ns and at the release (8.1 ns) to read its CPU time (`stop when time = ...`, `rusage cputime`):
+The transistor lane takes 55.9 to 68.9 CPU minutes a corner for its 36.6 ns in the clean-clone CI run of commit 951b5e6 (74 to 88 in earlier runs on a busier machine), against the 40 that the corners' plan aims at. To see where the time goes we ran the tt lane deck of this revision (codes 17/1/4/4 as trained, long channel) for its first 12 ns three ways, with ngspice stopped at 4 ns and at the release (8.1 ns) to read its CPU time (`stop when time = ...`, `rusage cputime`):
 
 - **whole**: the lane deck as the bench writes it;
 - **no CMOS back end**: without branch 0's CMOS tree, the two error trees and the clock tree; their inputs (`b0`, `err_e`, `err_o`, `ck2`) carry 16 fF, as branches 1 to 7 already do;
