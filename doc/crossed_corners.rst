@@ -112,11 +112,16 @@ These benches were not run at the crossings:
 Results
 -------
 
-Every figure is from the schematic of commit 0532be8, printed by ``signoff sim`` with the
-configuration above. The run of each cell is ``build/crossed/CORNER/BENCH``. ``signoff sim
+Every figure is from the schematic, printed by ``signoff sim`` with the configuration above.
+The first round ran on commit 0532be8. A second round on commit 61d9362, whose circuits are
+those of 0532be8, ran the fourteen runs that the first had not made, the five that had timed
+out, and ``dfe_timing`` at fast_hot_low again, because that deck now starts every switching pair
+of ``dfe_core`` at its pair's mean temperature (note "dfe_timing: the marginal bit"); all four
+``dfe_timing`` columns, the slow_rc_fast oplimit column and every cell that read "not run" come
+from the second round. The run of each cell is ``build/crossed/CORNER/BENCH``. ``signoff sim
 --corner`` judges every row at the corner that it is given, so the rows that the specification
-sets at slow alone (``dfe_timing``) are held to the same bound here. A time-out or a run that
-was not made is written as such and is never a pass.
+sets at slow alone (``dfe_timing``) are held to the same bound here. A run that gave no figure
+is written as such and is never a pass.
 
 .. list-table::
    :header-rows: 1
@@ -154,63 +159,63 @@ was not made is written as such and is never a pass.
    * - VGA gain range, dB; non-monotonic steps; codes
      - at least 16; 0; at least 32
      - 16.81; 0; 64
-     - not run
-     - not run
-     - not run
+     - 17.43; 0; 64
+     - 17.07; 0; 64
+     - 17.01; 0; 64
    * - CTLE boost at 8 GHz, code 0 to 7, dB; non-monotonic steps
      - own: 0 steps
      - 1.69 to 9.98; 0
-     - not run
-     - not run
-     - not run
+     - 1.82 to 10.33; 0
+     - 1.47 to 8.77; 0
+     - 2.04 to 11.88; 0
    * - CTLE mute rejection, dB
      - own: at least 40
      - 45.5
-     - not run
-     - not run
-     - not run
+     - 50.0
+     - 58.5
+     - 47.9
    * - CTLE settling after a code change, worst, ns
      - own: at most 16
      - 1.75
      - 2.00
-     - not run
-     - not run
+     - 1.75
+     - 1.63
    * - CTLE settling after power-up, ns
      - own: at most 8
      - 6.38
      - 7.13
-     - not run
-     - not run
+     - 7.00
+     - 6.38
    * - DFE loop slack (h1 full scale), ps
      - at least 10 (at slow in the specification)
-     - 32.4
-     - time-out
-     - time-out
-     - time-out
+     - 30.28
+     - 19.77
+     - 18.78
+     - 29.27
    * - data-latch tail Vce at the clock crossing, V
      - own: at least 0.3
      - 0.542
-     - time-out
-     - time-out
-     - time-out
+     - 0.578
+     - 0.472
+     - 0.637
    * - summer tail Vce, V; dfe_core largest Vce, V
      - own: at least 0.3; at most 1.6
-     - 0.989; 1.271
-     - time-out
-     - time-out
-     - time-out
+     - 0.989; 1.270
+     - 1.129; 1.455
+     - 0.961; 1.288
+     - 1.151; 1.439
    * - dfe_core largest forward Vbc, V
      - own: at most 0.4
-     - 0.281
-     - time-out
-     - time-out
-     - time-out
+     - 0.282
+     - 0.319
+     - 0.333
+     - 0.292
    * - offset without mismatch: trim step, mV; latches not bracketed
      -
      - 1.06; 0
      - 1.17; 0
-     - not run
-     - not run
+     - 1.35; 0
+     - 0.93; 0
    * - clk_rx tail Vce; div2 tail Vce, V
      - own: at least 0.3
      - 0.559; 0.598
@@ -234,66 +239,70 @@ was not made is written as such and is never a pass.
      - 47.3; 0
      - 43.7; 0
      - 43.3; 0
-     - not run
+     - 47.4; 0
    * - 2 GHz clock duty after c2c, %; delay, ps
      - own: 45 to 55
      - 48.1; 195
-     - not run
-     - not run
-     - not run
+     - **56.0, missed**; 228
+     - 48.2; 264
+     - 51.4; 181
    * - largest sg13_lv terminal voltage, lane in parts, V
      - own: at most 1.32
      - 1.215
-     - time-out
-     - time-out
+     - no figure: the back part finds no operating point
+     - 1.237
      - **1.347, missed**
    * - largest npn13G2 Vce, V
      - own: at most 1.6
      - 1.413
-     - time-out
-     - time-out
+     - no figure
+     - 1.366
      - 1.569
    * - largest npn13G2 forward Vbc, V
      - own: at most 0.4
      - 0.347
-     - time-out
-     - time-out
+     - no figure
+     - 0.325
      - 0.376
 
 Failures and missed rows
 ------------------------
 
+- c2c at slow_cold_high misses ``c2c_clock_duty``: the 2 GHz clock after its CML-to-CMOS
+  converter has a duty cycle of 56.0% against 45 to 55% (rising delay 228 ps, falling 252 ps).
+  The locked corners give 47.9 to 52.9%, and the other crossings 48.1 to 51.4%. It is listed in
+  the pending list (``crossed-c2c-duty``) and not mended here.
 - oplimit at fast_rc_slow misses ``oplimit_lv``: 1.347 V against 1.32 V, on the clocked nodes of
   ``cmos_demux2`` (``xtree.xs2a.xmbt3n`` drain to bulk and its neighbours, ``cmos_s1``
   transient at 1.405 ns). This is the overshoot already pending at the locked fast corner
   (1.349 V), and the crossing gives about the same figure.
-- oplimit at slow_cold_high timed out at its 20-minute limit. The part ``back_s2`` (demux,
-  err_retime, div2 and c2c with ``rstn`` low) reported "The temperature limiting function
-  received NaN" from the VBIC model, failed dynamic gmin, true gmin and source stepping, and was
-  still in its transient operating point when the time-out stopped it. No figure was printed.
-- oplimit at slow_rc_fast timed out at its 20-minute limit in the transient of ``back_s2``,
-  after its operating point had converged. Every part took two to three times as long as at
-  fast_hot_low on the loaded machine. No figure was printed.
-- dfe_timing timed out at its 30-minute limit at slow_cold_high, slow_rc_fast and fast_rc_slow,
-  after 843 to 853 CPU s each (the whole bench took 997 CPU s at fast_hot_low). The limit is wall
-  time, and these runs shared 8 cores with other simulations at a load of 10 to 15. The DFE loop slack and
-  the dfe_core headroom rows are therefore unmeasured at those crossings.
-- The runs marked "not run" in the table were not started before the deadline of this round.
-
-The five time-outs all started before ``patience = 2`` was added to the configuration, and
-every run started after it finished inside its limit. The next ``make crossed`` should rerun the
-time-outs and the runs not made, dfe_timing first.
+- oplimit at slow_cold_high gives no figure: the part ``back_s2`` (the demux, err_retime, div2
+  and the eleven c2c with ``rstn`` low, beside the bias cell and clk_rx) finds no operating
+  point. Dynamic gmin, true gmin and source stepping fail, and the transient operating point
+  ends in "timestep too small" with NaN on every node after 263 CPU s. We cut the part down by
+  hand (build/nan): the bias cell alone already meets "The temperature limiting function
+  received NaN" in its first Newton iterate at this corner, and dynamic gmin stepping gets past
+  it; the part without the c2c converges by true gmin stepping, and the bias cell with the
+  eleven c2c alone, their inputs held at CML levels, converges by dynamic gmin stepping. Only
+  the demux and the c2c together fail. That is the pattern of known parts that converge alone
+  and not together, since ngspice steps gmin and sources over the whole circuit; splitting
+  ``back_s2`` into a demux part and a c2c part is the bench change to make. Whether the lane
+  itself starts at this crossing is not known, because its run was not made here.
+- The first round's five time-outs (dfe_timing at three crossings and oplimit at slow_cold_high
+  and slow_rc_fast) all ran to the end in the second round, which had the machine to itself.
 
 Every other figure meets its row. Among the crossings, slow_rc_fast gives the lowest clock
-amplitude (85.5 mV, against 80 mV) and the lowest clk_rx tail Vce (0.497 V). fast_hot_low
-gives the lowest CTLE mute rejection (45.5 dB, against 50.4 to 51.9 dB at the locked corners)
-and a VGA range of 16.81 dB, close to the 16.89 dB of slow.
+amplitude (85.5 mV, against 80 mV), the lowest clk_rx tail Vce (0.497 V), the lowest
+data-latch tail Vce (0.472 V) and the lowest DFE loop slack (18.8 ps; 9.5 ps at the locked
+slow corner). fast_hot_low gives the lowest CTLE mute rejection (45.5 dB, against 50.4 to
+51.9 dB at the locked corners) and a VGA range of 16.81 dB, close to the 16.89 dB of slow.
 
 CPU time
 --------
 
-The 34 runs that ended took 9338 CPU s (155.6 minutes) by ``/usr/bin/time`` on the signoff
-command. The two oplimit time-outs count less than they used, because the ngspice that the
-time-out stopped is not included. The 14 runs not made are vga_gain, ctle_boost and c2c at
-slow_cold_high, vga_gain, ctle_boost, ctle_settle, offset and c2c at slow_rc_fast, and demux,
-c2c, ctle_boost, ctle_settle, offset and vga_gain at fast_rc_slow.
+In the first round the 34 runs that ended took 9338 CPU s (155.6 minutes) by ``/usr/bin/time``
+on the signoff command; the two oplimit time-outs count less than they used, because the
+ngspice that the time-out stopped is not included. The twenty runs of the second round took
+4051 CPU s (67.5 minutes), three at a time beside one lane run and the hand runs of the trace above; the longest were
+dfe_timing at slow_rc_fast (756 s) and the oplimit run at slow_cold_high that found no
+operating point (429 s).
