@@ -111,8 +111,11 @@ Findings on the plan
      - The lane costs 50 to 114 CPU s per simulated ns, so a corner takes 17 to 38 minutes.
      - The lane bench keeps seven branches ending at their c2c and sets ``minutes = 90`` from
        its measured CPU time with characterisation and training.
-     - The README records the lane's CPU time a corner (44 to 52 minutes in the CI run of commit
-       66155c8) and the CI wall time (67 minutes, 432 CPU minutes).
+     - The README records the lane's CPU time a corner and the CI wall time: 55.9 to 68.9 CPU
+       minutes a corner for 36.6 ns and 96.4 minutes of CI in the clean-clone run of commit
+       951b5e6 on this machine. A profile of the lane's first 12 ns puts 47% of its time in the
+       CMOS back end at the front end's 1.2 ps steps (note "Lane run time: where the time goes");
+       the cut is pending (``lane-run-time``).
    * - R12
      - high
      - A configuration of kind models has no DRC, LVS or extraction, so a drawn ``dfe_core``
@@ -205,8 +208,8 @@ was repaired in its cell or bench.
        branches from 2 ns after the release, stops once the first whole word is in, and saves
        only the nodes it measures.
      - The lane bench prints ``cpu_seconds`` and ``simulated_ns``. The README records them per
-       corner from the CI run: 44 to 52 CPU minutes a corner in the CI run of commit 66155c8,
-       after 4 to 5 minutes of characterisation and training, over the 30 minutes aimed at.
+       corner from the CI run: 55.9 to 68.9 CPU minutes a corner for 36.6 ns in the clean-clone
+       run of commit 951b5e6, over the 30 minutes aimed at; pending as ``lane-run-time``.
    * - V4
      - high
      - Every c2c input pair was saturated, 0.47 to 0.68 V forward base-collector.
