@@ -19,7 +19,7 @@ oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector ro
 
 On the codes that `rx_ctrl` trains on the model with the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within 10 to 16%. The main cursor sits at the threshold that the lane's own error latch decides, so the summer eye at slow is 53.5 mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (note "Error latch threshold from dlev").
 
-What is still open is listed in `signoff/pending` with its reason. Besides the DFE loop at slow (the transparent path at 9.5 ps, and no room for a layout's wires: the wire stand-in on the lane's cell gives -10.1 ps on the transparent path and -84.2 ps on the marginal bit) and the summer eye at slow, that covers the error-latch range and held level, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the drawable `dfe_core`, the c2c clock duty and oplimit's convergence at one crossed corner, the lane's run time, the flow, the short channel on the product deck and the two block budgets explained below.
+What is still open is listed in `signoff/pending` with its reason. Besides the DFE loop at slow (the transparent path at 9.5 ps, and no room for a layout's wires: the wire stand-in on the lane's cell gives -10.1 ps on the transparent path and -84.2 ps on the marginal bit) and the summer eye at slow, that covers the error-latch range and held level, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the drawable `dfe_core`, the c2c clock duty and oplimit's convergence at one crossed corner, the lane's run time, the flow and the two block budgets explained below.
 
 ## Results
 
@@ -46,6 +46,11 @@ Every figure is from the schematic (no block is drawn yet). Unless a row says ot
 | lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | CI |
 | lane: latency found by the compare, UI | | 47.0 | 48.8 | 48.8 | 45.8 | CI |
 | lane: CPU minutes of the transistor run (36.6 ns simulated) | | 58.5 | 55.9 | 61.3 | 68.9 | CI |
+| lane, short channel: bits compared at the eight branches, errors; word bits, errors | | 424, 0; 16, 0 | | | | make lane-short, commit 61d9362 |
+| lane, short channel: trained codes, VGA / att / CTLE / h1 | | 15 / 1 / 0 / 2 | | | | make lane-short, commit 61d9362 |
+| lane, short channel: eye height / width at the summer output | | 89.4 mV / 0.930 UI | | | | make lane-short, commit 61d9362 |
+| lane, short channel: h0 from the clocked threshold, %; model against transistors, % | | 13.2; 12.7 | | | | make lane-short, commit 61d9362 |
+| lane, short channel: energy, pJ/bit; CPU minutes of the transistor run | | 10.56; 37.1 | | | | make lane-short, commit 61d9362 |
 | model: long-channel eye width at 1e-12, UI (estimate) | at least 0.20 | 0.531 | 0.347 | 0.489 | 0.575 | CI |
 | model: long-channel eye height at 1e-12, mV (estimate) | | 39.9 | 18.2 | 31.2 | 47.1 | CI |
 | model: short-channel eye width at 1e-12, UI (estimate) | stretch: at least 0.6 | 0.754 | 0.614 | 0.709 | 0.790 | CI |

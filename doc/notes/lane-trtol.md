@@ -18,3 +18,5 @@ The looser step control moves the eye by 3 mV and takes `lane_h0_threshold` over
 Taking the gearbox out of the transistor deck, with the tree outputs fed to the RTL afterwards, would give ngspice its default `trtol` of 7 in the same way, so it would move the figures just as much.
 
 The short channel at tt was run on the same deck with trtol 7 (build/lane-short): 0 errors in 424 bits, 16 word bits without an error, a summer eye of 87.8 mV and 0.93 UI, h0 52.5 mV, 55 CPU minutes. It is not the product deck, so `make lane-short` still has to run on it.
+
+`make lane-short` has since run on the product deck (trtol 1, commit 61d9362, build/lane-short): 0 errors in 424 bits, 16 word bits without an error, a summer eye of 89.4 mV and 0.930 UI, h0 52.2 mV (13.2% from the clocked threshold), model agreement 12.7%, on codes 15/1/0/2, in 37.1 CPU minutes. Against the trtol 7 run the eye is 1.6 mV higher and h0 0.3 mV lower.
