@@ -1,6 +1,6 @@
 # dfe_core floorplan
 
-The split cell below was drawn and run (commit c54280d, not merged), but xschem/dfe_core.sch still holds the single-device cell, because the split costs the loop 6.3 ps at slow (note "dfe_core loop timing after the split and the wire estimates"). The instance names below are those of the split drawing.
+The split cell below was drawn and run (commit c54280d on a branch that was never merged and did not survive the move to a new machine; this note and the split-loop note describe it), but xschem/dfe_core.sch still holds the single-device cell, because the split costs the loop 6.3 ps at slow (note "dfe_core loop timing after the split and the wire estimates"). The instance names below are those of the split drawing.
 
 `dfe_core` is drawn as one row, mirrored about its centre line: even summer, even data latch, odd data latch, odd summer. Each latch sits beside the summer that feeds it, so the summer-to-latch wires are short and local. The two h1 routes cross in the middle, each passing over the other phase's latch to reach the far summer. The error latches (`cml_latch` in `rx_dfe`) are placed beyond the outer ends of the row, one beside each summer.
 

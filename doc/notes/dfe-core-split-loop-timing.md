@@ -102,7 +102,7 @@ Review finding T3 asks for the slack at slow with every estimated wire capacitan
 
 With the wires doubled the transparent path misses the row by 23 ps, and 18.4 of the 21.1 ps lost are in the settling of the odd summer. The largest estimate on that node is the 30 fF of CW10 and CW11, which doubles with the rest. The run was stopped after the transparent path, to free the machine for attempt 2, so the marginal case with doubled wires was not measured. `slack_ps` with doubled wires can be no better than -13.07 ps. The stand-in has not been run on attempts 2 and 3.
 
-The schematic in this worktree is the split cell of commit c54280d. The attempts are kept as build/latch/dfe_core.a1.sch, dfe_core.a2.sch and dfe_core.a3.sch, and the row stays on the pending list until attempt 3 has been checked.
+The split cell was drawn as commit c54280d on a branch that was never merged, and the attempts were kept as build/latch/dfe_core.a1.sch to a3.sch. Neither the branch nor those files survived the move to a new machine, so the split cell is described here and in the note "dfe_core floorplan" and has to be drawn again from them. The row stays on the pending list.
 
 ## Wire stand-in on the lane's cell
 
