@@ -23,7 +23,7 @@ What is still open is listed in `signoff/pending` with its reason. Besides the D
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). Unless a row says otherwise, figures are from the CI run on a clean clone of commit 951b5e6 on this machine (`bash .ci/run` with an empty HOME and CI=true), which ended SIGNOFF OPEN with every failing item on the pending list. Its lane, model, errlatch, demux, c2c, bias, CTLE settling, VGA, CTLE boost, return-loss, oplimit and dcpath figures were read from that run and equal those of the earlier CI run of commit ef90768, which the table carried before; the AM-to-PM, clock, CTLE headroom and offset rows still carry the earlier run's figures and were not compared, on circuits that have not changed since. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
+Every figure is from the schematic (no block is drawn yet). Unless a row says otherwise, figures are from the CI run on a clean clone of commit 951b5e6 on this machine (`bash .ci/run` with an empty HOME and CI=true), which ended SIGNOFF OPEN with every failing item on the pending list; the later clean-clone CI run of commit 5740b7f (documentation and comments changed only) printed every item of the spec check with the same figure. Its lane, model, errlatch, demux, c2c, bias, CTLE settling, VGA, CTLE boost, return-loss, oplimit and dcpath figures were read from that run and equal those of the earlier CI run of commit ef90768, which the table carried before; the AM-to-PM, clock, CTLE headroom and offset rows still carry the earlier run's figures and were not compared, on circuits that have not changed since. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
 
 | figure | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure is from the schematic (no block is drawn yet). Unless a row says ot
 | lane: energy, pJ/bit | at most 12 at tt | 10.56 | 8.87 | 8.89 | 12.54 | CI |
 | lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | CI |
 | lane: latency found by the compare, UI | | 47.0 | 48.8 | 48.8 | 45.8 | CI |
-| lane: CPU minutes of the transistor run (36.6 ns simulated) | | 58.5 | 55.9 | 61.3 | 68.9 | CI |
+| lane: CPU minutes of the transistor run (36.6 ns simulated) | | 49.7 | 45.5 | 48.1 | 52.6 | CI of 5740b7f (58.5, 55.9, 61.3, 68.9 in CI beside other runs) |
 | lane, short channel: bits compared at the eight branches, errors; word bits, errors | | 424, 0; 16, 0 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: trained codes, VGA / att / CTLE / h1 | | 15 / 1 / 0 / 2 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: eye height / width at the summer output | | 89.4 mV / 0.930 UI | | | | make lane-short, commit 61d9362 |
@@ -142,6 +142,6 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-The clean-clone CI run of commit 951b5e6 on this machine (8 cores) took 5782 s (96.4 minutes): 5154 s of spec benches and 618 s for the three planted faults, which signoff runs one after the other once the spec benches are done. The four transistor lanes set the spec benches' time. They started their transistor runs 7 to 9 minutes in, after characterisation and training, and took 55.9 (slow) to 68.9 (fast) CPU minutes at 88 to 93% of a core; the fast lane ended 80 minutes in. The other benches shared the remaining four of signoff's eight slots and ended 6 minutes after it. Every command bench other than the lane now runs at nice 10, so that the characterisation's parallel decks give way to the lanes. The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine, and that of commit a6c127a did not end within the 120 minutes, before the balanced thermal start made `dfe_timing` two to four times shorter and before the priorities.
+The clean-clone CI run of commit 5740b7f on this machine (8 cores), beside one other lane run for its first 20 minutes, took 4378 s (73.0 minutes): 3804 s of spec benches and 567 s of planted faults, with the lanes at 45.5 to 52.6 CPU minutes. The run of commit 951b5e6, beside a few other simulations of ours, took 5782 s (96.4 minutes): 5154 s of spec benches and 618 s for the three planted faults, which signoff runs one after the other once the spec benches are done. The four transistor lanes set the spec benches' time. They started their transistor runs 7 to 9 minutes in, after characterisation and training, and took 55.9 (slow) to 68.9 (fast) CPU minutes at 88 to 93% of a core; the fast lane ended 80 minutes in. The other benches shared the remaining four of signoff's eight slots and ended 6 minutes after it. Every command bench other than the lane now runs at nice 10, so that the characterisation's parallel decks give way to the lanes. The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine, and that of commit a6c127a did not end within the 120 minutes, before the balanced thermal start made `dfe_timing` two to four times shorter and before the priorities.
 
 Where the lane's time goes: a profile of its first 12 ns (note "Lane run time: where the time goes") puts 47% of the CPU time in the CMOS back end (one tree branch, the error trees and the clock tree), 29% in the demux and c2c and 24% in the front end and DFE. All three take the same 1.2 ps steps, which the 16 Gb/s front end, the sources' breakpoints and the `trtol` of 1 that the word gearbox's XSPICE devices impose set; giving the deck ngspice's default `trtol` back saved 15% but moved the eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox"). The cut we plan runs the CMOS back end in a second deck from the c2c outputs; it is pending (`lane-run-time`), and the lane is still one deck of 55.9 to 68.9 CPU minutes a corner against the 40 aimed at.
