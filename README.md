@@ -142,6 +142,6 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-The clean-clone CI run of commit 5740b7f on this machine (8 cores), beside one other lane run for its first 20 minutes, took 4378 s (73.0 minutes): 3804 s of spec benches and 567 s of planted faults, with the lanes at 45.5 to 52.6 CPU minutes. The run of commit 951b5e6, beside a few other simulations of ours, took 5782 s (96.4 minutes): 5154 s of spec benches and 618 s for the three planted faults, which signoff runs one after the other once the spec benches are done. The four transistor lanes set the spec benches' time. They started their transistor runs 7 to 9 minutes in, after characterisation and training, and took 55.9 (slow) to 68.9 (fast) CPU minutes at 88 to 93% of a core; the fast lane ended 80 minutes in. The other benches shared the remaining four of signoff's eight slots and ended 6 minutes after it. Every command bench other than the lane now runs at nice 10, so that the characterisation's parallel decks give way to the lanes. The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine, and that of commit a6c127a did not end within the 120 minutes, before the balanced thermal start made `dfe_timing` two to four times shorter and before the priorities.
+The clean-clone CI run of commit 5740b7f on this machine (8 cores), beside one other lane run for its first 20 minutes, took 4378 s (73.0 minutes): 3804 s of spec benches and 567 s of planted faults, with the lanes at 45.5 to 52.6 CPU minutes. The run of commit 951b5e6, beside a few other simulations of ours, took 5782 s (96.4 minutes): 5154 s of spec benches and 618 s for the three planted faults, which signoff runs one after the other once the spec benches are done. The four transistor lanes set the spec benches' time. They started their transistor runs 7 to 9 minutes in, after characterisation and training, and took 55.9 (slow) to 68.9 (fast) CPU minutes at 88 to 93% of a core; the fast lane ended 80 minutes in. The other benches shared the remaining four of signoff's eight slots and ended 6 minutes after it. Every command bench other than the lane now runs at nice 10, so that the characterisation's parallel decks give way to the lanes. The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine, and that of commit a6c127a did not end within the 120 minutes, before the priorities. The balanced thermal start did not make `dfe_timing` shorter: on this machine beside five to eight other runs the deck took 7.9 CPU minutes at tt and 11.2 at slow before it and 7.7 and 17.3 with it.
 
 Where the lane's time goes: a profile of its first 12 ns (note "Lane run time: where the time goes") puts 47% of the CPU time in the CMOS back end (one tree branch, the error trees and the clock tree), 29% in the demux and c2c and 24% in the front end and DFE. All three take the same 1.2 ps steps, which the 16 Gb/s front end, the sources' breakpoints and the `trtol` of 1 that the word gearbox's XSPICE devices impose set; giving the deck ngspice's default `trtol` back saved 15% but moved the eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox"). The cut we plan runs the CMOS back end in a second deck from the c2c outputs; it is pending (`lane-run-time`), and the lane is still one deck of 55.9 to 68.9 CPU minutes a corner against the 40 aimed at.
