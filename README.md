@@ -15,7 +15,7 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (SystemVerilog), tra
 
 This revision times the DFE loop on the bit that binds it and prepares `dfe_core` for drawing. `dfe_timing` also starts the loop at the even latch's deciding edge with 30 mV at its summer, after a run of the other sign and with h1 at full scale, in both directions, and its slack is the worse of that and the transparent path (note "dfe_timing: the marginal bit"). The bench first left a thermal offset in the latch: its operating point held a sure zero for all past time, which no PRBS7 stream produces, and the one after a run of zeros failed by far at slow (-71.3 ps). From commit 569ff7a every switching pair of `dfe_core` starts at its pair's mean temperature, as a balanced bit stream and a running clock leave it; the one and the zero then resolve alike at every corner (19.2 and 18.4 ps at slow), and the transparent path binds, 9.5 ps at slow against 10, which stays pending. A drawable `dfe_core`, with every pair split into two units a side, end dummies and the h1 crossing and error-latch wires estimated, was drawn and run, but it cost the transparent path 6.3 ps at slow, so it is held out of the lane until the loop has room (notes "dfe_core floorplan" and "dfe_core loop timing after the split and the wire estimates"). Of three recorded attempts on the split cell, the third (latch tails doubled, a 50% larger latch swing) met the transparent path at slow with 10.40 ps under the old thermal start, with its other corners not yet run, and the wire stand-in on the first took the slack to -13.07 ps.
 
-oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (note "Latch tails forward-biased at cold"). Each block's shortest bench has now run at all four crossed corners outside CI (`make crossed`, "Crossed corners" in doc/): all 48 runs ended in two rounds. Besides the CMOS tree's overshoot that is already pending at fast, they found the 2 GHz clock's duty cycle after its c2c at 56.0% at slow process, cold and high supply (45 to 55% allowed), and at that crossing oplimit's back part finds no operating point, which a cut-down by hand traced to the demux and the c2c converging apart but not together. Both are pending. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox").
+oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (note "Latch tails forward-biased at cold"). Each block's shortest bench has now run at all four crossed corners outside CI (`make crossed`, "Crossed corners" in doc/): all 48 runs ended in two rounds. Besides the CMOS tree's overshoot that is already pending at fast, they found the 2 GHz clock's duty cycle after its c2c at 56.0% at slow process, cold and high supply (45 to 55% allowed; note "c2c: clock duty cycle out of range at slow process, cold and high supply"), and at that crossing oplimit's back part finds no operating point, which a cut-down by hand traced to the demux and the c2c converging apart but not together. Both are pending. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox").
 
 On the codes that `rx_ctrl` trains on the model with the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within 10 to 16%. The main cursor sits at the threshold that the lane's own error latch decides, so the summer eye at slow is 53.5 mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (note "Error latch threshold from dlev").
 
