@@ -42,8 +42,9 @@ set stop_ps {afe 1000.0 dfe 1000.0 back 1000.0 cmos 2500.0}
 
 # PARTS
 # The CML lane finds no operating point as a whole, nor the AFE with the clock receiver in one
-# deck, though each converges alone (note "Device voltages of the lane, measured in four parts"). So the lane is cut
-# where the data enter the DFE, where they leave it, and at the c2c outputs.
+# deck, though each converges alone (note "Device voltages of the lane, measured in four
+# parts"). So the lane is cut where the data enter the DFE, where they leave it, and at the c2c
+# outputs.
 set part_models {
     afe  {bias rx_afe}
     dfe  {bias rx_dfe}
