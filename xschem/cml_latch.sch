@@ -54,33 +54,21 @@ C {devices/lab_pin.sym} 520 -560 1 0 {name=l2 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1380 -590 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -560 1 0 {name=l3 lab=vss}
 T {TRACK PAIR} 100 -420 0 0 0.4 0.4 {}
-T {four devices a side for matching} 100 -390 0 0 0.2 0.2 {}
+T {two devices a side: the trim covers the offset, and fewer bases load the summer} 100 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 -500 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 200 -500 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 300 -500 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 400 -500 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
 N 120 -530 120 -620 {}
 N 220 -530 220 -620 {}
-N 320 -530 320 -620 {}
-N 420 -530 420 -620 {}
 C {devices/lab_pin.sym} 80 -500 0 0 {name=l4 lab=dp}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l5 lab=dp}
-C {devices/lab_pin.sym} 280 -500 0 0 {name=l6 lab=dp}
-C {devices/lab_pin.sym} 380 -500 0 0 {name=l7 lab=dp}
 C {devices/lab_pin.sym} 120 -500 2 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 220 -500 2 0 {name=l9 lab=vss}
-C {devices/lab_pin.sym} 320 -500 2 0 {name=l10 lab=vss}
-C {devices/lab_pin.sym} 420 -500 2 0 {name=l11 lab=vss}
 N 120 -470 120 -440 {}
 N 220 -470 220 -440 {}
-N 320 -470 320 -440 {}
-N 420 -470 420 -440 {}
 N 120 -440 220 -440 {}
 N 220 -440 270 -440 {}
-N 270 -440 320 -440 {}
-N 320 -440 420 -440 {}
 N 270 -440 270 -410 {}
-N 420 -440 520 -440 {}
+N 270 -440 520 -440 {}
 N 520 -440 520 -420 {}
 C {sg13g2_pr/npn13G2.sym} 540 -390 0 1 {name=Q22 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 560 -390 2 0 {name=l57 lab=ckt}
@@ -93,28 +81,16 @@ T {sets the threshold per unit of dlev (R3, its twin)} 290 -370 0 0 0.2 0.2 {}
 N 270 -350 270 -320 {}
 C {sg13g2_pr/npn13G2.sym} 1500 -500 0 1 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1600 -500 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1700 -500 0 1 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1800 -500 0 1 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 N 1480 -530 1480 -620 {}
 N 1580 -530 1580 -620 {}
-N 1680 -530 1680 -620 {}
-N 1780 -530 1780 -620 {}
 C {devices/lab_pin.sym} 1520 -500 2 0 {name=l12 lab=dn}
 C {devices/lab_pin.sym} 1620 -500 2 0 {name=l13 lab=dn}
-C {devices/lab_pin.sym} 1720 -500 2 0 {name=l14 lab=dn}
-C {devices/lab_pin.sym} 1820 -500 2 0 {name=l15 lab=dn}
 C {devices/lab_pin.sym} 1480 -500 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 1580 -500 0 0 {name=l17 lab=vss}
-C {devices/lab_pin.sym} 1680 -500 0 0 {name=l18 lab=vss}
-C {devices/lab_pin.sym} 1780 -500 0 0 {name=l19 lab=vss}
 N 1480 -470 1480 -440 {}
 N 1580 -470 1580 -440 {}
-N 1680 -470 1680 -440 {}
-N 1780 -470 1780 -440 {}
 N 1480 -440 1580 -440 {}
 N 1580 -440 1630 -440 {}
-N 1630 -440 1680 -440 {}
-N 1680 -440 1780 -440 {}
 N 1630 -440 1630 -410 {}
 C {sg13g2_pr/rppd.sym} 1630 -380 0 0 {name=R3 w=4e-6 l=1.27e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 N 1630 -350 1630 -320 {}
