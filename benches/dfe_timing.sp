@@ -79,11 +79,17 @@ xdfe inp inn clkp clkn de_p de_n do_p do_n ee_p ee_n eo_p eo_n ckp ckn sum_ep su
 .ic v(xdfe.xcore.xq1.t)={tb0} v(xdfe.xcore.xq3.t)={tb0} v(xdfe.xcore.xq2.t)={tb0}
 + v(xdfe.xcore.xq4.t)={tb0} v(xdfe.xcore.xq18.t)={tb1} v(xdfe.xcore.xq20.t)={tb1}
 + v(xdfe.xcore.xq19.t)={tb1} v(xdfe.xcore.xq21.t)={tb1} v(xdfe.xcore.xq6.t)={tb2}
-+ v(xdfe.xcore.xq7.t)={tb2} v(xdfe.xcore.xq23.t)={tb3} v(xdfe.xcore.xq24.t)={tb3}
-+ v(xdfe.xcore.xq9.t)={tb4} v(xdfe.xcore.xq10.t)={tb4} v(xdfe.xcore.xq26.t)={tb5}
-+ v(xdfe.xcore.xq27.t)={tb5} v(xdfe.xcore.xq12.t)={tb6} v(xdfe.xcore.xq13.t)={tb6}
-+ v(xdfe.xcore.xq14.t)={tb7} v(xdfe.xcore.xq15.t)={tb7} v(xdfe.xcore.xq29.t)={tb8}
-+ v(xdfe.xcore.xq30.t)={tb8} v(xdfe.xcore.xq31.t)={tb9} v(xdfe.xcore.xq32.t)={tb9}
++ v(xdfe.xcore.xq7.t)={tb2} v(xdfe.xcore.xq41.t)={tb2} v(xdfe.xcore.xq42.t)={tb2}
++ v(xdfe.xcore.xq23.t)={tb3} v(xdfe.xcore.xq24.t)={tb3} v(xdfe.xcore.xq49.t)={tb3}
++ v(xdfe.xcore.xq50.t)={tb3} v(xdfe.xcore.xq9.t)={tb4} v(xdfe.xcore.xq10.t)={tb4}
++ v(xdfe.xcore.xq39.t)={tb4} v(xdfe.xcore.xq40.t)={tb4} v(xdfe.xcore.xq26.t)={tb5}
++ v(xdfe.xcore.xq27.t)={tb5} v(xdfe.xcore.xq47.t)={tb5} v(xdfe.xcore.xq48.t)={tb5}
++ v(xdfe.xcore.xq12.t)={tb6} v(xdfe.xcore.xq13.t)={tb6} v(xdfe.xcore.xq37.t)={tb6}
++ v(xdfe.xcore.xq38.t)={tb6} v(xdfe.xcore.xq14.t)={tb7} v(xdfe.xcore.xq15.t)={tb7}
++ v(xdfe.xcore.xq35.t)={tb7} v(xdfe.xcore.xq36.t)={tb7} v(xdfe.xcore.xq29.t)={tb8}
++ v(xdfe.xcore.xq30.t)={tb8} v(xdfe.xcore.xq45.t)={tb8} v(xdfe.xcore.xq46.t)={tb8}
++ v(xdfe.xcore.xq31.t)={tb9} v(xdfe.xcore.xq32.t)={tb9} v(xdfe.xcore.xq43.t)={tb9}
++ v(xdfe.xcore.xq44.t)={tb9}
 
 * DEMUX INPUTS
 * The stages of rx_demux that load the DFE outputs and the clock, wired as in the lane: both
@@ -106,14 +112,14 @@ set num_threads=1
 op
 let tb0 = (v(xdfe.xcore.xq1.t) + v(xdfe.xcore.xq3.t) + v(xdfe.xcore.xq2.t) + v(xdfe.xcore.xq4.t)) / 4
 let tb1 = (v(xdfe.xcore.xq18.t) + v(xdfe.xcore.xq20.t) + v(xdfe.xcore.xq19.t) + v(xdfe.xcore.xq21.t)) / 4
-let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t)) / 2
-let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t)) / 2
-let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t)) / 2
-let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t)) / 2
-let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t)) / 2
-let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t)) / 2
-let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t)) / 2
-let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t)) / 2
+let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t) + v(xdfe.xcore.xq41.t) + v(xdfe.xcore.xq42.t)) / 4
+let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t) + v(xdfe.xcore.xq49.t) + v(xdfe.xcore.xq50.t)) / 4
+let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t) + v(xdfe.xcore.xq39.t) + v(xdfe.xcore.xq40.t)) / 4
+let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t) + v(xdfe.xcore.xq47.t) + v(xdfe.xcore.xq48.t)) / 4
+let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t) + v(xdfe.xcore.xq37.t) + v(xdfe.xcore.xq38.t)) / 4
+let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t) + v(xdfe.xcore.xq35.t) + v(xdfe.xcore.xq36.t)) / 4
+let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t) + v(xdfe.xcore.xq45.t) + v(xdfe.xcore.xq46.t)) / 4
+let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t) + v(xdfe.xcore.xq43.t) + v(xdfe.xcore.xq44.t)) / 4
 alterparam tb0 = $&tb0
 alterparam tb1 = $&tb1
 alterparam tb2 = $&tb2
@@ -138,14 +144,14 @@ foreach code 8 31
   op
   let tb0 = (v(xdfe.xcore.xq1.t) + v(xdfe.xcore.xq3.t) + v(xdfe.xcore.xq2.t) + v(xdfe.xcore.xq4.t)) / 4
   let tb1 = (v(xdfe.xcore.xq18.t) + v(xdfe.xcore.xq20.t) + v(xdfe.xcore.xq19.t) + v(xdfe.xcore.xq21.t)) / 4
-  let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t)) / 2
-  let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t)) / 2
-  let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t)) / 2
-  let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t)) / 2
-  let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t)) / 2
-  let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t)) / 2
-  let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t)) / 2
-  let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t)) / 2
+  let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t) + v(xdfe.xcore.xq41.t) + v(xdfe.xcore.xq42.t)) / 4
+  let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t) + v(xdfe.xcore.xq49.t) + v(xdfe.xcore.xq50.t)) / 4
+  let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t) + v(xdfe.xcore.xq39.t) + v(xdfe.xcore.xq40.t)) / 4
+  let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t) + v(xdfe.xcore.xq47.t) + v(xdfe.xcore.xq48.t)) / 4
+  let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t) + v(xdfe.xcore.xq37.t) + v(xdfe.xcore.xq38.t)) / 4
+  let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t) + v(xdfe.xcore.xq35.t) + v(xdfe.xcore.xq36.t)) / 4
+  let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t) + v(xdfe.xcore.xq45.t) + v(xdfe.xcore.xq46.t)) / 4
+  let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t) + v(xdfe.xcore.xq43.t) + v(xdfe.xcore.xq44.t)) / 4
   alterparam tb0 = $&tb0
   alterparam tb1 = $&tb1
   alterparam tb2 = $&tb2
@@ -198,8 +204,8 @@ foreach code 8 31
   let vbc_each[0] = vecmax(v(inp) - v(sum_en))
   let vbc_each[1] = vecmax(v(inn) - v(sum_ep))
   let vbc_each[2] = vecmax(v(vbn) - v(xdfe.xcore.st_e))
-  let vbc_each[3] = vecmax(v(do_p) - v(sum_ep))
-  let vbc_each[4] = vecmax(v(do_n) - v(sum_en))
+  let vbc_each[3] = vecmax(v(xdfe.xcore.do_p_far) - v(sum_ep))
+  let vbc_each[4] = vecmax(v(xdfe.xcore.do_n_far) - v(sum_en))
   let vbc_each[5] = vecmax(v(xdfe.vcas) - v(xdfe.xcore.h1_e))
   let vbc_each[6] = vecmax(v(ckn) - v(xdfe.xcore.lt_e))
   let vbc_each[7] = vecmax(v(ckp) - v(xdfe.xcore.lh_e))
@@ -213,8 +219,8 @@ foreach code 8 31
   let vbc_each[15] = vecmax(v(inp) - v(sum_on))
   let vbc_each[16] = vecmax(v(inn) - v(sum_op))
   let vbc_each[17] = vecmax(v(vbn) - v(xdfe.xcore.st_o))
-  let vbc_each[18] = vecmax(v(de_p) - v(sum_op))
-  let vbc_each[19] = vecmax(v(de_n) - v(sum_on))
+  let vbc_each[18] = vecmax(v(xdfe.xcore.de_p_far) - v(sum_op))
+  let vbc_each[19] = vecmax(v(xdfe.xcore.de_n_far) - v(sum_on))
   let vbc_each[20] = vecmax(v(xdfe.vcas) - v(xdfe.xcore.h1_o))
   let vbc_each[21] = vecmax(v(ckp) - v(xdfe.xcore.lt_o))
   let vbc_each[22] = vecmax(v(ckn) - v(xdfe.xcore.lh_o))
@@ -349,14 +355,14 @@ repeat 4
       op
       let tb0 = (v(xdfe.xcore.xq1.t) + v(xdfe.xcore.xq3.t) + v(xdfe.xcore.xq2.t) + v(xdfe.xcore.xq4.t)) / 4
       let tb1 = (v(xdfe.xcore.xq18.t) + v(xdfe.xcore.xq20.t) + v(xdfe.xcore.xq19.t) + v(xdfe.xcore.xq21.t)) / 4
-      let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t)) / 2
-      let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t)) / 2
-      let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t)) / 2
-      let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t)) / 2
-      let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t)) / 2
-      let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t)) / 2
-      let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t)) / 2
-      let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t)) / 2
+      let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t) + v(xdfe.xcore.xq41.t) + v(xdfe.xcore.xq42.t)) / 4
+      let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t) + v(xdfe.xcore.xq49.t) + v(xdfe.xcore.xq50.t)) / 4
+      let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t) + v(xdfe.xcore.xq39.t) + v(xdfe.xcore.xq40.t)) / 4
+      let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t) + v(xdfe.xcore.xq47.t) + v(xdfe.xcore.xq48.t)) / 4
+      let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t) + v(xdfe.xcore.xq37.t) + v(xdfe.xcore.xq38.t)) / 4
+      let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t) + v(xdfe.xcore.xq35.t) + v(xdfe.xcore.xq36.t)) / 4
+      let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t) + v(xdfe.xcore.xq45.t) + v(xdfe.xcore.xq46.t)) / 4
+      let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t) + v(xdfe.xcore.xq43.t) + v(xdfe.xcore.xq44.t)) / 4
       alterparam tb0 = $&tb0
       alterparam tb1 = $&tb1
       alterparam tb2 = $&tb2
@@ -442,14 +448,14 @@ if $marginal_failed eq 0
   op
   let tb0 = (v(xdfe.xcore.xq1.t) + v(xdfe.xcore.xq3.t) + v(xdfe.xcore.xq2.t) + v(xdfe.xcore.xq4.t)) / 4
   let tb1 = (v(xdfe.xcore.xq18.t) + v(xdfe.xcore.xq20.t) + v(xdfe.xcore.xq19.t) + v(xdfe.xcore.xq21.t)) / 4
-  let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t)) / 2
-  let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t)) / 2
-  let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t)) / 2
-  let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t)) / 2
-  let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t)) / 2
-  let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t)) / 2
-  let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t)) / 2
-  let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t)) / 2
+  let tb2 = (v(xdfe.xcore.xq6.t) + v(xdfe.xcore.xq7.t) + v(xdfe.xcore.xq41.t) + v(xdfe.xcore.xq42.t)) / 4
+  let tb3 = (v(xdfe.xcore.xq23.t) + v(xdfe.xcore.xq24.t) + v(xdfe.xcore.xq49.t) + v(xdfe.xcore.xq50.t)) / 4
+  let tb4 = (v(xdfe.xcore.xq9.t) + v(xdfe.xcore.xq10.t) + v(xdfe.xcore.xq39.t) + v(xdfe.xcore.xq40.t)) / 4
+  let tb5 = (v(xdfe.xcore.xq26.t) + v(xdfe.xcore.xq27.t) + v(xdfe.xcore.xq47.t) + v(xdfe.xcore.xq48.t)) / 4
+  let tb6 = (v(xdfe.xcore.xq12.t) + v(xdfe.xcore.xq13.t) + v(xdfe.xcore.xq37.t) + v(xdfe.xcore.xq38.t)) / 4
+  let tb7 = (v(xdfe.xcore.xq14.t) + v(xdfe.xcore.xq15.t) + v(xdfe.xcore.xq35.t) + v(xdfe.xcore.xq36.t)) / 4
+  let tb8 = (v(xdfe.xcore.xq29.t) + v(xdfe.xcore.xq30.t) + v(xdfe.xcore.xq45.t) + v(xdfe.xcore.xq46.t)) / 4
+  let tb9 = (v(xdfe.xcore.xq31.t) + v(xdfe.xcore.xq32.t) + v(xdfe.xcore.xq43.t) + v(xdfe.xcore.xq44.t)) / 4
   alterparam tb0 = $&tb0
   alterparam tb1 = $&tb1
   alterparam tb2 = $&tb2

@@ -1,6 +1,6 @@
 # dfe_core floorplan
 
-The split cell below was drawn and run (commit c54280d on a branch that was never merged and did not survive the move to a new machine; this note and the split-loop note describe it), but xschem/dfe_core.sch still holds the single-device cell, because the split costs the loop 6.3 ps at slow (note "dfe_core loop timing after the split and the wire estimates"). The instance names below are those of the split drawing.
+xschem/dfe_core.sch holds the split cell described here. It was first drawn on a branch that did not survive a move to a new machine, and was drawn again from this note once the error latch's track pair at two devices a side had given the loop room for it (note "Room in the h1 loop: the error latch's track pair").
 
 `dfe_core` is drawn as one row, mirrored about its centre line: even summer, even data latch, odd data latch, odd summer. Each latch sits beside the summer that feeds it, so the summer-to-latch wires are short and local. The two h1 routes cross in the middle, each passing over the other phase's latch to reach the far summer. The error latches (`cml_latch` in `rx_dfe`) are placed beyond the outer ends of the row, one beside each summer.
 
@@ -67,4 +67,4 @@ Every estimate scales with the parameter `wire_scale` (default 1). `rx_dfe` take
 
 ## Loop timing
 
-The split and the estimates cost 5.6 ps of `dfe_timing` slack at tt (28.59 to 23.01 ps) and 6.3 ps at slow (12.86 to 6.53 ps), where the 10 ps row is now missed. The cause and the fixes to try are in note "dfe_core loop timing after the split and the wire estimates".
+With the error latch at four devices a side, the split and the estimates cost 5.6 ps of `dfe_timing` slack at tt (28.59 to 23.01 ps) and 6.3 ps at slow (12.86 to 6.53 ps), and the 10 ps row was missed (note "dfe_core loop timing after the split and the wire estimates"). With the error latch at two a side, the split cell gives 11.07 ps at slow (transparent path, against 16.85 ps for the single-device cell) and 26.13 ps at tt, and its marginal bits 20.04 and 20.12 ps at slow (`dfe_timing` on the drawn cell, build/split/slow and build/split/tt).

@@ -4,7 +4,7 @@ Fifteen of the seventeen first-cut leaf schematics were written by generator scr
 
 ## Check
 
-Each cell was redrawn first with its circuit unchanged and compared by netgen with its netlist before the redraw (tests/compare_redraw.tcl, every property exact, npn13G2 Nx included). All seventeen matched at that step. Nine cells were then changed by the repairs of this revision (bias, c2c, clk_rx, cml_latch, ctle, div2, idac, vga_dac, cmos_div2), so their netlists before the redraw no longer apply and were dropped from tests/cases/redraw. The other eight (cmos_demux2, cmos_flop, demux2, demux2_2g, dfe_core, err_retime, rx_term, vga) keep their references, and tests/test_redraw.py compares them on every run, together with a changed size, a moved connection and a missing netlist that must each fail.
+Each cell was redrawn first with its circuit unchanged and compared by netgen with its netlist before the redraw (tests/compare_redraw.tcl, every property exact, npn13G2 Nx included). All seventeen matched at that step. Nine cells were then changed by the repairs of this revision (bias, c2c, clk_rx, cml_latch, ctle, div2, idac, vga_dac, cmos_div2), so their netlists before the redraw no longer apply and were dropped from tests/cases/redraw. The other eight (cmos_demux2, cmos_flop, demux2, demux2_2g, dfe_core, err_retime, rx_term, vga) kept their references, and tests/test_redraw.py compares them on every run, together with a changed size, a moved connection and a missing netlist that must each fail. The reference of dfe_core was dropped later, when its pairs were split into units with dummies and wire estimates (note "dfe_core floorplan").
 
 ## Slips met
 
