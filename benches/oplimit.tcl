@@ -232,9 +232,9 @@ proc top_lines {state nets stop} {
 # With the latch clock balanced at DC no operating point is found, so the back part takes its
 # clock from the real clock receiver driven DC-coupled, through 50 ohm a side, at the common
 # mode that the receiver sets on its own inputs (an operating point of the bias cell and the
-# receiver alone). Each data pair comes from the output stage of a dfe_core latch: pair,
-# collector loads and tail as XQ12, XQ13, XR7 to XR9, XQ11 and XR6 in xschem/dfe_core.sch,
-# its bases switched 100 mV either side of the summer level.
+# receiver alone). Each data pair comes from the output stage of a dfe_core latch: collector
+# loads and tail as XR7 to XR9, XQ11 and XR6 in xschem/dfe_core.sch, one Nx=1 device a side
+# for the two units of its track pair, its bases switched 100 mV either side of the summer level.
 proc back_drivers {nets clock_cm stop} {
     global clock_line ui_ps edge_ps clock_swing
     set lines {}

@@ -384,18 +384,20 @@ built yet; they stand on the pending list.
        deciding edge after a run of the other sign, h1 at full scale, found by a bounded
        search in each direction, timed from the deciding edge to 90% of the odd summer's h1
        step; ``slack_ps`` is the worse of that and the transparent path
-       (note "dfe_timing: the marginal bit"). Its first start held a sure zero for all past
-       time, a thermal offset that PRBS7 does not produce, and the one after zeros failed at
-       slow (-71.3 ps). From commit 569ff7a each switching pair of ``dfe_core`` starts at its
-       pair's mean temperature: the one and the zero resolve alike (19.2 and 18.4 ps at slow)
-       and the transparent path binds, 9.52 ps at slow against 10. The same cause explains
-       D1; the model's sensitivity deck is not yet changed. The wire stand-in (wire
-       capacitances doubled, 40 ohm on each h1 route) on the lane's cell at slow gives -10.13 ps
-       on the transparent path and -84.2 ps on the marginal bit, and on attempt 1 of the split
-       cell -13.07 ps (note "dfe_core loop timing after the split and the wire estimates"): the
-       loop has no room for a layout's wires yet.
-     - ``dfe_timing`` at every corner in CI; pending rows ``dfe_timing`` and
-       ``review-T3-dfe-timing-marginal``.
+       (note "dfe_timing: the marginal bit"). Each switching pair of ``dfe_core`` starts at
+       its pair's mean temperature (commit 569ff7a), so the one and the zero resolve alike;
+       the same cause explains D1, and the model's sensitivity deck is not yet changed.
+       The loop then had 9.52 ps at slow. The error latch's track pair went from four devices
+       a side to two, which unloads the summer outputs and gave 16.85 ps on the single-device
+       cell and 11.07 ps on the split cell of T5 at slow (note "Room in the h1 loop: the
+       error latch's track pair"); it costs the errlatch linearity row at fast (4.11 mV
+       against 4) and 5 to 7 mV of summer eye. The wire stand-in (every wire estimate of
+       ``dfe_core`` and ``rx_dfe`` doubled with ``wire_scale=2``, so 40 ohm on each h1 route)
+       on the split cell at slow gives -14.22 ps on the transparent path and -89.04 ps on the
+       marginal one, whose latch is still 14 mV on the wrong side at its deciding edge: the
+       loop has no room for wires beyond the estimates.
+     - ``dfe_timing`` at every corner in CI; pending row ``review-T3-dfe-timing-marginal``
+       for the stand-in; ``errlatch_linearity`` pending.
    * - T4
      - medium
      - At cold about 40 npn13G2 are over the 0.4 V forward base-collector row, not only the
@@ -411,13 +413,12 @@ built yet; they stand on the pending list.
    * - T5
      - medium
      - ``dfe_core`` has single-device pairs, no dummies and unestimated h1 routes.
-     - A split version was drawn: two units a side in every pair (ABBA), twelve end dummies
-       with every terminal at vss, the h1 crossing at 20 ohm and 16 fF a route and the wire
-       to the error latches at 9 ohm and 7.5 fF, all scaled by ``wire_scale``. It took the
-       transparent-path slack at slow from 12.86 to 6.53 ps, so it is held out of the lane
-       until the loop has room.
-     - Pending row ``review-T5-dfe-core-drawable``; ``dfe_timing`` at slow on the split
-       schematic.
+     - ``dfe_core`` is now drawn split: two units a side in every track, hold, clock and h1
+       pair (ABBA), twelve end dummies with every terminal at vss, the h1 crossing at 20 ohm
+       and 16 fF a route, the latch output buses at 10 fF and the wire to the error latches
+       at 9 ohm and 7.5 fF, all scaled by ``wire_scale`` (note "dfe_core floorplan"). With
+       the error latch of T3 it meets the loop row at slow with 11.07 ps.
+     - ``dfe_timing`` and the lane at every corner in CI.
    * - T6
      - high
      - The PRBS7 checker counted a word of zeros as clean, so a dead lane locked with no

@@ -54,7 +54,8 @@ C {devices/lab_pin.sym} 520 -560 1 0 {name=l2 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1380 -590 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -560 1 0 {name=l3 lab=vss}
 T {TRACK PAIR} 100 -420 0 0 0.4 0.4 {}
-T {two devices a side: the trim covers the offset, and fewer bases load the summer} 100 -390 0 0 0.2 0.2 {}
+T {two a side to spare the summer,
+trim takes the offset} 100 -395 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 -500 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 200 -500 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 N 120 -530 120 -620 {}

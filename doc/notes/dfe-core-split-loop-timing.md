@@ -102,11 +102,11 @@ Review finding T3 asks for the slack at slow with every estimated wire capacitan
 
 With the wires doubled the transparent path misses the row by 23 ps, and 18.4 of the 21.1 ps lost are in the settling of the odd summer. The largest estimate on that node is the 30 fF of CW10 and CW11, which doubles with the rest. The run was stopped after the transparent path, to free the machine for attempt 2, so the marginal case with doubled wires was not measured. `slack_ps` with doubled wires can be no better than -13.07 ps. The stand-in has not been run on attempts 2 and 3.
 
-The split cell was drawn as commit c54280d on a branch that was never merged, and the attempts were kept as build/latch/dfe_core.a1.sch to a3.sch. Neither the branch nor those files survived the move to a new machine, so the split cell is described here and in the note "dfe_core floorplan" and has to be drawn again from them. The row stays on the pending list.
+The split cell was drawn as commit c54280d on a branch that was never merged, and the attempts were kept as build/latch/dfe_core.a1.sch to a3.sch. Neither the branch nor those files survived the move to a new machine, so the split cell was described here and in the note "dfe_core floorplan", and was later drawn again from them. It is the product cell now, with the error latch's track pair at two devices a side, which gives the loop 11.07 ps at slow (note "Room in the h1 loop: the error latch's track pair").
 
 ## Wire stand-in on the lane's cell
 
-The stand-in was then run on the cell that the lane uses (single-device pairs, as in `xschem/dfe_core.sch`), with the balanced thermal start of commit 569ff7a, at slow. Every `cparasitic` in `dfe_core` was doubled (summer outputs 30 to 60 fF, latch outputs with the h1 crossing 20 to 40 fF, the inner nodes 3 to 6 fF and 5 to 10 fF), and each h1 route got 40 ohm in series at the far summer's h1 pair bases, twice the 20 ohm that the floorplan estimates for the split cell's route, with the route's doubled capacitance left at the latch end. The netlist was a copy of the cells' netlists with only `dfe_core` edited (build/wire/xschem), run with `signoff sim -j 1 build/wire/lane.toml dfe_timing --corner slow --out build/wire/slow`, a copy of the configuration that points at those netlists.
+The stand-in was then run on the cell that the lane used at the time (single-device pairs), with the balanced thermal start of commit 569ff7a, at slow. Every `cparasitic` in `dfe_core` was doubled (summer outputs 30 to 60 fF, latch outputs with the h1 crossing 20 to 40 fF, the inner nodes 3 to 6 fF and 5 to 10 fF), and each h1 route got 40 ohm in series at the far summer's h1 pair bases, twice the 20 ohm that the floorplan estimates for the split cell's route, with the route's doubled capacitance left at the latch end. The netlist was a copy of the cells' netlists with only `dfe_core` edited (build/wire/xschem), run with `signoff sim -j 1 build/wire/lane.toml dfe_timing --corner slow --out build/wire/slow`, a copy of the configuration that points at those netlists.
 
 | figure (slow, lane's cell) | estimates as drawn | doubled, 40 ohm routes |
 |---|---|---|
