@@ -123,6 +123,18 @@ from the second round. The run of each cell is ``build/crossed/CORNER/BENCH``. `
 sets at slow alone (``dfe_timing``) are held to the same bound here. A run that gave no figure
 is written as such and is never a pass.
 
+A third round ran after ``dfe_core`` was split into units with dummies and wire estimates and the
+error latch's track pair went to two devices a side (commit ccd3600, whose circuits are those
+of the lane runs in note "Room in the h1 loop: the error latch's track pair"). It ran the
+benches that include those cells: ``dfe_timing``, ``offset``, ``clock`` and ``dcpath`` at
+every crossing, and ``oplimit`` at fast_hot_low and slow_rc_fast, into
+``build/crossed2/CORNER/BENCH`` with the same configuration and flags, two to four at a time
+beside the four lane runs of that note. Their rows above (the DFE loop, data-latch and summer
+headroom, dfe_core Vce and Vbc, offset, clk_rx, clock amplitude and cell operating points, and
+the three oplimit rows at those two crossings) carry the third round's figures. oplimit at
+slow_cold_high and fast_rc_slow was not rerun, so those two columns are still the second
+round's, on the old cells.
+
 .. list-table::
    :header-rows: 1
 
@@ -188,52 +200,52 @@ is written as such and is never a pass.
      - 6.38
    * - DFE loop slack (h1 full scale), ps
      - at least 10 (at slow in the specification)
-     - 30.28
-     - 19.77
-     - 18.78
-     - 29.27
+     - 29.47
+     - 20.00
+     - 21.26
+     - 26.77
    * - data-latch tail Vce at the clock crossing, V
      - own: at least 0.3
-     - 0.542
-     - 0.578
-     - 0.472
-     - 0.637
+     - 0.574
+     - 0.607
+     - 0.511
+     - 0.660
    * - summer tail Vce, V; dfe_core largest Vce, V
      - own: at least 0.3; at most 1.6
-     - 0.989; 1.270
-     - 1.129; 1.455
-     - 0.961; 1.288
-     - 1.151; 1.439
+     - 0.989; 1.275
+     - 1.129; 1.459
+     - 0.960; 1.295
+     - 1.151; 1.441
    * - dfe_core largest forward Vbc, V
      - own: at most 0.4
-     - 0.282
-     - 0.319
-     - 0.333
-     - 0.292
+     - 0.291
+     - 0.290
+     - 0.294
+     - 0.293
    * - offset without mismatch: trim step, mV; latches not bracketed
      -
-     - 1.06; 0
-     - 1.17; 0
-     - 1.35; 0
-     - 0.93; 0
+     - 0.95; 0
+     - 1.02; 0
+     - 1.15; 0
+     - 0.84; 0
    * - clk_rx tail Vce; div2 tail Vce, V
      - own: at least 0.3
-     - 0.559; 0.598
-     - 0.599; 0.626
-     - 0.497; 0.541
-     - 0.647; 0.673
+     - 0.559; 0.594
+     - 0.598; 0.621
+     - 0.497; 0.537
+     - 0.646; 0.669
    * - clk_rx forward Vbc, first and second pair, V
      - own: at most 0.4
-     - 0.199; 0.228
-     - 0.209; 0.237
-     - 0.187; 0.224
+     - 0.200; 0.227
+     - 0.210; 0.237
+     - 0.187; 0.223
      - 0.214; 0.230
    * - clock amplitude per side at the latches, mV
      - own: at least 80
      - 94.4
-     - 95.2
+     - 95.3
      - 85.5
-     - 97.4
+     - 97.5
    * - 4 GHz demux sampling margin, ps; bit errors
      - own: at least 25; 0
      - 47.3; 0
@@ -260,9 +272,9 @@ is written as such and is never a pass.
      - 1.569
    * - largest npn13G2 forward Vbc, V
      - own: at most 0.4
-     - 0.347
+     - 0.356
      - no figure
-     - 0.325
+     - 0.331
      - 0.376
 
 Failures and missed rows
@@ -293,8 +305,9 @@ Failures and missed rows
 
 Every other figure meets its row. Among the crossings, slow_rc_fast gives the lowest clock
 amplitude (85.5 mV, against 80 mV), the lowest clk_rx tail Vce (0.497 V), the lowest
-data-latch tail Vce (0.472 V) and the lowest DFE loop slack (18.8 ps; 9.5 ps at the locked
-slow corner). fast_hot_low gives the lowest CTLE mute rejection (45.5 dB, against 50.4 to
+data-latch tail Vce (0.511 V in the third round) and, in the second round on the old cells,
+the lowest DFE loop slack (18.8 ps); in the third round the lowest loop slack is 20.0 ps at
+slow_cold_high, against 11.1 ps at the locked slow corner. fast_hot_low gives the lowest CTLE mute rejection (45.5 dB, against 50.4 to
 51.9 dB at the locked corners) and a VGA range of 16.81 dB, close to the 16.89 dB of slow.
 
 CPU time
@@ -305,4 +318,5 @@ on the signoff command; the two oplimit time-outs count less than they used, bec
 ngspice that the time-out stopped is not included. The twenty runs of the second round took
 4051 CPU s (67.5 minutes), three at a time beside one lane run and the hand runs of the trace above; the longest were
 dfe_timing at slow_rc_fast (756 s) and the oplimit run at slow_cold_high that found no
-operating point (429 s).
+operating point (429 s). The eighteen runs of the third round took 2984 CPU s (49.7 minutes); the
+longest was ``dfe_timing`` at slow_cold_high (599 s).

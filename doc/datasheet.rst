@@ -122,29 +122,29 @@ Typical figures
      - 2.48 ps
      - sim ampm tt
    * - DFE loop slack, worse of the transparent path and the marginal bit (30 mV at the summer from the deciding edge), h1 at full scale
-     - 28.6 ps (marginal bit 32.3 ps; at slow -71.3 ps, under the 10 ps row)
-     - sim dfe_timing tt, commit a663a9a
+     - 26.1 ps (marginal bit 35.4 ps; at slow 11.1 ps, marginal bit 20.0 ps)
+     - sim dfe_timing tt, commit 36dd624; slow from CI, commit ccd3600
    * - 2 GHz clock c2c duty cycle
      - 50.8 %
      - sim c2c tt
    * - codes trained by ``rx_ctrl`` on the model, long channel, 800 mVppd
-     - VGA 17, ``att`` 1, CTLE 4, h1 4, ``dlev`` 48 (49.9 mV as the error latch decides it)
-     - CI, commit ef90768
+     - VGA 17, ``att`` 1, CTLE 4, h1 4, ``dlev`` 48 (47.5 mV as the error latch decides it)
+     - CI, commit ccd3600
    * - PRBS7 through the long channel, transistor lane, trained codes
      - 0 errors in 424 branch bits and in 16 word bits (branch 0 through its CMOS tree and the gearbox), also at slow, cold and fast
-     - CI, commit ef90768
+     - CI, commit ccd3600
    * - eye at the summer output, settled window of 206 decisions a summer, at the latch's decision instant
-     - 61.6 mV, 0.86 UI (slow: 53.5 mV, 0.77 UI, under the 60 mV row)
-     - CI, commit ef90768
+     - 61.5 mV, 0.86 UI (slow: 51.7 mV, 0.74 UI, under the 60 mV row)
+     - CI, commit ccd3600
    * - energy per bit (both supplies, clock buffers, eight CMOS trees)
      - 10.6 pJ/bit (169 mW)
-     - CI, commit ef90768
+     - CI, commit ccd3600
    * - model estimate, long channel at 1e-12: eye width, eye height at the summer output
-     - 0.531 UI, 39.9 mV (with the data latch's sensitivity and residual offset)
-     - CI, commit ef90768
+     - 0.543 UI, 38.9 mV (with the data latch's sensitivity and residual offset)
+     - CI, commit ccd3600
    * - model estimate, short channel at 1e-12: eye width, eye height
-     - 0.754 UI, 62.8 mV (VGA 12, ``att`` 1, CTLE 0 by ``rx_ctrl``'s rules)
-     - CI, commit ef90768
+     - 0.759 UI, 60.2 mV (VGA 11, ``att`` 1, CTLE 0 by ``rx_ctrl``'s rules)
+     - CI, commit ccd3600
    * - area
      - not drawn
      -

@@ -374,8 +374,10 @@ built yet; they stand on the pending list.
        none passed every errlatch row at every corner, so the latch is unchanged and the
        range stays pending.
      - Own lane row ``lane_h0_threshold``: h0 within 4.7 to 13.2% of the clocked threshold of
-       the trained code at every corner. On those codes the summer eye at slow is 53.5 mV
-       against 60 (pending); ``errlatch`` bench rows (CI run of commit ef90768).
+       the trained code at every corner (CI run of commit ef90768); since the split
+       ``dfe_core`` and the two-a-side error latch 1.4 to 10.5% at tt, slow and cold and
+       16.6% at fast, which is pending. On those codes the summer eye at slow is 51.7 mV
+       against 60 (pending); ``errlatch`` bench rows (CI run of commit ccd3600).
    * - T3
      - high
      - ``dfe_timing`` times the transparent path from the opening edge with about 200 mV of
@@ -391,13 +393,14 @@ built yet; they stand on the pending list.
        a side to two, which unloads the summer outputs and gave 16.85 ps on the single-device
        cell and 11.07 ps on the split cell of T5 at slow (note "Room in the h1 loop: the
        error latch's track pair"); it costs the errlatch linearity row at fast (4.11 mV
-       against 4) and 5 to 7 mV of summer eye. The wire stand-in (every wire estimate of
+       against 4), 1.8 to 6.7 mV of summer eye at slow and cold, and the own h0 row at
+       fast (16.6% against 15). The wire stand-in (every wire estimate of
        ``dfe_core`` and ``rx_dfe`` doubled with ``wire_scale=2``, so 40 ohm on each h1 route)
        on the split cell at slow gives -14.22 ps on the transparent path and -89.04 ps on the
        marginal one, whose latch is still 14 mV on the wrong side at its deciding edge: the
        loop has no room for wires beyond the estimates.
      - ``dfe_timing`` at every corner in CI; pending row ``review-T3-dfe-timing-marginal``
-       for the stand-in; ``errlatch_linearity`` pending.
+       for the stand-in; ``errlatch_linearity`` and ``lane_h0_threshold`` pending.
    * - T4
      - medium
      - At cold about 40 npn13G2 are over the 0.4 V forward base-collector row, not only the

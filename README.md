@@ -13,51 +13,51 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (SystemVerilog), tra
 
 ## Status
 
-This revision times the DFE loop on the bit that binds it and prepares `dfe_core` for drawing. `dfe_timing` also starts the loop at the even latch's deciding edge with 30 mV at its summer, after a run of the other sign and with h1 at full scale, in both directions, and its slack is the worse of that and the transparent path (note "dfe_timing: the marginal bit"). The bench first left a thermal offset in the latch: its operating point held a sure zero for all past time, which no PRBS7 stream produces, and the one after a run of zeros failed by far at slow (-71.3 ps). From commit 569ff7a every switching pair of `dfe_core` starts at its pair's mean temperature, as a balanced bit stream and a running clock leave it; the one and the zero then resolve alike at every corner (19.2 and 18.4 ps at slow), and the transparent path binds, 9.5 ps at slow against 10, which stays pending. A drawable `dfe_core`, with every pair split into two units a side, end dummies and the h1 crossing and error-latch wires estimated, was drawn and run, but it cost the transparent path 6.3 ps at slow, so it is held out of the lane until the loop has room (notes "dfe_core floorplan" and "dfe_core loop timing after the split and the wire estimates"). Of three recorded attempts on the split cell, the third (latch tails doubled, a 50% larger latch swing) met the transparent path at slow with 10.40 ps under the old thermal start, with its other corners not yet run, and the wire stand-in on the first took the slack to -13.07 ps.
+This revision gives the DFE loop its room and puts the drawable `dfe_core` in the lane. The loop had 9.5 ps at slow against 10 on its transparent path at full h1, with every switching pair started at its mean temperature, and the wire stand-in left it none (note "dfe_timing: the marginal bit"). Halving the summer's impedance sped the code-8 loop and the marginal bit but not that path, which the latch sets; taking the error latch's track pair from four devices a side to two, which were there for matching alone and loaded both summer outputs, gave it 16.9 ps (note "Room in the h1 loop: the error latch's track pair"). With that room `dfe_core` is now drawn split as its floorplan note describes: two units a side in every track, hold, clock and h1 pair, twelve end dummies, and the h1 crossing, latch buses and error-latch wires estimated and scaled by `wire_scale` (note "dfe_core floorplan"). The loop then has 11.1 ps at slow on the transparent path and 20.0 ps on the marginal bit, and the lane carries PRBS7 without an error at every corner on it. The wire stand-in (`wire_scale=2`) still fails by far at slow (-14.2 ps, and -89.0 ps on the marginal bit, whose latch has not crossed at its deciding edge), so a layout must keep to the estimates. The two devices cost the error latch's linearity at fast (4.11 mV against 4, 3.77 before; two recorded attempts to keep it stop the fast bench), 1.8, 6.7 and 0.4 mV of summer eye at slow, cold and fast, and the own row on h0 at fast (16.6% against 15); all three are pending.
 
-oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (note "Latch tails forward-biased at cold"). Each block's shortest bench has now run at all four crossed corners outside CI (`make crossed`, "Crossed corners" in doc/): all 48 runs ended in two rounds. Besides the CMOS tree's overshoot that is already pending at fast, they found the 2 GHz clock's duty cycle after its c2c at 56.0% at slow process, cold and high supply (45 to 55% allowed; note "c2c: clock duty cycle out of range at slow process, cold and high supply"), and at that crossing oplimit's back part finds no operating point, which a cut-down by hand traced to the demux and the c2c converging apart but not together. Both are pending. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox").
+oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (note "Latch tails forward-biased at cold"). Each block's shortest bench has now run at all four crossed corners outside CI (`make crossed`, "Crossed corners" in doc/): all 48 runs ended in two rounds, and a third round reran the benches of the changed cells at every crossing and met every row. Besides the CMOS tree's overshoot that is already pending at fast, they found the 2 GHz clock's duty cycle after its c2c at 56.0% at slow process, cold and high supply (45 to 55% allowed; note "c2c: clock duty cycle out of range at slow process, cold and high supply"), and at that crossing oplimit's back part finds no operating point, which a cut-down by hand traced to the demux and the c2c converging apart but not together. Both are pending. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox").
 
-On the codes that `rx_ctrl` trains on the model with the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within 10 to 16%. The main cursor sits at the threshold that the lane's own error latch decides, so the summer eye at slow is 53.5 mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (note "Error latch threshold from dlev").
+On the codes that `rx_ctrl` trains on the model with the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within 10 to 17%. The main cursor sits at the threshold that the lane's own error latch decides, so the summer eye at slow is 51.7 mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (note "Error latch threshold from dlev").
 
-What is still open is listed in `signoff/pending` with its reason. Besides the DFE loop at slow (the transparent path at 9.5 ps, and no room for a layout's wires: the wire stand-in on the lane's cell gives -10.1 ps on the transparent path and -84.2 ps on the marginal bit) and the summer eye at slow, that covers the error-latch range and held level, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the drawable `dfe_core`, the c2c clock duty and oplimit's convergence at one crossed corner, the lane's run time, the flow and the two block budgets explained below.
+What is still open is listed in `signoff/pending` with its reason. Besides the wire stand-in on the DFE loop, the summer eye at slow and the h0 row at fast, that covers the error-latch range, held level and linearity at fast, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the c2c clock duty and oplimit's convergence at one crossed corner, the lane's run time, the flow and layout, and the two block budgets explained below.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). Unless a row says otherwise, figures are from the CI run on a clean clone of commit 951b5e6 on this machine (`bash .ci/run` with an empty HOME and CI=true), which ended SIGNOFF OPEN with every failing item on the pending list; the later clean-clone CI run of commit 5740b7f (documentation and comments changed only) printed every item of the spec check with the same figure. Its lane, model, errlatch, demux, c2c, bias, CTLE settling, VGA, CTLE boost, return-loss, oplimit and dcpath figures were read from that run and equal those of the earlier CI run of commit ef90768, which the table carried before; the AM-to-PM, clock, CTLE headroom and offset rows still carry the earlier run's figures and were not compared, on circuits that have not changed since. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
+Every figure is from the schematic (no block is drawn yet). Unless a row says otherwise, figures are from the CI run on a clean clone of commit ccd3600 on this machine (`bash .ci/run` with an empty HOME and CI=true), which ended SIGNOFF OPEN with every failing item on the pending list in 52.1 minutes; `dfe_timing` runs only at slow there. The VGA, CTLE, AM-to-PM, return-loss, demux, c2c and bias figures of that run equal those that the table carried from earlier CI runs, on circuits that have not changed. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
 
 | figure | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
 | lane: bits compared at the eight branches, errors | 0 errors in at least 127 | 424, 0 | 424, 0 | 424, 0 | 424, 0 | CI |
 | lane: word bits of branch 0 through the tree and gearbox, errors | 0 errors in at least 15 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | CI |
 | lane: branch rotation found (runner-up errors) | | 4 (176) | 4 (176) | 4 | 4 | CI |
-| lane: trained codes, VGA / att / CTLE / h1 | | 17 / 1 / 4 / 4 | 23 / 1 / 5 / 7 | 16 / 1 / 4 / 5 | 19 / 1 / 3 / 4 | CI |
-| lane: clock phase from the model, ps | | 9.5 | 18.7 | 16.0 | 1.4 | CI |
-| lane: word latency found by the compare, UI | | 319.8 | 329.6 | 329.0 | 313.2 | CI |
+| lane: trained codes, VGA / att / CTLE / h1 |  | 17 / 1 / 4 / 4 | 21 / 1 / 6 / 7 | 14 / 1 / 4 / 5 | 17 / 1 / 3 / 3 | CI |
+| lane: clock phase from the model, ps |  | 11.2 | 22.3 | 19.3 | 3.4 | CI |
+| lane: word latency found by the compare, UI |  | 319.9 | 329.6 | 329.1 | 313.2 | CI |
 | lane: error bits unlike their data bit (dlev 0) | 0 | 0 | 0 | 0 | 0 | CI |
 | lane: eye window opens, ns; decisions a summer | settled; at least 127 | 10.74; 206 | 10.75; 206 | 10.75; 206 | 10.73; 206 | CI |
-| lane: eye height at the summer output, mV | at least 60 at slow | 61.6 | 53.5 | 58.4 | 57.3 | CI |
-| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.862 | 0.767 | 0.786 | 0.835 | CI |
-| lane: h0 at the summer output / clocked threshold of dlev 48, mV | | 43.3 / 49.9 | 43.6 / 45.7 | 43.9 / 46.4 | 45.9 / 52.7 | CI |
-| lane: h0 from the clocked threshold, % | own: at most 15 | 13.2 | 4.7 | 5.5 | 12.9 | CI |
-| lane: h1 left at the summer output, mV | | -0.5 | -0.8 | -0.1 | -2.2 | CI |
-| model: eye height for the lane's bits, codes and instant, mV | | 67.9 | 59.7 | 66.5 | 66.7 | CI |
-| model against transistors, eye height, % | at most 20 | 10.2 | 11.6 | 13.9 | 16.4 | CI |
+| lane: eye height at the summer output, mV | at least 60 at slow | 61.5 | 51.7 | 51.7 | 56.9 | CI |
+| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.859 | 0.737 | 0.788 | 0.807 | CI |
+| lane: h0 at the summer output / clocked threshold of dlev 48, mV |  | 42.5 / 47.5 | 42.7 / 43.2 | 39.6 / 44.2 | 42.1 / 50.5 | CI |
+| lane: h0 from the clocked threshold, % | own: at most 15 | 10.5 | 1.4 | 10.5 | 16.6 (pending) | CI |
+| lane: h1 left at the summer output, mV |  | 0.0 | -0.2 | -0.7 | 0.5 | CI |
+| model: eye height for the lane's bits, codes and instant, mV |  | 67.6 | 57.7 | 59.2 | 66.3 | CI |
+| model against transistors, eye height, % | at most 20 | 9.8 | 11.7 | 14.6 | 16.5 | CI |
 | lane: energy, pJ/bit | at most 12 at tt | 10.56 | 8.87 | 8.89 | 12.54 | CI |
 | lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | CI |
-| lane: latency found by the compare, UI | | 47.0 | 48.8 | 48.8 | 45.8 | CI |
-| lane: CPU minutes of the transistor run (36.6 ns simulated) | | 49.7 | 45.5 | 48.1 | 52.6 | CI of 5740b7f (58.5, 55.9, 61.3, 68.9 in CI beside other runs) |
+| lane: latency found by the compare, UI |  | 47.1 | 48.9 | 48.8 | 45.8 | CI |
+| lane: CPU minutes of the transistor run (36.6 ns simulated) |  | 34.1 | 31.5 | 34.9 | 37.9 | CI (41.3, 38.6, 42.2, 44.6 in the lane runs of commit 36dd624 beside other runs) |
 | lane, short channel: bits compared at the eight branches, errors; word bits, errors | | 424, 0; 16, 0 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: trained codes, VGA / att / CTLE / h1 | | 15 / 1 / 0 / 2 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: eye height / width at the summer output | | 89.4 mV / 0.930 UI | | | | make lane-short, commit 61d9362 |
 | lane, short channel: h0 from the clocked threshold, %; model against transistors, % | | 13.2; 12.7 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: energy, pJ/bit; CPU minutes of the transistor run | | 10.56; 37.1 | | | | make lane-short, commit 61d9362 |
-| model: long-channel eye width at 1e-12, UI (estimate) | at least 0.20 | 0.531 | 0.347 | 0.489 | 0.575 | CI |
-| model: long-channel eye height at 1e-12, mV (estimate) | | 39.9 | 18.2 | 31.2 | 47.1 | CI |
-| model: short-channel eye width at 1e-12, UI (estimate) | stretch: at least 0.6 | 0.754 | 0.614 | 0.709 | 0.790 | CI |
-| model: codes, long / short, VGA / att / CTLE | | 19/1/4, 12/1/0 | 25/1/4, 16/1/0 | 19/1/3, 10/1/0 | 15/1/5, 7/1/1 | CI |
-| model: clocked dlev threshold slope, mV per code | | 1.10 | 0.98 | 1.03 | 1.17 | CI |
-| model: data latch sensitivity / residual offset, mV | | 2.15 / 0.42 | 8.03 / 0.48 | 2.87 / 0.43 | 1.80 / 0.37 | CI |
-| model: main-cursor spread, both channels, CTLE ends, 200 and 1000 mVppd, dB | | 28.0 | 27.3 | 28.2 | 28.2 | CI |
+| model: long-channel eye width at 1e-12, UI (estimate) | at least 0.20 | 0.543 | 0.488 | 0.506 | 0.579 | CI |
+| model: long-channel eye height at 1e-12, mV (estimate) |  | 38.9 | 27.7 | 31.7 | 45.1 | CI |
+| model: short-channel eye width at 1e-12, UI (estimate) | stretch: at least 0.6 | 0.759 | 0.704 | 0.727 | 0.791 | CI |
+| model: codes, long / short, VGA / att / CTLE |  | 18/1/4, 11/1/0 | 23/1/4, 15/1/0 | 17/1/3, 10/1/0 | 14/1/5, 6/1/1 | CI |
+| model: clocked dlev threshold slope, mV per code |  | 1.07 | 0.93 | 0.99 | 1.14 | CI |
+| model: data latch sensitivity / residual offset, mV |  | 1.26 / 0.31 | 2.10 / 0.36 | 1.50 / 0.31 | 1.21 / 0.28 | CI |
+| model: main-cursor spread, both channels, CTLE ends, 200 and 1000 mVppd, dB |  | 28.0 | 27.3 | 28.2 | 28.2 | CI |
 | model: AM-to-PM from its eight cases, ps | | 1.02 | 1.16 | 1.38 | 0.79 | CI |
 | model: CTLE codes whose boost is not above the previous code's | own: 0 | 0 | 0 | 0 | 0 | CI |
 | logic bench: cases, failures | 0 failures | 12, 0 | | | | CI |
@@ -72,21 +72,23 @@ Every figure is from the schematic (no block is drawn yet). Unless a row says ot
 | CTLE boost at 8 GHz, code 0 to code 7, dB | | 1.8 to 10.5 | 1.8 to 8.8 | 1.8 to 10.2 | 1.6 to 11.3 | CI |
 | CTLE mute rejection, dB | own: at least 40 | 51.9 | 51.8 | 50.4 | 51.6 | CI |
 | return loss to 8 GHz, real front end, dB | at least 8 | 11.91 | 10.89 | 10.95 | 12.82 | CI |
-| DFE loop slack, worse of the transparent path and the marginal bit (h1 full scale), ps | at least 10 at slow | 26.7 | 9.5 | 21.1 | 36.3 | sim dfe_timing, deck of commit 569ff7a |
-| DFE loop: transparent path from the opening edge, ps | | 26.7 | 9.5 | 21.1 | 36.3 | sim dfe_timing, deck of commit 569ff7a |
-| DFE loop: marginal one / zero from the deciding edge, 30 mV at the summer, ps | | 39.7 / 38.8 | 19.2 / 18.4 | 33.9 / 33.1 | 47.8 / 46.8 | sim dfe_timing, deck of commit 569ff7a |
-| residual offset after trim, mV, worst of 20 mismatch samples | at most 8 | 0.66 | | | | sim offset tt --samples 20 |
-| data-latch tail Vce at the clock crossing, V | own: at least 0.3 | 0.526 | 0.514 | 0.339 | 0.603 | CI |
+| DFE loop slack, worse of the transparent path and the marginal bit (h1 full scale), ps | at least 10 at slow | 26.1 | 11.1 | 20.7 | 34.9 | CI at slow; sim dfe_timing at tt (commit 36dd624), cold and fast (commit ccd3600) |
+| DFE loop: transparent path from the opening edge, ps |  | 26.1 | 11.1 | 20.7 | 34.9 | as above |
+| DFE loop: marginal one / zero from the deciding edge, 30 mV at the summer, ps |  | 35.5 / 35.4 | 20.0 / 20.1 | 29.2 / 29.1 | 44.6 / 44.0 | as above |
+| DFE loop with the wire stand-in (every estimate doubled, `wire_scale=2`), transparent / marginal one, ps | | | -14.2 / -89.0 | | | sim dfe_timing slow, copy of the deck with `wire_scale=2`, commit ccd3600 |
+| residual offset after trim, mV, worst of 20 mismatch samples | at most 8 | 0.52 | | | | CI |
+| data-latch tail Vce at the clock crossing, V | own: at least 0.3 | 0.555 | 0.550 | 0.369 | 0.628 | CI |
 | 4 GHz demux sampling margin, ps | own: at least 25 | 46.0 | 40.0 | 43.6 | 50.0 | CI |
 | 2 GHz clock duty after c2c, % | own: 45 to 55 | 50.8 | 47.9 | 52.9 | 51.5 | CI |
 | 2 GHz clock c2c delay, ps |  | 214 | 282 | 273 | 162 | CI |
 | bias settling after a 1 ns supply ramp, ns | own: at most 10 | 6.71 | 8.50 | 8.23 | 5.51 | CI |
-| error-latch threshold slope, mV per dlev code | own: at least 2.5 | 1.12 | 0.92 | 0.92 | 1.30 | CI |
-| error-latch held level over what err_retime needs, mV | own: at least 0 | 69.5 | -6.7 | 59.8 | 106.5 | CI |
+| error-latch threshold slope, mV per dlev code | own: at least 2.5 | 1.09 | 0.89 | 0.90 | 1.26 | CI |
+| error-latch held level over what err_retime needs, mV | own: at least 0 | 67.9 | -4.7 | 57.7 | 108.4 | CI |
+| error-latch threshold distance from its line, codes 0 to 63, mV | own: at most 4 | 3.38 | 1.87 | 2.53 | 4.11 (pending) | CI |
 | largest sg13_lv terminal voltage, lane in parts, V | own: at most 1.32 | 1.288 | 1.235 | 1.259 | 1.349 | CI |
 | largest npn13G2 Vce, V | own: at most 1.6 | 1.455 | 1.387 | 1.525 | 1.552 | CI |
-| largest npn13G2 forward Vbc, V | own: at most 0.4 | 0.353 | 0.321 | 0.548 | 0.379 | CI |
-| npn13G2 over the 0.4 V forward Vbc row, lane in parts | | 0 | 0 | 50 | 0 | sim oplimit, commit a663a9a |
+| largest npn13G2 forward Vbc, V | own: at most 0.4 | 0.366 | 0.329 | 0.554 | 0.394 | CI |
+| npn13G2 over the 0.4 V forward Vbc row, lane in parts |  | | 0 | 50 | 0 | sim oplimit at slow, cold and fast on commit ccd3600 |
 | cell operating points that fail without rshunt | own: 0 | 0 | 0 | 0 | 0 | CI |
 
 The lane figures come from 36.6 ns of simulated time a corner: 424 PRBS7 bits compared at the first CMOS stage of the eight 2 Gb/s branches (53 a branch, from 2 ns after the reset release) and 16 bits of branch 0 through its CMOS tree and the gearbox into the word. Such a run proves no error rate. The eye at the summer output is measured at the latch's decision instant (the clock crossing plus the characterised aperture) over 206 decisions a summer, from where each summer's 4 ns cursor fit stays within 2% in h0, and within 5% of h0 in common mode, of the fit one PRBS7 period later. The model's agreement figure is taken over the same 413 sent bits.
@@ -97,15 +99,15 @@ The channels are the project's own RLGC ladders (channel/rlgc.py): 4.00 dB and 1
 
 ## Power by block group
 
-The lane's supplies are split by block group, so the transistor lane at tt measures each group against the plan's budget (at tt, mean over the compare window, from the tt lane run with ngspice's `trtol` at 7 in note "The lane's time step under the word gearbox", whose energy of 10.56 pJ/bit equals that of the CI run of commit ef90768):
+The lane's supplies are split by block group, so the transistor lane at tt measures each group against the plan's budget (at tt, mean over the compare window, from the tt lane of the CI run of commit ccd3600):
 
 | supply | blocks | plan's budget, mW | tt, mW |
 |---|---|---|---|
 | vcc_afe | bias, termination, VGA, vga_dac, CTLE | 28.8 (bias 1.5, VGA 6, CTLE 4 mA) | 31.0 |
-| vcc_dfe, vcc_dmx | clock receiver and buffers, summers, data and error latches, idac, both 1:4 demuxes, dividers, error retimers | 117.5 (47 mA) | 60.0 + 57.3 |
+| vcc_dfe, vcc_dmx | clock receiver and buffers, summers, data and error latches, idac, both 1:4 demuxes, dividers, error retimers | 117.5 (47 mA) | 60.1 + 57.3 |
 | vcc_c2c | eleven c2c | 8.3 (3.3 mA) | 12.9 |
 | vdd, vdd_tree | c2c outputs, DAC logic, the eight CMOS trees (branch 0's counted eight times) | 9.6 (8 mA) | 6.1 + 1.7 |
-| all | | 165 (10.3 pJ/bit) | 168.9 (10.56 pJ/bit) |
+| all | | 165 (10.3 pJ/bit) | 169.0 (10.56 pJ/bit) |
 
 Two blocks are over their budgets, and the lane is under 12 pJ/bit with them. The bias cell draws 2.41 mA from vcc at tt (2.19 to 2.66 mA over the corners) against 1.5 mA, because its start-up and the `vgn` follower were made fast enough to settle within 10 ns of the supply ramp (note "Bias: vbn, vgn and vterm took 30 to 60 ns to settle"). Each c2c draws 0.47 mA from vcc against 0.3 mA, because its folded output keeps its tops on vcc so that the whole tail current is folded into the vdd domain (note "c2c: folded stage that lost its signal or overdrove its output", note "c2c: saturated input pair, and the new level plan"), so the eleven draw 5.2 mA against 3.3 mA. Together that is about 7 mW, 4% of the lane, and the groups under their budgets carry it. Both stay on the pending list as budget items.
 
@@ -142,6 +144,6 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-The clean-clone CI run of commit 5740b7f on this machine (8 cores), beside one other lane run for its first 20 minutes, took 4378 s (73.0 minutes): 3804 s of spec benches and 567 s of planted faults, with the lanes at 45.5 to 52.6 CPU minutes. The run of commit 951b5e6, beside a few other simulations of ours, took 5782 s (96.4 minutes): 5154 s of spec benches and 618 s for the three planted faults, which signoff runs one after the other once the spec benches are done. The four transistor lanes set the spec benches' time. They started their transistor runs 7 to 9 minutes in, after characterisation and training, and took 55.9 (slow) to 68.9 (fast) CPU minutes at 88 to 93% of a core; the fast lane ended 80 minutes in. The other benches shared the remaining four of signoff's eight slots and ended 6 minutes after it. Every command bench other than the lane now runs at nice 10, so that the characterisation's parallel decks give way to the lanes. The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine, and that of commit a6c127a did not end within the 120 minutes, before the priorities. The balanced thermal start did not make `dfe_timing` shorter: on this machine beside five to eight other runs the deck took 7.9 CPU minutes at tt and 11.2 at slow before it and 7.7 and 17.3 with it.
+The clean-clone CI run of commit ccd3600 on this machine (8 cores), with nothing else running, took 3127 s (52.1 minutes): 2664 s of spec benches and 458 s of planted faults, with the lanes' transistor runs at 31.5 to 37.9 CPU minutes. The earlier run of commit 5740b7f, beside one other lane run for its first 20 minutes, took 4378 s (73.0 minutes): 3804 s of spec benches and 567 s of planted faults, with the lanes at 45.5 to 52.6 CPU minutes. The run of commit 951b5e6, beside a few other simulations of ours, took 5782 s (96.4 minutes): 5154 s of spec benches and 618 s for the three planted faults, which signoff runs one after the other once the spec benches are done. The four transistor lanes set the spec benches' time. They started their transistor runs 7 to 9 minutes in, after characterisation and training, and took 55.9 (slow) to 68.9 (fast) CPU minutes at 88 to 93% of a core; the fast lane ended 80 minutes in. The other benches shared the remaining four of signoff's eight slots and ended 6 minutes after it. Every command bench other than the lane now runs at nice 10, so that the characterisation's parallel decks give way to the lanes. The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine, and that of commit a6c127a did not end within the 120 minutes, before the priorities. The balanced thermal start did not make `dfe_timing` shorter: on this machine beside five to eight other runs the deck took 7.9 CPU minutes at tt and 11.2 at slow before it and 7.7 and 17.3 with it.
 
-Where the lane's time goes: a profile of its first 12 ns (note "Lane run time: where the time goes") puts 47% of the CPU time in the CMOS back end (one tree branch, the error trees and the clock tree), 29% in the demux and c2c and 24% in the front end and DFE. All three take the same 1.2 ps steps, which the 16 Gb/s front end, the sources' breakpoints and the `trtol` of 1 that the word gearbox's XSPICE devices impose set; giving the deck ngspice's default `trtol` back saved 15% but moved the eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox"). The cut we plan runs the CMOS back end in a second deck from the c2c outputs; it is pending (`lane-run-time`), and the lane is still one deck of 55.9 to 68.9 CPU minutes a corner against the 40 aimed at.
+Where the lane's time goes: a profile of its first 12 ns (note "Lane run time: where the time goes") puts 47% of the CPU time in the CMOS back end (one tree branch, the error trees and the clock tree), 29% in the demux and c2c and 24% in the front end and DFE. All three take the same 1.2 ps steps, which the 16 Gb/s front end, the sources' breakpoints and the `trtol` of 1 that the word gearbox's XSPICE devices impose set; giving the deck ngspice's default `trtol` back saved 15% but moved the eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox"). The cut we plan runs the CMOS back end in a second deck from the c2c outputs; it is pending (`lane-run-time`), and the lane is still one deck, of 31.5 to 37.9 CPU minutes a corner in the CI run of commit ccd3600 but 38.6 to 44.6 in our lane runs beside other simulations, against the 40 aimed at.
