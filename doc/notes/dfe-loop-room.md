@@ -78,7 +78,7 @@ We have not found why the eye fell. The summer output is lighter and faster with
 
 ## The split cell
 
-The split `dfe_core` of note "dfe_core floorplan", drawn again on this error latch (commit 36dd624), gives at slow 11.07 ps on the transparent path (clock-to-output 13.73 ps, settling 37.69 ps) and 20.04 / 20.12 ps on the marginal one and zero, and 26.13, 20.74 and 34.90 ps at tt, cold and fast (`dfe_timing`). The offset bench with 20 mismatch samples at tt gives a largest raw offset of 29.6 mV, every latch bracketed and a worst residual of 0.52 mV. The clock swing at the latches is 85.1 mV at slow and 92.7 mV at cold against 80. The lane (`signoff sim signoff/lane.toml lane --corner CORNER`, build/runS/lane_CORNER) carried PRBS7 without an error at every corner:
+The split `dfe_core` of note "dfe_core floorplan", drawn again on this error latch (commit 36dd624), gives at slow 11.07 ps on the transparent path (clock-to-output 13.73 ps, settling 37.69 ps) and 20.04 / 20.12 ps on the marginal one and zero, and 26.13, 20.74 and 34.90 ps at tt, cold and fast (`dfe_timing`). The offset bench with 20 mismatch samples at tt gives a largest raw offset of 29.6 mV, every latch bracketed and a worst residual of 0.52 mV. The clock swing at the latches is 85.1 mV at slow and 92.7 mV at cold against 80. The lane (`signoff sim signoff/lane.toml lane --corner CORNER`, build/runS/lane_CORNER) started from its power-up transient at every corner and carried PRBS7 without an error; the clean-clone CI run of commit ccd3600 printed the same lane figures, with transistor runs of 34.1, 31.5, 34.9 and 37.9 CPU minutes:
 
 | figure | tt | slow | cold | fast |
 |---|---|---|---|---|
