@@ -7,7 +7,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from model.characterisation import load
-from model.decide import ERR_E_BIT, ERR_O_BIT, Codes, Latches, Prbs7Source, draw_offsets_mv
+from model.decide import Codes, Latches, Prbs7Source, draw_offsets_mv
 from model.pulse import Link
 
 CLK_NS = 4.0  # clk_250
@@ -190,7 +190,7 @@ class Bench:
         if name not in PATTERNS or self._last_bits is None:
             return
         qualified = _value(self.dut.qualified)
-        for index, slot in enumerate((ERR_E_BIT, ERR_O_BIT)):
+        for index, slot in enumerate(self.latches.error_slots):
             if qualified >> index & 1:
                 self.qualified[name] += 1
                 if tuple(self._last_bits[slot - 1: slot + 2]) != PATTERNS[name]:
@@ -243,11 +243,12 @@ class Bench:
         }
 
 
-def new_latches(link, seed, offsets_seed=None, offsets_mv=None, phase=0):
+def new_latches(link, seed, offsets_seed=None, offsets_mv=None, phase=0, error_slots=None):
     """Model latches on PRBS7; `phase` is the sequence position of the first word's bit 0."""
     if offsets_mv is None and offsets_seed is not None:
         offsets_mv = draw_offsets_mv(offsets_seed)
-    return Latches(link, source=Prbs7Source(phase), seed=seed, offsets_mv=offsets_mv)
+    slots = {} if error_slots is None else {"error_slots": error_slots}
+    return Latches(link, source=Prbs7Source(phase), seed=seed, offsets_mv=offsets_mv, **slots)
 
 
 def record(result):

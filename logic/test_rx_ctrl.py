@@ -1,4 +1,6 @@
+import re
 from collections import Counter
+from pathlib import Path
 
 import cocotb
 import numpy as np
@@ -11,7 +13,7 @@ from model.decide import LATCHES, Codes, first_postcursor, h1_code_for, summer_g
 CASES = (
     "long_200", "long_800", "long_1000", "short_200", "short_1000",
     "h1_from_both_gains", "retrain", "cal_fail", "registers",
-    "zeros_from_reset", "signal_lost", "rotated_word",
+    "zeros_from_reset", "signal_lost", "rotated_word", "lane_error_slots",
 )
 TRAIN_LIMIT = 70000  # cycles; rx_ctrl's own time-outs end sooner
 WATCH_CYCLES = 2000  # more cycles watched after READY, so a late change shows
@@ -20,13 +22,15 @@ VGA_LOW, VGA_HIGH = 4, 60
 TRIMS = ("trim_de", "trim_do", "trim_ee", "trim_eo")
 TRIM_CODES = tuple(range(-32, 32))
 ROTATION = 3  # sequence position of the first word's bit 0 in rotated_word
+LANE_BENCH = Path(__file__).resolve().parents[1] / "lane" / "lane.tcl"
 
 
 # TRAINING
 
-async def train(dut, channel, swing, seed, offsets_seed=None, offsets_mv=None, writes=(), phase=0):
+async def train(dut, channel, swing, seed, offsets_seed=None, offsets_mv=None, writes=(), phase=0,
+                error_slots=None):
     link = link_for(channel, swing)
-    bench = Bench(dut, new_latches(link, seed, offsets_seed, offsets_mv, phase))
+    bench = Bench(dut, new_latches(link, seed, offsets_seed, offsets_mv, phase, error_slots))
     await bench.start()
 
     # rx_ctrl calibrates from reset; settings written later take hold through a retrain
@@ -100,11 +104,13 @@ def patterns(bench):
 # above the error latch's threshold, so the main cursor is averaged over the last watch
 # window before it is held to one VGA step of the threshold at the final dlev code.
 
-async def channel_case(dut, name, channel, swing, seed, phase=0):
-    link, bench, spent = await train(dut, channel, swing, seed, offsets_seed=100 + seed, phase=phase)
+async def channel_case(dut, name, channel, swing, seed, phase=0, error_slots=None):
+    link, bench, spent = await train(dut, channel, swing, seed, offsets_seed=100 + seed, phase=phase,
+                                     error_slots=error_slots)
     figures = outcome(bench, spent)
     used, misqualified = patterns(bench)
-    figures.update(phase=phase, qualified=used, misqualified=misqualified)
+    figures.update(phase=phase, error_slots=list(bench.latches.error_slots), qualified=used,
+                   misqualified=misqualified)
     passed = False
     if figures["state"] == "READY":
         await bench.cycles(WATCH_CYCLES)
@@ -374,3 +380,25 @@ async def signal_lost(dut):
 @cocotb.test()
 async def rotated_word(dut):
     await channel_case(dut, "rotated_word", "long", 800, 2, phase=ROTATION)
+
+
+# ERROR BITS WHERE THE LANE DELIVERS THEM
+# The transistor lane checks err_e and err_o against the data bits of two demux branches
+# (error_pairs in lane/lane.tcl). rx_err lands each error bit beside q0 of the tree, and
+# data[8j + b] is q_j of branch b, so the branch number is the word slot. This case takes the
+# slots from there rather than from the model, with the rules of the channel cases and seeds
+# of its own.
+
+def error_slots_of_lane(path=LANE_BENCH):
+    path = Path(path)
+    if not path.is_file():
+        raise logic.BenchError(f"{path}: missing")
+    match = re.search(r"^set error_pairs err_e=(\d+),err_o=(\d+)$", path.read_text(), re.MULTILINE)
+    if match is None:
+        raise logic.BenchError(f"{path}: no 'set error_pairs err_e=N,err_o=N' line")
+    return int(match.group(1)), int(match.group(2))
+
+
+@cocotb.test()
+async def lane_error_slots(dut):
+    await channel_case(dut, "lane_error_slots", "long", 800, 10, error_slots=error_slots_of_lane())

@@ -97,8 +97,13 @@ class Latches:
     gain, as the noise is. Symbols are +1 and -1 on the link's cursors.
     """
 
-    def __init__(self, link, source=None, seed=1, noise_mv=NOISE_MV, offsets_mv=None, gain=None):
+    def __init__(self, link, source=None, seed=1, noise_mv=NOISE_MV, offsets_mv=None, gain=None,
+                 error_slots=(ERR_E_BIT, ERR_O_BIT)):
         self.link = link
+        self.error_slots = tuple(int(slot) for slot in error_slots)
+        if (len(self.error_slots) != 2 or not all(0 <= slot < CYCLE_BITS for slot in self.error_slots)
+                or self.error_slots[0] % 2 != 0 or self.error_slots[1] % 2 != 1):
+            raise DecideError(f"error slots {error_slots}: an even and an odd word slot, 0 to {CYCLE_BITS - 1}")
         self.source = source if source is not None else Prbs7Source()
         self.rng = np.random.default_rng(seed)
         self.gain = summer_gain(link) if gain is None else float(gain)
@@ -195,7 +200,7 @@ class Latches:
         for position in range(CYCLE_BITS):
             phase = "e" if position % 2 == 0 else "o"
             y = summed[position] - h1 * (2 * previous - 1)
-            if position == ERR_E_BIT or position == ERR_O_BIT:
+            if position in self.error_slots:
                 errors[phase] = int(y > limits["e" + phase])
             previous = int(y > limits["d" + phase])
             bits[position] = previous
