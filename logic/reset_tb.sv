@@ -43,8 +43,8 @@ module reset_tb;
       word[i] = bit_now;
     end
     data  <= word;
-    err_e <= word[2];
-    err_o <= word[3];
+    err_e <= word[6];
+    err_o <= word[7];
   end
 
   // Every register address is read in turn after release.

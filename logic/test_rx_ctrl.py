@@ -374,8 +374,8 @@ async def signal_lost(dut):
 
 
 # A WORD THAT STARTS AT ANOTHER BIT OF THE SEQUENCE
-# Same noise and offsets as long_800. The error bits still pair with word slots ERR_E_BIT and
-# ERR_O_BIT, which now carry other bits of the sequence.
+# Same noise and offsets as long_800. The error bits still pair with word slots 6 and 7, which
+# now carry other bits of the sequence.
 
 @cocotb.test()
 async def rotated_word(dut):

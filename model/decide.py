@@ -6,8 +6,9 @@ from measure.prbs import SEQUENCE as PRBS7
 from model import defaults
 
 CYCLE_BITS = 64
-ERR_E_BIT = 2
-ERR_O_BIT = 3
+# The lane's error path: rx_demux pairs err_e with b6 and err_o with b7 of one 2 GHz slot,
+# rx_err lands each error bit beside q0 of the tree, and data[8j + b] is q_j of branch b.
+ERROR_SLOTS = (6, 7)
 LATCHES = ("de", "do", "ee", "eo")
 NOISE_MV = 2.0  # rms at the summer input
 OFFSET_RMS_MV = 8.5  # raw summer and latch offset at the summer input
@@ -98,7 +99,7 @@ class Latches:
     """
 
     def __init__(self, link, source=None, seed=1, noise_mv=NOISE_MV, offsets_mv=None, gain=None,
-                 error_slots=(ERR_E_BIT, ERR_O_BIT)):
+                 error_slots=ERROR_SLOTS):
         self.link = link
         self.error_slots = tuple(int(slot) for slot in error_slots)
         if (len(self.error_slots) != 2 or not all(0 <= slot < CYCLE_BITS for slot in self.error_slots)

@@ -4,8 +4,8 @@
 module rx_ctrl
   import rx_ctrl_pkg::*;
 #(
-  parameter int ERR_E_BIT = 2,
-  parameter int ERR_O_BIT = 3
+  parameter int ERR_E_BIT = 6,             // slot in data of the bit that err_e was sampled on
+  parameter int ERR_O_BIT = 7              // and of err_o's
 ) (
   input  logic              clk_250,
   input  logic              rstn,

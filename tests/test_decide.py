@@ -70,6 +70,30 @@ def test_error_trim_shifts_the_dlev_threshold():
     assert latches.cycle(codes)[1:] == (1, 0)
 
 
+def test_error_bits_come_from_slots_6_and_7():
+    # no postcursor and dlev 10 (20 mV), so each error bit is the data bit at its slot
+    link = FakeLink(cursors=(0.0, 0.1, 0.0))
+    word = np.zeros(64, dtype=np.uint8)
+    word[[3, 6]] = 1
+    assert quiet(link, PatternSource(word)).cycle(Codes(dlev_code=10))[1:] == (1, 0)
+    word = np.zeros(64, dtype=np.uint8)
+    word[[2, 7]] = 1
+    assert quiet(link, PatternSource(word)).cycle(Codes(dlev_code=10))[1:] == (0, 1)
+
+
+def test_error_slots_taken_as_given():
+    link = FakeLink(cursors=(0.0, 0.1, 0.0))
+    word = np.zeros(64, dtype=np.uint8)
+    word[[3, 6]] = 1
+    assert quiet(link, PatternSource(word), error_slots=(2, 3)).cycle(Codes(dlev_code=10))[1:] == (0, 1)
+
+
+@pytest.mark.parametrize("slots", [(7, 6), (6, 6), (6, 65), (-2, 7), (6,)])
+def test_error_slots_must_be_an_even_and_an_odd_slot(slots):
+    with pytest.raises(DecideError):
+        Latches(FakeLink(), error_slots=slots)
+
+
 def test_precursor_comes_from_the_next_bit():
     # y(n) = 0.1 a(n) + 0.02 a(n+1)
     link = FakeLink(cursors=(0.02, 0.1, 0.0), main=1)
