@@ -128,17 +128,17 @@ Typical figures
      - 50.8 %
      - sim c2c tt
    * - codes trained by ``rx_ctrl`` on the model, long channel, 800 mVppd
-     - VGA 17, ``att`` 1, CTLE 4, h1 4, ``dlev`` 48 (47.5 mV as the error latch decides it)
-     - CI, commit ccd3600
+     - VGA 19, ``att`` 1, CTLE 4, h1 3, ``dlev`` 48 (47.5 mV as the error latch decides it)
+     - sim lane tt, commit 22ccf2c
    * - PRBS7 through the long channel, transistor lane, trained codes
      - 0 errors in 424 branch bits and in 16 word bits (branch 0 through its CMOS tree and the gearbox), also at slow, cold and fast
-     - CI, commit ccd3600
+     - sim lane at each corner, commit 22ccf2c
    * - eye at the summer output, settled window of 206 decisions a summer, at the latch's decision instant
-     - 61.5 mV, 0.86 UI (slow: 51.7 mV, 0.74 UI, under the 60 mV row)
-     - CI, commit ccd3600
+     - 59.5 mV, 0.87 UI (slow: 47.5 mV, 0.76 UI, under the 60 mV row)
+     - sim lane tt and slow, commit 22ccf2c
    * - energy per bit (both supplies, clock buffers, eight CMOS trees)
      - 10.6 pJ/bit (169 mW)
-     - CI, commit ccd3600
+     - sim lane tt, commit 22ccf2c
    * - model estimate, long channel at 1e-12: eye width, eye height at the summer output
      - 0.543 UI, 38.9 mV (with the data latch's sensitivity and residual offset)
      - CI, commit ccd3600

@@ -376,8 +376,10 @@ built yet; they stand on the pending list.
      - Own lane row ``lane_h0_threshold``: h0 within 4.7 to 13.2% of the clocked threshold of
        the trained code at every corner (CI run of commit ef90768); since the split
        ``dfe_core`` and the two-a-side error latch 1.4 to 10.5% at tt, slow and cold and
-       16.6% at fast, which is pending. On those codes the summer eye at slow is 51.7 mV
-       against 60 (pending); ``errlatch`` bench rows (CI run of commit ccd3600).
+       16.6% at fast (CI run of commit ccd3600), and 4.1 to 7.5% at every corner on the codes
+       trained with the error bits at ``data[6]`` and ``data[7]`` (lanes of commit 22ccf2c).
+       On those codes the summer eye at slow is 47.5 mV against 60 (pending); ``errlatch``
+       bench rows (CI run of commit ccd3600).
    * - T3
      - high
      - ``dfe_timing`` times the transparent path from the opening edge with about 200 mV of
@@ -393,8 +395,8 @@ built yet; they stand on the pending list.
        a side to two, which unloads the summer outputs and gave 16.85 ps on the single-device
        cell and 11.07 ps on the split cell of T5 at slow (note "Room in the h1 loop: the
        error latch's track pair"); it costs the errlatch linearity row at fast (4.11 mV
-       against 4), 1.8 to 6.7 mV of summer eye at slow and cold, and the own h0 row at
-       fast (16.6% against 15). The wire stand-in (every wire estimate of
+       against 4) and 1.8 to 6.7 mV of summer eye at slow and cold (CI run of commit
+       ccd3600). The wire stand-in (every wire estimate of
        ``dfe_core`` and ``rx_dfe`` doubled with ``wire_scale=2``, so 40 ohm on each h1 route)
        on the split cell at slow gives -14.22 ps on the transparent path and -89.04 ps on the
        marginal one, whose latch is still 14 mV on the wrong side at its deciding edge: the
@@ -465,6 +467,12 @@ built yet; they stand on the pending list.
      - The lane prints ``branch_rotation`` (4 at every corner, the runner-up 176 errors);
        tests/test_measure_lane.py finds rotation 3 on a synthetic lane and counts errors on a
        wrongly wired branch. Logic bench case ``rotated_word``.
+   * - E1
+     - high
+     - ``rx_ctrl`` and the model paired the error bits with ``data[2]`` and ``data[3]``; the
+       lane delivers them beside ``data[6]`` and ``data[7]``.
+     - Defaults and model slots at 6 and 7.
+     - Logic bench case ``lane_error_slots``.
 
 Building the model's latch figures raised one more case, which is not mended:
 

@@ -267,8 +267,10 @@ Ports
    * - err_e, err_o
      - 1 each
      - in
-     - error latches of the even and odd phases, paired with ``data[ERR_E_BIT]`` and
-       ``data[ERR_O_BIT]`` (parameters, 2 and 3)
+     - error latches of the even and odd phases. Each is sampled on the bit of branch ``b6``
+       (``err_e``) or ``b7`` (``err_o``) that reaches ``q0`` of its tree, which is ``data[6]``
+       or ``data[7]``, and ``rx_ctrl`` pairs them with ``data[ERR_E_BIT]`` and
+       ``data[ERR_O_BIT]`` (parameters, 6 and 7)
    * - vga_code
      - 6
      - out
@@ -527,12 +529,12 @@ cocotb (``logic/test_rx_ctrl.py``). Every ``clk_250`` cycle ``model/decide.py`` 
 current codes into the 64 data bits and the two error bits that the latches would decide:
 the pulse response at those codes, a PRBS7 source, 2 mV rms of seeded noise at the summer
 input, h1 taken off on the decided previous bit, and latch offsets from a fixed set of
-seeded draws at 8.5 mV rms. The error bits are decided at word slots 2 and 3, the slots of
-``ERR_E_BIT`` and ``ERR_O_BIT``. Each case has its own pass rule from the model. A case
+seeded draws at 8.5 mV rms. The error bits are decided at word slots 6 and 7, where the lane's
+error path delivers them. Each case has its own pass rule from the model. A case
 that fails stays in and is listed.
 
 Every channel case (long channel at 200, 800 and 1000 mVppd, short channel at 200 and
-1000 mVppd, and ``rotated_word``) must meet all of these:
+1000 mVppd, ``rotated_word`` and ``lane_error_slots``) must meet all of these:
 
 - READY without ``railed``, and still READY 4000 cycles later;
 - ``prbs_lock`` set and ``prbs_errors`` at 0 over the last 2000 of those cycles;
@@ -572,17 +574,22 @@ Every channel case (long channel at 200, 800 and 1000 mVppd, short channel at 20
      - the long channel at 800 mVppd with the noise and offsets of ``long_800``, but the
        PRBS7 sequence starts at its bit 3 in word slot 0, so the data and the paired error
        bits sit at other positions of the sequence. It follows the channel case rules
+   * - ``lane_error_slots``
+     - the long channel at 800 mVppd with seeds of its own, the error bits decided at the
+       slots that the transistor lane checks them against (``error_pairs`` in
+       ``lane/lane.tcl``) rather than the model's. It follows the channel case rules
 
 The bench prints one line a case with its figures, then ``cases = N`` and ``failures = N``.
 ``tests/faults/rx_ctrl_h1_sign.patch`` is a planted fault of the configuration and must
 make it fail.
 
-The figures below are from the logic bench of the CI run on a clean clone of commit
-ef90768, which printed ``cases = 12`` and ``failures = 0``. Its model takes the error latch's
-threshold decided on the clock from the characterisation of that run (``clocked_dlev.txt``),
-49.85 mV at ``dlev`` 48 after calibration.
+The figures below are from the logic bench on the tree of commit 22ccf2c (``python3 -m
+logic.run`` on the characterisation of ``signoff sim signoff/lane.toml logic --corner tt``),
+which printed ``cases = 13`` and ``failures = 0``. Its model takes the error latch's threshold
+decided on the clock from that characterisation (``clocked_dlev.txt``), 47.48 mV at ``dlev``
+48 after calibration.
 
-.. list-table:: Channel cases, CI run of commit ef90768
+.. list-table:: Channel cases, logic bench on commit 22ccf2c
    :header-rows: 1
 
    * - case
@@ -591,48 +598,51 @@ threshold decided on the clock from the characterisation of that run (``clocked_
      - main cursor against threshold, mV (one step)
      - trims (cancelling codes)
    * - long 200
-     - 29 / 0 / 4 (4) / 3 (4)
+     - 28 / 0 / 4 (4) / 4 (4)
      - 48
-     - 49.42 against 49.85 (1.30)
-     - 5, 14, -7, -8 (5, 14, -6, -8)
+     - 46.77 against 47.48 (1.30)
+     - 7, 20, -7, -8 (7, 20, -6, -7)
    * - long 800
-     - 21 / 1 / 4 (4) / 4 (4)
+     - 20 / 1 / 4 (4) / 4 (4)
      - 48
-     - 49.94 against 49.85 (1.69)
-     - -6, -18, -9, 8 (-6, -18, -9, 8)
+     - 47.66 against 47.48 (1.66)
+     - -7, -23, -9, 7 (-7, -23, -9, 7)
    * - long 1000
-     - 13 / 1 / 4 (4) / 4 (4)
+     - 13 / 1 / 4 (4) / 3 (4)
      - 48
-     - 49.82 against 49.85 (2.07)
-     - -10, 8, -7, 9 (-10, 8, -7, 9)
+     - 47.38 against 47.48 (2.06)
+     - -12, 12, -7, 8 (-12, 12, -7, 8)
    * - short 200
      - 20 / 0 / 0 (0) / 2 (2)
      - 48
-     - 50.09 against 49.85 (1.66)
-     - -5, -5, 4, -1 (-5, -5, 4, -1)
+     - 47.36 against 47.48 (1.65)
+     - -7, -7, 3, -2 (-7, -7, 3, -2)
    * - short 1000
-     - 16 / 1 / 0 (0) / 2 (3)
+     - 8 / 1 / 1 (0) / 0 (0)
      - 63
-     - 69.65 against 68.88 (2.84)
-     - -1, -11, -17, -1 (-1, -11, -18, -1)
+     - 67.28 against 66.45 (3.43)
+     - 0, -14, -17, -1 (0, -14, -17, -1)
    * - rotated_word
+     - 18 / 1 / 4 (4) / 4 (4)
+     - 48
+     - 47.45 against 47.48 (1.66)
+     - -7, -23, -9, 7 (-7, -23, -9, 7)
+   * - lane_error_slots
      - 19 / 1 / 4 (4) / 4 (4)
      - 48
-     - 49.96 against 49.85 (1.71)
-     - -6, -18, -9, 8 (-6, -18, -9, 8)
+     - 47.50 against 47.48 (1.66)
+     - -4, -3, -11, -1 (-4, -2, -11, -1)
 
 Every channel case read ``prbs_lock`` 1 and ``prbs_errors`` 0 and used at least 512
 samples in each AGC pass with none outside its pattern. The short channel at 1000 mVppd
 raises the target to ``dlev`` 63. ``h1_from_both_gains`` ended on h1 4 from both starts
-against the model's 4. ``retrain`` ended on trims (-4, 13, -1, -17) and then
-(-4, 13, -1, -16) against (-4, 13, -1, -16). ``cal_fail`` ended in FAIL with status 9 for
-an offset of 53.0 mV against a reach of 35.3 mV. ``registers`` found every reset value equal
+against the model's 4. ``retrain`` ended on trims (-5, 18, -1, -15) and then
+(-5, 18, -1, -16) against (-5, 18, -1, -16). ``cal_fail`` ended in FAIL with status 9 for
+an offset of 39.0 mV against a reach of 26.0 mV. ``registers`` found every reset value equal
 to the package's. ``zeros_from_reset`` never set the lock. ``signal_lost`` counted 63 errors
 and cleared the lock.
 
-The twelve cases run in four cocotb simulations side by side, each from reset with its own
-seeds; on the characterisation of that CI run the split bench printed the same case lines
-(``python3 -m logic.run --char ... --out build/lead/logic-par``).
+The cases run in four cocotb simulations side by side, each from reset with its own seeds.
 
 With ``tests/faults/rx_ctrl_h1_sign.patch`` applied to a copy of the tree, ``long_800`` and
 ``h1_from_both_gains`` ended on h1 0 against the model's 12 and failed (a run on an earlier

@@ -13,39 +13,39 @@ bias, vga_dac, idac (h1, trims, dlev) <- codes from rx_ctrl (SystemVerilog), tra
 
 ## Status
 
-This revision gives the DFE loop its room and puts the drawable `dfe_core` in the lane. The loop had 9.5 ps at slow against 10 on its transparent path at full h1, with every switching pair started at its mean temperature, and the wire stand-in left it none (note "dfe_timing: the marginal bit"). Halving the summer's impedance sped the code-8 loop and the marginal bit but not that path, which the latch sets; taking the error latch's track pair from four devices a side to two, which were there for matching alone and loaded both summer outputs, gave it 16.9 ps (note "Room in the h1 loop: the error latch's track pair"). With that room `dfe_core` is now drawn split as its floorplan note describes: two units a side in every track, hold, clock and h1 pair, twelve end dummies, and the h1 crossing, latch buses and error-latch wires estimated and scaled by `wire_scale` (note "dfe_core floorplan"). The loop then has 11.1 ps at slow on the transparent path and 20.0 ps on the marginal bit, and the lane carries PRBS7 without an error at every corner on it. The wire stand-in (`wire_scale=2`) still fails by far at slow (-14.2 ps, and -89.0 ps on the marginal bit, whose latch has not crossed at its deciding edge), so a layout must keep to the estimates. The two devices cost the error latch's linearity at fast (4.11 mV against 4, 3.77 before; two recorded attempts to keep it stop the fast bench), 1.8, 6.7 and 0.4 mV of summer eye at slow, cold and fast, and the own row on h0 at fast (16.6% against 15); all three are pending.
+This revision gives the DFE loop its room and puts the drawable `dfe_core` in the lane. The loop had 9.5 ps at slow against 10 on its transparent path at full h1, with every switching pair started at its mean temperature, and the wire stand-in left it none (note "dfe_timing: the marginal bit"). Halving the summer's impedance sped the code-8 loop and the marginal bit but not that path, which the latch sets; taking the error latch's track pair from four devices a side to two, which were there for matching alone and loaded both summer outputs, gave it 16.9 ps (note "Room in the h1 loop: the error latch's track pair"). With that room `dfe_core` is now drawn split as its floorplan note describes: two units a side in every track, hold, clock and h1 pair, twelve end dummies, and the h1 crossing, latch buses and error-latch wires estimated and scaled by `wire_scale` (note "dfe_core floorplan"). The loop then has 11.1 ps at slow on the transparent path and 20.0 ps on the marginal bit, and the lane carries PRBS7 without an error at every corner on it. The wire stand-in (`wire_scale=2`) still fails by far at slow (-14.2 ps, and -89.0 ps on the marginal bit, whose latch has not crossed at its deciding edge), so a layout must keep to the estimates. The two devices cost the error latch's linearity at fast (4.11 mV against 4, 3.77 before; two recorded attempts to keep it stop the fast bench), which is pending, and 1.8, 6.7 and 0.4 mV of summer eye at slow, cold and fast on the codes trained in the CI run of commit ccd3600.
 
 oplimit now prints how many npn13G2 are over the 0.4 V forward base-collector row and the worst device of each cell: 50 at cold, in eight stages. A lower tail base made inside the demux stages met the row for their latches but cost demux margin and was not kept (note "Latch tails forward-biased at cold"). Each block's shortest bench has now run at all four crossed corners outside CI (`make crossed`, "Crossed corners" in doc/): all 48 runs ended in two rounds, and a third round reran the benches of the changed cells at every crossing and met every row. Besides the CMOS tree's overshoot that is already pending at fast, they found the 2 GHz clock's duty cycle after its c2c at 56.0% at slow process, cold and high supply (45 to 55% allowed; note "c2c: clock duty cycle out of range at slow process, cold and high supply"), and at that crossing oplimit's back part finds no operating point, which a cut-down by hand traced to the demux and the c2c converging apart but not together. Both are pending. Running the lane with ngspice's default `trtol` saved 15% of its CPU time but moved its eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox").
 
-On the codes that `rx_ctrl` trains on the model with the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the model's eye height agrees with the transistors' within 10 to 17%. The main cursor sits at the threshold that the lane's own error latch decides, so the summer eye at slow is 51.7 mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (note "Error latch threshold from dlev").
+`rx_ctrl` and the model pair `err_e` and `err_o` with `data[6]` and `data[7]`, where the lane's error path delivers them. On the codes that `rx_ctrl` trains on the model with that pairing and the error latch's clocked threshold, the lane carries PRBS7 through the long channel without an error at tt, slow, cold and fast, and the main cursor sits within 4.1 to 7.5% of the threshold that the lane's own error latch decides. The model's eye height is 13.3 to 20.25% above the transistors', over the 20% row at fast. Its main cursor is 7.4 to 9.6% above the transistors' at every corner, on these codes and on those trained before, and that gap is not traced. The summer eye at slow is 47.5 mV against the 60 mV row; five recorded attempts with a threshold pair did not raise the threshold's reach within every errlatch row at every corner (note "Error latch threshold from dlev").
 
-What is still open is listed in `signoff/pending` with its reason. Besides the wire stand-in on the DFE loop, the summer eye at slow and the h0 row at fast, that covers the error-latch range, held level and linearity at fast, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the c2c clock duty and oplimit's convergence at one crossed corner, the lane's run time, the flow and layout, and the two block budgets explained below.
+What is still open is listed in `signoff/pending` with its reason. Besides the wire stand-in on the DFE loop, the summer eye at slow and the model's agreement at fast, that covers the error-latch range, held level and linearity at fast, the latch tails at cold, the CMOS tree's clocked nodes at fast, the CTLE's power-up settling at cold (set by the bias cell), the c2c clock duty and oplimit's convergence at one crossed corner, the lane's run time, the flow and layout, and the two block budgets explained below.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). Unless a row says otherwise, figures are from the CI run on a clean clone of commit ccd3600 on this machine (`bash .ci/run` with an empty HOME and CI=true), which ended SIGNOFF OPEN with every failing item on the pending list in 52.1 minutes; `dfe_timing` runs only at slow there. The VGA, CTLE, AM-to-PM, return-loss, demux, c2c and bias figures of that run equal those that the table carried from earlier CI runs, on circuits that have not changed. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
+Every figure is from the schematic (no block is drawn yet). Rows whose run reads 'sim lane' are from the transistor lanes of commit 22ccf2c, run with `signoff sim` at each corner, the four side by side. Unless a row says otherwise, the other figures are from the CI run on a clean clone of commit ccd3600 on this machine (`bash .ci/run` with an empty HOME and CI=true), which ended SIGNOFF OPEN with every failing item on the pending list in 52.1 minutes; `dfe_timing` runs only at slow there. The VGA, CTLE, AM-to-PM, return-loss, demux, c2c and bias figures of that run equal those that the table carried from earlier CI runs, on circuits that have not changed. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
 
 | figure | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
-| lane: bits compared at the eight branches, errors | 0 errors in at least 127 | 424, 0 | 424, 0 | 424, 0 | 424, 0 | CI |
-| lane: word bits of branch 0 through the tree and gearbox, errors | 0 errors in at least 15 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | CI |
-| lane: branch rotation found (runner-up errors) | | 4 (176) | 4 (176) | 4 | 4 | CI |
-| lane: trained codes, VGA / att / CTLE / h1 |  | 17 / 1 / 4 / 4 | 21 / 1 / 6 / 7 | 14 / 1 / 4 / 5 | 17 / 1 / 3 / 3 | CI |
-| lane: clock phase from the model, ps |  | 11.2 | 22.3 | 19.3 | 3.4 | CI |
-| lane: word latency found by the compare, UI |  | 319.9 | 329.6 | 329.1 | 313.2 | CI |
-| lane: error bits unlike their data bit (dlev 0) | 0 | 0 | 0 | 0 | 0 | CI |
-| lane: eye window opens, ns; decisions a summer | settled; at least 127 | 10.74; 206 | 10.75; 206 | 10.75; 206 | 10.73; 206 | CI |
-| lane: eye height at the summer output, mV | at least 60 at slow | 61.5 | 51.7 | 51.7 | 56.9 | CI |
-| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.859 | 0.737 | 0.788 | 0.807 | CI |
-| lane: h0 at the summer output / clocked threshold of dlev 48, mV |  | 42.5 / 47.5 | 42.7 / 43.2 | 39.6 / 44.2 | 42.1 / 50.5 | CI |
-| lane: h0 from the clocked threshold, % | own: at most 15 | 10.5 | 1.4 | 10.5 | 16.6 (pending) | CI |
-| lane: h1 left at the summer output, mV |  | 0.0 | -0.2 | -0.7 | 0.5 | CI |
-| model: eye height for the lane's bits, codes and instant, mV |  | 67.6 | 57.7 | 59.2 | 66.3 | CI |
-| model against transistors, eye height, % | at most 20 | 9.8 | 11.7 | 14.6 | 16.5 | CI |
-| lane: energy, pJ/bit | at most 12 at tt | 10.56 | 8.87 | 8.89 | 12.54 | CI |
-| lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | CI |
-| lane: latency found by the compare, UI |  | 47.1 | 48.9 | 48.8 | 45.8 | CI |
-| lane: CPU minutes of the transistor run (36.6 ns simulated) |  | 34.1 | 31.5 | 34.9 | 37.9 | CI (41.3, 38.6, 42.2, 44.6 in the lane runs of commit 36dd624 beside other runs) |
+| lane: bits compared at the eight branches, errors | 0 errors in at least 127 | 424, 0 | 424, 0 | 424, 0 | 424, 0 | sim lane, commit 22ccf2c |
+| lane: word bits of branch 0 through the tree and gearbox, errors | 0 errors in at least 15 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | sim lane, commit 22ccf2c |
+| lane: branch rotation found (runner-up errors) | | 4 (176) | 4 (176) | 4 (176) | 4 (176) | sim lane, commit 22ccf2c |
+| lane: trained codes, VGA / att / CTLE / h1 |  | 19 / 1 / 4 / 3 | 21 / 1 / 5 / 7 | 15 / 1 / 4 / 5 | 20 / 1 / 3 / 3 | sim lane, commit 22ccf2c |
+| lane: clock phase from the model, ps |  | 11.2 | 21.8 | 19.3 | 3.4 | sim lane, commit 22ccf2c |
+| lane: word latency found by the compare, UI |  | 319.9 | 329.6 | 329.1 | 313.2 | sim lane, commit 22ccf2c |
+| lane: error bits unlike their data bit (dlev 0) | 0 | 0 | 0 | 0 | 0 | sim lane, commit 22ccf2c |
+| lane: eye window opens, ns; decisions a summer | settled; at least 127 | 10.74; 206 | 10.75; 206 | 10.75; 206 | 10.73; 206 | sim lane, commit 22ccf2c |
+| lane: eye height at the summer output, mV | at least 60 at slow | 59.5 | 47.5 (pending) | 54.9 | 62.6 | sim lane, commit 22ccf2c |
+| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.866 | 0.762 | 0.791 | 0.807 | sim lane, commit 22ccf2c |
+| lane: h0 at the summer output / clocked threshold of dlev 48, mV |  | 45.6 / 47.5 | 40.4 / 43.2 | 41.1 / 44.2 | 46.7 / 50.5 | sim lane, commit 22ccf2c |
+| lane: h0 from the clocked threshold, % | own: at most 15 | 4.1 | 6.7 | 6.9 | 7.5 | sim lane, commit 22ccf2c |
+| lane: h1 left at the summer output, mV |  | 3.4 | -1.9 | -0.2 | 1.6 | sim lane, commit 22ccf2c |
+| model: eye height for the lane's bits, codes and instant, mV |  | 70.5 | 53.8 | 62.7 | 75.3 | sim lane, commit 22ccf2c |
+| model against transistors, eye height, % | at most 20 | 18.45 | 13.30 | 14.16 | 20.25 (pending) | sim lane, commit 22ccf2c |
+| lane: energy, pJ/bit | at most 12 at tt | 10.56 | 8.87 | 8.89 | 12.54 | sim lane, commit 22ccf2c |
+| lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | sim lane, commit 22ccf2c |
+| lane: latency found by the compare, UI |  | 47.1 | 48.9 | 48.8 | 45.8 | sim lane, commit 22ccf2c |
+| lane: CPU minutes of the transistor run (36.6 ns simulated) |  | 34.1 | 31.5 | 34.9 | 37.9 | CI (62.9, 58.3, 65.9 and 67.9 in the four lanes of commit 22ccf2c side by side) |
 | lane, short channel: bits compared at the eight branches, errors; word bits, errors | | 424, 0; 16, 0 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: trained codes, VGA / att / CTLE / h1 | | 15 / 1 / 0 / 2 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: eye height / width at the summer output | | 89.4 mV / 0.930 UI | | | | make lane-short, commit 61d9362 |
@@ -60,7 +60,7 @@ Every figure is from the schematic (no block is drawn yet). Unless a row says ot
 | model: main-cursor spread, both channels, CTLE ends, 200 and 1000 mVppd, dB |  | 28.0 | 27.3 | 28.2 | 28.2 | CI |
 | model: AM-to-PM from its eight cases, ps | | 1.02 | 1.16 | 1.38 | 0.79 | CI |
 | model: CTLE codes whose boost is not above the previous code's | own: 0 | 0 | 0 | 0 | 0 | CI |
-| logic bench: cases, failures | 0 failures | 12, 0 | | | | CI |
+| logic bench: cases, failures | 0 failures | 13, 0 | | | | `python3 -m logic.run` on commit 22ccf2c, on the characterisation of `sim logic tt` |
 | reset test: outputs unknown after reset | 0 | 0 | | | | CI |
 | CTLE settling after power-up (codes 4 and 7), ns | own: at most 8 | 6.4 | 7.3 | 8.5 | 5.4 | CI |
 | CTLE settling after a code change, worst, ns | own: at most 16 | 1.75 | 2.25 | 2.38 | 1.38 | CI |

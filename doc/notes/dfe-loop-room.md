@@ -90,7 +90,7 @@ The split `dfe_core` of note "dfe_core floorplan", drawn again on this error lat
 | model against the transistors, % | 9.8 | 11.7 | 14.6 | 16.5 |
 | CPU minutes of the transistor run | 41.3 | 38.6 | 42.2 | 44.6 |
 
-The own row on h0 is now missed at fast (16.6% against 15, 12.9% before this change), and it is on the pending list.
+The own row on h0 was then missed at fast (16.6% against 15, 12.9% before this change). On the codes trained once the error bits were paired with data[6] and data[7] it is met at every corner (4.1 to 7.5%, lanes of commit 22ccf2c).
 
 ## Wires
 

@@ -51,3 +51,5 @@ In the CI run of commit ef90768 the window opened at 10.7 ns at every corner (th
 | fast | 57.3 mV | 66.7 mV | 16.4% |
 
 `model_agreement` is met at every corner, and the row has left the pending list. The model stays above the transistors by 6 to 9 mV at every corner. Where that difference comes from was not analysed.
+
+On the codes trained once the error bits were paired with `data[6]` and `data[7]` (lanes of commit 22ccf2c) the model is 18.45, 13.30, 14.16 and 20.25% above the transistors at tt, slow, cold and fast, so the row is missed at fast and pending again. The model's main cursor is 7.4 to 9.6% above the transistors' h0 at every corner, on those codes and on the ones trained before, so most of the difference is gain. Where it comes from was not traced.
