@@ -55,7 +55,8 @@ Ports
    * - word, word_clk
      - 128, 1
      - out
-     - parallel word at 125 MHz; the word changes as ``word_clk`` falls
+     - parallel word at 125 MHz; the word changes as ``word_clk`` falls. ``word[0]`` is the
+       earliest bit, and ``word[63:0]`` is the earlier ``clk_250`` cycle
    * - reg_addr, reg_wdata, reg_we, reg_rdata
      - 8, 16, 1, 16
      - in, in, in, out

@@ -263,7 +263,9 @@ Ports
    * - data
      - 64
      - in
-     - decided bits of one ``clk_250`` cycle, ``data[0]`` the earliest
+     - decided bits of one ``clk_250`` cycle in time order: ``data[8j + b]`` is output ``q_j``
+       of the tree on branch ``b`` (``b0`` to ``b7`` of ``rx_demux``), so ``data[0]`` is ``b0``'s
+       ``q0`` and the earliest bit
    * - err_e, err_o
      - 1 each
      - in
