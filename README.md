@@ -45,7 +45,7 @@ Every figure is from the schematic (no block is drawn yet). Rows whose run reads
 | lane: energy, pJ/bit | at most 12 at tt | 10.56 | 8.87 | 8.89 | 12.54 | sim lane, commit 22ccf2c |
 | lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | sim lane, commit 22ccf2c |
 | lane: latency found by the compare, UI |  | 47.1 | 48.9 | 48.8 | 45.8 | sim lane, commit 22ccf2c |
-| lane: CPU minutes of the transistor run (36.6 ns simulated) |  | 34.1 | 31.5 | 34.9 | 37.9 | CI (62.9, 58.3, 65.9 and 67.9 in the four lanes of commit 22ccf2c side by side) |
+| lane: CPU minutes of the transistor run (36.6 ns simulated) |  | 68.1 | 61.8 | 68.9 | 73.5 | CI of commit 56a250c (34.1, 31.5, 34.9 and 37.9 in the CI of commit ccd3600; 62.9, 58.3, 65.9 and 67.9 in the four lanes of commit 22ccf2c side by side) |
 | lane, short channel: bits compared at the eight branches, errors; word bits, errors | | 424, 0; 16, 0 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: trained codes, VGA / att / CTLE / h1 | | 15 / 1 / 0 / 2 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: eye height / width at the summer output | | 89.4 mV / 0.930 UI | | | | make lane-short, commit 61d9362 |
@@ -144,6 +144,6 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-The clean-clone CI run of commit ccd3600 on this machine (8 cores), with nothing else running, took 3127 s (52.1 minutes): 2664 s of spec benches and 458 s of planted faults, with the lanes' transistor runs at 31.5 to 37.9 CPU minutes. The earlier run of commit 5740b7f, beside one other lane run for its first 20 minutes, took 4378 s (73.0 minutes): 3804 s of spec benches and 567 s of planted faults, with the lanes at 45.5 to 52.6 CPU minutes. The run of commit 951b5e6, beside a few other simulations of ours, took 5782 s (96.4 minutes): 5154 s of spec benches and 618 s for the three planted faults, which signoff runs one after the other once the spec benches are done. The four transistor lanes set the spec benches' time. They started their transistor runs 7 to 9 minutes in, after characterisation and training, and took 55.9 (slow) to 68.9 (fast) CPU minutes at 88 to 93% of a core; the fast lane ended 80 minutes in. The other benches shared the remaining four of signoff's eight slots and ended 6 minutes after it. Every command bench other than the lane now runs at nice 10, so that the characterisation's parallel decks give way to the lanes. The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine, and that of commit a6c127a did not end within the 120 minutes, before the priorities. The balanced thermal start did not make `dfe_timing` shorter: on this machine beside five to eight other runs the deck took 7.9 CPU minutes at tt and 11.2 at slow before it and 7.7 and 17.3 with it.
+The clean-clone CI run of commit 56a250c on this machine (8 cores), with nothing else running, took 6931 s (115.5 minutes), within 4.5 minutes of CI's 120: 5821 s of spec benches and 1102 s of planted faults, with the lanes' transistor runs at 61.8 to 73.5 CPU minutes. It ended SIGNOFF OPEN with every failing item on the pending list, and pytest passed 421 tests. Everything in it ran about 2.2 times slower than in the run of commit ccd3600, the planted faults too, which run no lane and whose benches did not change, so the machine was slower. The run of commit ccd3600, also with nothing else running, took 3127 s (52.1 minutes): 2664 s of spec benches and 458 s of planted faults, with the lanes' transistor runs at 31.5 to 37.9 CPU minutes. The earlier run of commit 5740b7f, beside one other lane run for its first 20 minutes, took 4378 s (73.0 minutes): 3804 s of spec benches and 567 s of planted faults, with the lanes at 45.5 to 52.6 CPU minutes. The run of commit 951b5e6, beside a few other simulations of ours, took 5782 s (96.4 minutes): 5154 s of spec benches and 618 s for the three planted faults, which signoff runs one after the other once the spec benches are done. The four transistor lanes set the spec benches' time. They started their transistor runs 7 to 9 minutes in, after characterisation and training, and took 55.9 (slow) to 68.9 (fast) CPU minutes at 88 to 93% of a core; the fast lane ended 80 minutes in. The other benches shared the remaining four of signoff's eight slots and ended 6 minutes after it. Every command bench other than the lane now runs at nice 10, so that the characterisation's parallel decks give way to the lanes. The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine, and that of commit a6c127a did not end within the 120 minutes, before the priorities. The balanced thermal start did not make `dfe_timing` shorter: on this machine beside five to eight other runs the deck took 7.9 CPU minutes at tt and 11.2 at slow before it and 7.7 and 17.3 with it.
 
 Where the lane's time goes: a profile of its first 12 ns (note "Lane run time: where the time goes") puts 47% of the CPU time in the CMOS back end (one tree branch, the error trees and the clock tree), 29% in the demux and c2c and 24% in the front end and DFE. All three take the same 1.2 ps steps, which the 16 Gb/s front end, the sources' breakpoints and the `trtol` of 1 that the word gearbox's XSPICE devices impose set; giving the deck ngspice's default `trtol` back saved 15% but moved the eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox"). The cut we plan runs the CMOS back end in a second deck from the c2c outputs; it is pending (`lane-run-time`), and the lane is still one deck, of 31.5 to 37.9 CPU minutes a corner in the CI run of commit ccd3600 but 38.6 to 44.6 in our lane runs beside other simulations, against the 40 aimed at.
