@@ -7,7 +7,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from model.characterisation import load
-from model.decide import Codes, Latches, Prbs7Source, draw_offsets_mv
+from model.decide import ERROR_SLOTS, Codes, Latches, Prbs7Source, draw_offsets_mv
 from model.pulse import Link
 
 CLK_NS = 4.0  # clk_250
@@ -243,12 +243,11 @@ class Bench:
         }
 
 
-def new_latches(link, seed, offsets_seed=None, offsets_mv=None, phase=0, error_slots=None):
+def new_latches(link, seed, offsets_seed=None, offsets_mv=None, phase=0, error_slots=ERROR_SLOTS):
     """Model latches on PRBS7; `phase` is the sequence position of the first word's bit 0."""
     if offsets_mv is None and offsets_seed is not None:
         offsets_mv = draw_offsets_mv(offsets_seed)
-    slots = {} if error_slots is None else {"error_slots": error_slots}
-    return Latches(link, source=Prbs7Source(phase), seed=seed, offsets_mv=offsets_mv, **slots)
+    return Latches(link, source=Prbs7Source(phase), seed=seed, offsets_mv=offsets_mv, error_slots=error_slots)
 
 
 def record(result):

@@ -8,7 +8,7 @@ import numpy as np
 import logic
 from logic import FAIL, PATTERNS, READY, STATES, Bench, link_for, new_latches, record
 from model.defaults import read as read_defaults
-from model.decide import LATCHES, Codes, first_postcursor, h1_code_for, summer_gain
+from model.decide import ERROR_SLOTS, LATCHES, Codes, first_postcursor, h1_code_for, summer_gain
 
 CASES = (
     "long_200", "long_800", "long_1000", "short_200", "short_1000",
@@ -28,7 +28,7 @@ LANE_BENCH = Path(__file__).resolve().parents[1] / "lane" / "lane.tcl"
 # TRAINING
 
 async def train(dut, channel, swing, seed, offsets_seed=None, offsets_mv=None, writes=(), phase=0,
-                error_slots=None):
+                error_slots=ERROR_SLOTS):
     link = link_for(channel, swing)
     bench = Bench(dut, new_latches(link, seed, offsets_seed, offsets_mv, phase, error_slots))
     await bench.start()
@@ -104,7 +104,7 @@ def patterns(bench):
 # above the error latch's threshold, so the main cursor is averaged over the last watch
 # window before it is held to one VGA step of the threshold at the final dlev code.
 
-async def channel_case(dut, name, channel, swing, seed, phase=0, error_slots=None):
+async def channel_case(dut, name, channel, swing, seed, phase=0, error_slots=ERROR_SLOTS):
     link, bench, spent = await train(dut, channel, swing, seed, offsets_seed=100 + seed, phase=phase,
                                      error_slots=error_slots)
     figures = outcome(bench, spent)
