@@ -120,8 +120,14 @@ proc char::run {name text outputs} {
 # Decks that need nothing from each other run side by side, one ngspice each; the text of
 # each log comes back in their order.
 proc char::run_all {decks} {
+    char::start $decks
+    return [char::finish $decks]
+}
+
+# Starts decks in the background, so that a deck that needs nothing from those running can
+# go on beside them.
+proc char::start {decks} {
     variable work
-    variable cpu_seconds
     set script {}
     foreach deck $decks {
         lassign $deck name text outputs
@@ -129,10 +135,20 @@ proc char::run_all {decks} {
         puts $fh $text
         close $fh
         foreach output $outputs { file delete -force [file join $work $output] }
-        file delete -force [file join $work $name.status]
-        append script "( { time ngspice -b $name.sp > $name.log 2>&1 ; } 2> $name.cpu ; echo \$? > $name.status ) & "
+        file delete -force [file join $work $name.status] [file join $work $name.cpu]
+        append script "( { time ngspice -b $name.sp > $name.log 2>&1 ; } 2> $name.cpu ; echo \$? > $name.status.new ; mv $name.status.new $name.status ) > /dev/null 2>&1 & "
     }
-    catch {exec bash -c "cd '$work' || exit 1; TIMEFORMAT='%U %S'; $script wait"}
+    exec bash -c "cd '$work' || exit 1; TIMEFORMAT='%U %S'; $script"
+}
+
+# Waits for started decks and checks them; the text of each log comes back in their order.
+proc char::finish {decks} {
+    variable work
+    variable cpu_seconds
+    foreach deck $decks {
+        set name [lindex $deck 0]
+        while {![file exists [file join $work $name.status]]} { after 500 }
+    }
 
     set texts {}
     foreach deck $decks {
@@ -227,10 +243,10 @@ proc char::frontend {} {
     variable vdd
     set ac [char::ac_line]
     set parts {}
-    foreach att {0 1} {
+    foreach {att first last} {0 0 31 0 32 63 1 0 31 1 32 63} {
         set outputs {}
         set steps [list "alter vatt dc=[expr {$att * $vdd}]"]
-        for {set code 0} {$code < 64} {incr code} {
+        for {set code $first} {$code <= $last} {incr code} {
             set file fe_vga_${att}_$code.txt
             lappend outputs $file
             lappend steps [char::alters vga_k $code 6] $ac \
@@ -241,7 +257,7 @@ proc char::frontend {} {
             }
             lappend steps "destroy all"
         }
-        lappend parts [list frontend_vga$att $outputs $steps]
+        lappend parts [list frontend_vga${att}_$first $outputs $steps]
     }
     set outputs {}
     set steps {}
@@ -259,7 +275,7 @@ proc char::frontend {} {
     foreach part $parts {
         lassign $part name outputs steps
         # common mode handed to the DFE decks, at the reference codes
-        set op [expr {$name eq "frontend_vga0" ? "op
+        set op [expr {$name eq "frontend_vga0_0" ? "op
 let out_cm = (v(inp) + v(inn)) / 2
 echo \"out_cm = \$&out_cm\"
 destroy all" : ""}]
@@ -280,7 +296,7 @@ $op
 .end" $outputs]
     }
     set texts [char::run_all $decks]
-    return [char::value [lindex $texts 0] out_cm frontend_vga0]
+    return [char::value [lindex $texts 0] out_cm frontend_vga0_0]
 }
 
 # DFE
@@ -540,7 +556,7 @@ ccn cr_n clkn 100n"
 # The bench clock as in the lane, into clk_rx with the lane's loads on ckp and ckn: the DFE
 # latches and the demux stages, dividers and error retimers of rx_demux. The data are held.
 proc char::clock {cm} {
-    set deck "[char::header {clock receiver delay with the lane's clock loads}]
+    return [list clock "[char::header {clock receiver delay with the lane's clock loads}]
 
 * DATA HELD
 vip inp 0 [expr {$cm + 0.05}]
@@ -583,9 +599,7 @@ end
 let delay_ps = sum / count * 1e12
 echo \"clock_delay_ps = \$&delay_ps\"
 .endc
-.end"
-    set text [char::run clock $deck {}]
-    return [char::value $text clock_delay_ps clock]
+.end" {}]
 }
 
 # EVEN DATA LATCH
@@ -638,7 +652,7 @@ proc char::aperture {cm clock_delay} {
         lappend data [format %.2fp [expr {$fall - 7.5}]] $aperture_input [format %.2fp [expr {$fall + 7.5}]] $low
     }
     set stop [expr {125.0 * $periods + 10.0}]
-    set deck "[char::header {data latch aperture against the clock crossing}]
+    return [list aperture "[char::header {data latch aperture against the clock crossing}]
 
 * DATA INPUT
 vcm cm 0 $cm
@@ -648,8 +662,7 @@ ein inn cm dd 0 -0.5
 
 [char::bench_clock [expr {2 * $periods + 1}]]
 
-[char::even_latch_run aperture $stop]"
-    char::run aperture $deck {aperture.txt}
+[char::even_latch_run aperture $stop]" {aperture.txt}]
 }
 
 # AM TO PM
@@ -691,7 +704,7 @@ proc char::ampm {load_r load_c} {
             "if t_in < 0 or t_out < t_in" "  echo \"ampm case $tag failed\"" "  quit 1" "end" \
             "let d = (t_out - t_in) * 1e12" "echo \"ampm_$tag = \$&d\"" "destroy all"
     }
-    set deck "[char::header {am-to-pm from the pads to the CTLE output}]
+    return [list ampm "[char::header {am-to-pm from the pads to the CTLE output}]
 .param swing=0.8 [join $params { }]
 $circuit
 
@@ -705,8 +718,11 @@ cload_n inn vss $load_c
 save v(sp) v(sn) v(inp) v(inn)
 [join $steps \n]
 .endc
-.end"
-    set text [char::run ampm $deck {}]
+.end" {}]
+}
+
+proc char::ampm_rows {text} {
+    variable ampm_cases
     set rows {}
     foreach case $ampm_cases {
         lassign $case mv att code
@@ -779,7 +795,11 @@ proc char::sensitivity {cm clock_delay threshold_v gain} {
         incr s
     }
     set stop [expr {$first + ($s - 2) * 62.5 + 10.0}]
-    set deck "[char::header {data latch sensitivity on the clock}]
+    set fh [open [file join $char::work sensitivity_schedule.txt] w]
+    puts $fh "# decision decision_ps kind after"
+    puts $fh [join $rows \n]
+    close $fh
+    return [list sensitivity "[char::header {data latch sensitivity on the clock}]
 
 * DATA INPUT
 * the searched level while sel is high, the sure level while it is low
@@ -804,12 +824,7 @@ rlev lev centre 1e12
 
 [char::bench_clock [expr {$s + 4}]]
 
-[char::even_latch_run sensitivity $stop]"
-    char::run sensitivity $deck {sensitivity.txt}
-    set fh [open [file join $char::work sensitivity_schedule.txt] w]
-    puts $fh "# decision decision_ps kind after"
-    puts $fh [join $rows \n]
-    close $fh
+[char::even_latch_run sensitivity $stop]" {sensitivity.txt}]
 }
 
 # The data latch's threshold at trim 0 (V) and the summer's gain at its lowest frequency, from
@@ -1043,28 +1058,30 @@ proc characterise {root folder} {
     # The clocked dlev deck needs nothing from the other decks, so a second tclsh runs it beside
     # them; its table, log and CPU time land in the same folders.
     set clocked_child [open "|[list [info nameofexecutable] [file join $root model characterise.tcl] clocked $root $folder] 2>@1" r]
+    # the clock deck runs beside the DFE decks, and the last three side by side
     set cm [char::frontend]
+    set clock [list [char::clock $cm]]
+    char::start $clock
     char::dfe $cm
-    set clock_delay [char::clock $cm]
-    char::aperture $cm $clock_delay
+    set clock_delay [char::value [lindex [char::finish $clock] 0] clock_delay_ps clock]
 
     # frequency tables, and the DFE load for the am-to-pm deck
     set measure [list python3 [file join $root model measure_char.py] --work $char::work --out $folder]
     foreach step {frontend dfe} {
         if {[catch {exec {*}$measure $step 2>@1} message]} { char::fail "measure_char.py $step: $message" }
     }
-    if {[catch {exec {*}$measure aperture 2>@1} aperture] || ![string is double -strict $aperture]} {
-        char::fail "measure_char.py aperture: $aperture"
-    }
     if {[catch {exec {*}$measure load 2>@1} load]} { char::fail "measure_char.py load: $load" }
     if {[llength $load] != 2 || ![string is double -strict [lindex $load 0]] || ![string is double -strict [lindex $load 1]]} {
         char::fail "measure_char.py load: $load"
     }
-    set before $char::cpu_seconds
-    char::sensitivity $cm $clock_delay {*}[char::latch_start $folder]
+    set texts [char::run_all [list [char::aperture $cm $clock_delay] \
+        [char::sensitivity $cm $clock_delay {*}[char::latch_start $folder]] [char::ampm {*}$load]]]
+    set ampm [char::ampm_rows [lindex $texts 2]]
+    set sensitivity_cpu [char::cpu_of sensitivity]
+    if {[catch {exec {*}$measure aperture 2>@1} aperture] || ![string is double -strict $aperture]} {
+        char::fail "measure_char.py aperture: $aperture"
+    }
     if {[catch {exec {*}$measure sensitivity 2>@1} message]} { char::fail "measure_char.py sensitivity: $message" }
-    set sensitivity_cpu [expr {$char::cpu_seconds - $before}]
-    set ampm [char::ampm {*}$load]
 
     set clocked_output [read $clocked_child]
     if {[catch {close $clocked_child} message]} {
