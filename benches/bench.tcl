@@ -43,3 +43,55 @@ proc write_spiceinit {folder} {
     puts $fh "set num_threads=1"
     close $fh
 }
+
+# NETLIST TEXT
+# Lines of a SPICE file with continuations joined and comments dropped.
+proc logical_lines {path} {
+    set fh [open $path]
+    set lines {}
+    foreach line [split [read $fh] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $fh
+    return $lines
+}
+
+proc subckt_body {path name} {
+    set body {}
+    set inside 0
+    foreach line [logical_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [lindex $words 0]] {
+            .subckt { set inside [expr {[lindex $words 1] eq $name}] }
+            .ends   { set inside 0 }
+            default { if {$inside} { lappend body $line } }
+        }
+    }
+    if {![llength $body]} { error "no $name body in $path" }
+    return $body
+}
+
+proc subckt_ports {path name} {
+    foreach line [logical_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $name} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "no subcircuit $name in $path"
+}
+
+# Nodes and model of an instance line, its parameters left out.
+proc instance_model {line} {
+    set words {}
+    foreach word [regexp -all -inline {\S+} $line] {
+        if {[string first = $word] < 0} { lappend words $word }
+    }
+    return [list [lrange $words 1 end-1] [lindex $words end]]
+}

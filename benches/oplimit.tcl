@@ -53,50 +53,8 @@ set part_models {
 }
 
 # LANE BODY
-# The parts are cut from the body of rx_lane, so they follow its port lists.
-proc logical_lines {path} {
-    set fh [open $path]
-    set lines {}
-    foreach line [split [read $fh] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $fh
-    return $lines
-}
-
-proc subckt_body {path name} {
-    set body {}
-    set inside 0
-    foreach line [logical_lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [string tolower [lindex $words 0]] {
-            .subckt { set inside [expr {[lindex $words 1] eq $name}] }
-            .ends   { set inside 0 }
-            default { if {$inside} { lappend body $line } }
-        }
-    }
-    if {![llength $body]} {
-        puts stderr "oplimit.tcl: no $name body in $path"
-        exit 1
-    }
-    return $body
-}
-
-proc instance_model {line} {
-    set words {}
-    foreach word [regexp -all -inline {\S+} $line] {
-        if {[string first = $word] < 0} { lappend words $word }
-    }
-    return [list [lrange $words 1 end-1] [lindex $words end]]
-}
-
-# A part keeps the instances of its subcircuits and the wire loads on their nets.
+# The parts are cut from the body of rx_lane, so they follow its port lists. A part keeps the
+# instances of its subcircuits and the wire loads on their nets.
 proc part_body {body models} {
     set kept {}
     set nets {}

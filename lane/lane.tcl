@@ -248,25 +248,108 @@ echo \"$name = \$&$name\"
     set $name $value
 }
 
+# TWO DECKS
+# The lane runs as two decks, so that the CMOS back end is not stepped at the 1.2 ps that the
+# 16 Gb/s front end needs. The CML deck holds everything up to the c2c outputs, where branch 0
+# and the two error bits carry the same 16 fF of input gates and wire as branches 1 to 7, and
+# ck2 the 3 fF that the first divider's clock input draws in the CMOS deck. The CMOS deck then
+# runs the clock tree, branch 0's tree, the error flops and the word gearbox from those four
+# waveforms and the reset, taken from the CML deck within 10 mV. The tree's kickback into the
+# c2c outputs is the only coupling that this leaves out.
+set lane_path [file join $root spice rx_lane.spice]
+set lane_ports [subckt_ports $lane_path rx_lane]
+set cmos_models {rx_clktree rx_tree rx_err}
+set cml_lines {}
+set cmos_lines {}
+set cmos_nets {}
+foreach line [subckt_body $lane_path rx_lane] {
+    lassign [instance_model $line] nodes model
+    if {$model in $cmos_models} {
+        lappend cmos_lines $line
+        foreach node $nodes { dict set cmos_nets $node 1 }
+    }
+}
+set handed {b0 err_e err_o ck2 rstn}
+foreach line [subckt_body $lane_path rx_lane] {
+    lassign [instance_model $line] nodes model
+    if {$model in $cmos_models} { continue }
+    set net [lindex $nodes 0]
+    if {$model eq "cparasitic" && [dict exists $cmos_nets $net] && $net ni $handed} {
+        lappend cmos_lines $line
+    } else {
+        lappend cml_lines $line
+    }
+}
+foreach net {b0 err_e err_o} { lappend cml_lines "xload_$net $net vss cparasitic C=16f" }
+lappend cml_lines "xload_ck2 ck2 vss cparasitic C=3f"
+set cmos_outputs {q0 q1 q2 q3 q4 q5 q6 q7 eq_e eq_o clk250 vdd_tree}
+set cml_ports {}
+foreach port $lane_ports {
+    if {$port ni $cmos_outputs} { lappend cml_ports $port }
+}
+set cmos_ports {ck2 rstn b0 err_e err_o q0 q1 q2 q3 q4 q5 q6 q7 eq_e eq_o clk250 vdd vdd_tree vss}
+proc line_nets {lines} {
+    set nets {}
+    foreach line $lines {
+        foreach node [lindex [instance_model $line] 0] { dict set nets $node 1 }
+    }
+    return [dict keys $nets]
+}
+set cml_nets [line_nets $cml_lines]
+foreach net [line_nets $cmos_lines] {
+    if {$net in $cml_nets && $net ni [concat $handed vdd vss]} {
+        puts stderr "lane.tcl: net $net of rx_lane is in both decks but not handed over"
+        exit 1
+    }
+}
+set cml_nodes [lreplace $cml_ports end end 0]
+set cmos_nodes [lreplace $cmos_ports end end 0]
+if {[lindex $cml_ports end] ne "vss"} {
+    puts stderr "lane.tcl: rx_lane's last port is not vss"
+    exit 1
+}
+
+proc wrap {words} {
+    set lines {}
+    for {set i 0} {$i < [llength $words]} {incr i 12} {
+        lappend lines [join [lrange $words $i [expr {$i + 11}]] { }]
+    }
+    return [join $lines "\n+ "]
+}
+
+proc supply_lines {names} {
+    set lines {}
+    foreach name $names {
+        set level [expr {[string match vcc* $name] ? "vcc" : "vdd"}]
+        lappend lines "$name $name 0 [ramp $level]"
+    }
+    return [join $lines \n]
+}
+
 set stop_ps [expr {$stop_ns * 1000.0}]
-set deck [file join $folder lane.sp]
-set deck_text "* ilium-rx transistor lane, $channel channel, 800 mVppd PRBS7
+
+# CML DECK
+# With no XSPICE device in it, ngspice would keep its default trtol of 7, so the deck sets the
+# 1 that the single lane deck ran at (note "The lane's time step under the word gearbox").
+set cml_vectors {v(padp) v(padn) v(vterm) v(sum_ep) v(sum_en) v(sum_op) v(sum_on) v(ckp) v(ckn)
+    v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(err_e) v(err_o) v(ck2) v(rstn)
+    vcc_afe#branch vcc_dfe#branch vcc_dmx#branch vcc_c2c#branch vdd#branch}
+set cml_columns [string map {vcc_afe#branch i(vcc_afe) vcc_dfe#branch i(vcc_dfe) vcc_dmx#branch i(vcc_dmx)
+    vcc_c2c#branch i(vcc_c2c) vdd#branch i(vdd)} $cml_vectors]
+set cml_text "* ilium-rx transistor lane to the c2c outputs, $channel channel, 800 mVppd PRBS7
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/rx_afe.spice
 .include $root/spice/rx_dfe.spice
 .include $root/spice/rx_demux.spice
-.include $root/spice/rx_tree.spice
-.include $root/spice/rx_lane.spice
 .include $root/channel/$channel.spice
 
+.subckt rx_lane_cml [wrap $cml_ports]
+[join $cml_lines \n]
+.ends rx_lane_cml
+
 * SUPPLIES
-vcc_afe vcc_afe 0 [ramp vcc]
-vcc_dfe vcc_dfe 0 [ramp vcc]
-vcc_dmx vcc_dmx 0 [ramp vcc]
-vcc_c2c vcc_c2c 0 [ramp vcc]
-vdd vdd 0 [ramp vdd]
-vdd_tree vdd_tree 0 [ramp vdd]
+[supply_lines {vcc_afe vcc_dfe vcc_dmx vcc_c2c vdd}]
 
 * BENCH DRIVER AND CHANNEL
 vsrcp srcp 0 pwl([join $data_p { }])
@@ -298,11 +381,48 @@ rrstn rstn_src rstn 200
 $code_lines
 
 * LANE
-xlane padp padn clkp clkn rstn [join $code_ports { }]
-+ b0 b1 b2 b3 b4 b5 b6 b7 err_e err_o ck2
-+ q0 q1 q2 q3 q4 q5 q6 q7 eq_e eq_o clk250
-+ sum_ep sum_en sum_op sum_on ckp ckn vterm
-+ vcc_afe vcc_dfe vcc_dmx vcc_c2c vdd vdd_tree 0 rx_lane
+xlane [wrap $cml_nodes]
++ rx_lane_cml
+
+* RUN
+* From zero, with Gear integration (note 'Lane start: a power-up transient from zero').
+.option method=gear trtol=1
+.tran 1p [format %.1fp $stop_ps] 0 2p uic
+.control
+save [wrap $cml_vectors]
+run
+set wr_singlescale
+set wr_vecnames
+wrdata lane_cml_wave.txt [wrap $cml_columns]
+.endc
+.end"
+
+# CMOS DECK
+# The XSPICE gearbox would set trtol to 1 here too. This deck gives only the decided bits and
+# the CMOS supply current, so it runs at ngspice's default of 7 and a step of at most 10 ps.
+set cmos_columns {v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(clk250)
+    v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
+    v(word64) v(word65) v(word66) v(word67) v(word68) v(word69) v(word70) v(word71) v(word_clk)
+    i(vdd) i(vdd_tree)}
+set cmos_vectors [string map {i(vdd) vdd#branch i(vdd_tree) vdd_tree#branch} $cmos_columns]
+set cmos_text "* ilium-rx transistor lane from the c2c outputs, CMOS back end and word gearbox
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/spice/rx_tree.spice
+
+.subckt rx_lane_cmos [wrap $cmos_ports]
+[join $cmos_lines \n]
+.ends rx_lane_cmos
+
+* SUPPLIES
+[supply_lines {vdd vdd_tree}]
+
+* C2C OUTPUTS AND RESET FROM THE CML DECK
+.include lane_cmos_sources.spice
+
+* BACK END
+xback [wrap $cmos_nodes]
++ rx_lane_cmos
 
 * WORD GEARBOX
 * The gearbox's reset is asynchronous, and Verilog applies it only on a falling edge. A rstn
@@ -321,54 +441,60 @@ aword_out \[w0 w1 w2 w3 w4 w5 w6 w7 w64 w65 w66 w67 w68 w69 w70 w71 word_clk_d\]
 .model word_dac dac_bridge(out_low=0 out_high=1.2 t_rise=20p t_fall=20p)
 
 * RUN
-* From zero, with Gear integration (note 'Lane start: a power-up transient from zero').
 .option method=gear
-.tran 1p [format %.1fp $stop_ps] 0 2p uic
+.tran 1p [format %.1fp $stop_ps] 0 10p uic
 .control
-save v(padp) v(padn) v(vterm) v(sum_ep) v(sum_en) v(sum_op) v(sum_on) v(ckp) v(ckn)
-+ v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(err_e) v(err_o) v(ck2)
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(clk250)
-+ v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
-+ v(word64) v(word65) v(word66) v(word67) v(word68) v(word69) v(word70) v(word71) v(word_clk)
-+ vcc_afe#branch vcc_dfe#branch vcc_dmx#branch vcc_c2c#branch vdd#branch vdd_tree#branch
+save [wrap $cmos_vectors]
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
-wrdata lane_wave.txt v(padp) v(padn) v(vterm) v(sum_ep) v(sum_en) v(sum_op) v(sum_on) v(ckp) v(ckn)
-+ v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(err_e) v(err_o) v(ck2)
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(clk250)
-+ v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
-+ v(word64) v(word65) v(word66) v(word67) v(word68) v(word69) v(word70) v(word71) v(word_clk)
-+ i(vcc_afe) i(vcc_dfe) i(vcc_dmx) i(vcc_c2c) i(vdd) i(vdd_tree)
+wrdata lane_cmos_wave.txt [wrap $cmos_columns]
 .endc
 .end"
 
-set fh [open $deck w]
-puts $fh $deck_text
-close $fh
+foreach {name text} [list lane_cml.sp $cml_text lane_cmos.sp $cmos_text] {
+    set fh [open [file join $folder $name] w]
+    puts $fh $text
+    close $fh
+}
 
 # RUN
-set log [file join $folder lane.log]
-set timing [file join $folder lane.cpu]
-# ngspice runs in the run folder and names the gearbox and the wave file without a path,
+# ngspice runs in the run folder and names the gearbox and the wave files without a path,
 # because it lowercases model parameters, paths included.
-if {[catch {exec bash -c "cd '$folder' && TIMEFORMAT='%U %S %R' && { time ngspice -b lane.sp > lane.log 2>&1 ; } 2> lane.cpu"} message]} {
-    puts stderr "lane.tcl: ngspice failed: $message; see $log"
-    exit 1
-}
-set fh [open $timing]
-lassign [read $fh] user system wall
-close $fh
-set cpu_seconds [expr {$user + $system}]
-set fh [open $log]
-set text [read $fh]
-close $fh
-foreach line [split $text \n] {
-    if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted} $line]} {
-        puts stderr "lane.tcl: ngspice reported: $line; see $log"
+proc run_deck {folder name} {
+    if {[catch {exec bash -c "cd '$folder' && TIMEFORMAT='%U %S %R' && { time ngspice -b $name.sp > $name.log 2>&1 ; } 2> $name.cpu"} message]} {
+        puts stderr "lane.tcl: ngspice failed on $name.sp: $message; see [file join $folder $name.log]"
         exit 1
     }
+    set fh [open [file join $folder $name.log]]
+    set text [read $fh]
+    close $fh
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted} $line]} {
+            puts stderr "lane.tcl: ngspice reported: $line; see [file join $folder $name.log]"
+            exit 1
+        }
+    }
+    set fh [open [file join $folder $name.cpu]]
+    set times [read $fh]
+    close $fh
+    if {[llength $times] != 3} {
+        puts stderr "lane.tcl: no CPU time for $name.sp"
+        exit 1
+    }
+    lassign $times user system wall
+    return [list [expr {$user + $system}] $wall]
 }
+
+lassign [run_deck $folder lane_cml] cml_cpu cml_wall
+set handover [run_python "hand-over to the CMOS deck" -m lane.waves sources --wave [file join $folder lane_cml_wave.txt] \
+    --nets [join $handed ,] --tolerance-mv 10.0 --out [file join $folder lane_cmos_sources.spice]]
+lassign [run_deck $folder lane_cmos] cmos_cpu cmos_wall
+run_python "wave merge" -m lane.waves merge --first [file join $folder lane_cml_wave.txt] \
+    --second [file join $folder lane_cmos_wave.txt] --sum "i(vdd)" --out [file join $folder lane_wave.txt]
+set cpu_seconds [expr {$cml_cpu + $cmos_cpu}]
+set wall [expr {$cml_wall + $cmos_wall}]
 
 # MEASURE
 set measure [list python3 -m measure.lane --wave [file join $folder lane_wave.txt] \
@@ -404,5 +530,8 @@ puts "reset_release_ns = [format %.3f $rstn_ns]"
 puts "pad_cm_start_v = [format %.4f $pad_cm]"
 puts "clock_cm_start_v = [format %.4f $clock_cm]"
 puts "cpu_seconds = [format %.1f $cpu_seconds]"
+puts "cpu_seconds_cml = [format %.1f $cml_cpu]"
+puts "cpu_seconds_cmos = [format %.1f $cmos_cpu]"
+puts $handover
 puts "wall_seconds = $wall"
 puts "simulated_ns = [format %.3f $stop_ns]"
