@@ -136,7 +136,7 @@ proc char::start {decks} {
         close $fh
         foreach output $outputs { file delete -force [file join $work $output] }
         file delete -force [file join $work $name.status] [file join $work $name.cpu]
-        append script "( { time ngspice -b $name.sp > $name.log 2>&1 ; } 2> $name.cpu ; echo \$? > $name.status.new ; mv $name.status.new $name.status ) > /dev/null 2>&1 & "
+        append script "( { time ngspice -b $name.sp > $name.log 2>&1 ; } 2> $name.cpu ; echo \$? > $name.status ) > /dev/null 2>&1 & "
     }
     exec bash -c "cd '$work' || exit 1; TIMEFORMAT='%U %S'; $script"
 }
@@ -147,7 +147,8 @@ proc char::finish {decks} {
     variable cpu_seconds
     foreach deck $decks {
         set name [lindex $deck 0]
-        while {![file exists [file join $work $name.status]]} { after 500 }
+        set status [file join $work $name.status]
+        while {![file exists $status] || [file size $status] == 0} { after 500 }
     }
 
     set texts {}
