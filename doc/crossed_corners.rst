@@ -103,7 +103,7 @@ under mismatch.
 These benches were not run at the crossings:
 
 - errlatch, because it takes 27 to over 30 minutes a corner.
-- lane, because its transistor run alone takes 74 to 88 CPU minutes a corner.
+- lane, because its transistor run alone takes 45 to 54 CPU minutes a corner (CI run of commit 193df5d).
 - model, because it characterises the whole lane (12 to 15 CPU minutes) and is no block bench.
 - logic and reset, because they have no analog corner.
 - ampm and ctle_headroom, because they are longer benches of blocks that vga_gain,

@@ -111,11 +111,10 @@ Findings on the plan
      - The lane costs 50 to 114 CPU s per simulated ns, so a corner takes 17 to 38 minutes.
      - The lane bench keeps seven branches ending at their c2c and sets ``minutes = 90`` from
        its measured CPU time with characterisation and training.
-     - The README records the lane's CPU time a corner and the CI wall time: 55.9 to 68.9 CPU
-       minutes a corner for 36.6 ns and 96.4 minutes of CI in the clean-clone run of commit
-       951b5e6 on this machine. A profile of the lane's first 12 ns puts 47% of its time in the
-       CMOS back end at the front end's 1.2 ps steps (note "Lane run time: where the time goes");
-       the cut is pending (``lane-run-time``).
+     - The README records the lane's CPU time a corner and the CI wall time. The lane runs as a
+       CML deck and a CMOS deck (note "Lane run time: where the time goes"): 45.5 to 53.8 CPU
+       minutes a corner and 98.9 minutes to signoff's verdict in the clean-clone run of commit
+       193df5d, over the 40 aimed at; pending as ``lane-run-time``.
    * - R12
      - high
      - A configuration of kind models has no DRC, LVS or extraction, so a drawn ``dfe_core``
@@ -208,8 +207,8 @@ was repaired in its cell or bench.
        branches from 2 ns after the release, stops once the first whole word is in, and saves
        only the nodes it measures.
      - The lane bench prints ``cpu_seconds`` and ``simulated_ns``. The README records them per
-       corner from the CI run: 55.9 to 68.9 CPU minutes a corner for 36.6 ns in the clean-clone
-       run of commit 951b5e6, over the 30 minutes aimed at; pending as ``lane-run-time``.
+       corner from the CI run: 45.5 to 53.8 CPU minutes a corner for 36.6 ns in the clean-clone
+       run of commit 193df5d, over the 30 minutes aimed at; pending as ``lane-run-time``.
    * - V4
      - high
      - Every c2c input pair was saturated, 0.47 to 0.68 V forward base-collector.

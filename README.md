@@ -23,29 +23,29 @@ What is still open is listed in `signoff/pending` with its reason. Besides the w
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). Rows whose run reads 'sim lane' are from the transistor lanes of commit 22ccf2c, run with `signoff sim` at each corner, the four side by side. Unless a row says otherwise, the other figures are from the CI run on a clean clone of commit ccd3600 on this machine (`bash .ci/run` with an empty HOME and CI=true), which ended SIGNOFF OPEN with every failing item on the pending list in 52.1 minutes; `dfe_timing` runs only at slow there. The VGA, CTLE, AM-to-PM, return-loss, demux, c2c and bias figures of that run equal those that the table carried from earlier CI runs, on circuits that have not changed. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
+Every figure is from the schematic (no block is drawn yet). Rows whose run reads 'CI of commit 193df5d' are from the clean-clone CI run of that commit, the first with the lane in two decks; every lane figure there equals that of the single-deck lanes of commit 22ccf2c to the digits shown, except the word latency, 0.1 UI later at tt and slow. Unless a row says otherwise, the other figures are from the CI run on a clean clone of commit ccd3600 on this machine (`bash .ci/run` with an empty HOME and CI=true), which ended SIGNOFF OPEN with every failing item on the pending list in 52.1 minutes; `dfe_timing` runs only at slow there. The VGA, CTLE, AM-to-PM, return-loss, demux, c2c and bias figures of that run equal those that the table carried from earlier CI runs, on circuits that have not changed. A model figure is an estimate from the statistical model, with 2 mV rms noise at the summer input, 0.5 ps rms clock jitter, the measured AM-to-PM as deterministic jitter, and the data latch's measured sensitivity and residual offset.
 
 | figure | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
-| lane: bits compared at the eight branches, errors | 0 errors in at least 127 | 424, 0 | 424, 0 | 424, 0 | 424, 0 | sim lane, commit 22ccf2c |
-| lane: word bits of branch 0 through the tree and gearbox, errors | 0 errors in at least 15 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | sim lane, commit 22ccf2c |
-| lane: branch rotation found (runner-up errors) | | 4 (176) | 4 (176) | 4 (176) | 4 (176) | sim lane, commit 22ccf2c |
-| lane: trained codes, VGA / att / CTLE / h1 |  | 19 / 1 / 4 / 3 | 21 / 1 / 5 / 7 | 15 / 1 / 4 / 5 | 20 / 1 / 3 / 3 | sim lane, commit 22ccf2c |
-| lane: clock phase from the model, ps |  | 11.2 | 21.8 | 19.3 | 3.4 | sim lane, commit 22ccf2c |
-| lane: word latency found by the compare, UI |  | 319.9 | 329.6 | 329.1 | 313.2 | sim lane, commit 22ccf2c |
-| lane: error bits unlike their data bit (dlev 0) | 0 | 0 | 0 | 0 | 0 | sim lane, commit 22ccf2c |
-| lane: eye window opens, ns; decisions a summer | settled; at least 127 | 10.74; 206 | 10.75; 206 | 10.75; 206 | 10.73; 206 | sim lane, commit 22ccf2c |
-| lane: eye height at the summer output, mV | at least 60 at slow | 59.5 | 47.5 (pending) | 54.9 | 62.6 | sim lane, commit 22ccf2c |
-| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.866 | 0.762 | 0.791 | 0.807 | sim lane, commit 22ccf2c |
-| lane: h0 at the summer output / clocked threshold of dlev 48, mV |  | 45.6 / 47.5 | 40.4 / 43.2 | 41.1 / 44.2 | 46.7 / 50.5 | sim lane, commit 22ccf2c |
-| lane: h0 from the clocked threshold, % | own: at most 15 | 4.1 | 6.7 | 6.9 | 7.5 | sim lane, commit 22ccf2c |
-| lane: h1 left at the summer output, mV |  | 3.4 | -1.9 | -0.2 | 1.6 | sim lane, commit 22ccf2c |
-| model: eye height for the lane's bits, codes and instant, mV |  | 70.5 | 53.8 | 62.7 | 75.3 | sim lane, commit 22ccf2c |
-| model against transistors, eye height, % | at most 20 | 18.45 | 13.30 | 14.16 | 20.25 (pending) | sim lane, commit 22ccf2c |
-| lane: energy, pJ/bit | at most 12 at tt | 10.56 | 8.87 | 8.89 | 12.54 | sim lane, commit 22ccf2c |
-| lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | sim lane, commit 22ccf2c |
-| lane: latency found by the compare, UI |  | 47.1 | 48.9 | 48.8 | 45.8 | sim lane, commit 22ccf2c |
-| lane: CPU minutes of the transistor run (36.6 ns simulated) |  | 68.1 | 61.8 | 68.9 | 73.5 | CI of commit 56a250c (34.1, 31.5, 34.9 and 37.9 in the CI of commit ccd3600; 62.9, 58.3, 65.9 and 67.9 in the four lanes of commit 22ccf2c side by side) |
+| lane: bits compared at the eight branches, errors | 0 errors in at least 127 | 424, 0 | 424, 0 | 424, 0 | 424, 0 | CI of commit 193df5d |
+| lane: word bits of branch 0 through the tree and gearbox, errors | 0 errors in at least 15 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | CI of commit 193df5d |
+| lane: branch rotation found (runner-up errors) | | 4 (176) | 4 (176) | 4 (176) | 4 (176) | CI of commit 193df5d |
+| lane: trained codes, VGA / att / CTLE / h1 |  | 19 / 1 / 4 / 3 | 21 / 1 / 5 / 7 | 15 / 1 / 4 / 5 | 20 / 1 / 3 / 3 | CI of commit 193df5d |
+| lane: clock phase from the model, ps |  | 11.2 | 21.8 | 19.3 | 3.4 | CI of commit 193df5d |
+| lane: word latency found by the compare, UI |  | 320.0 | 329.7 | 329.1 | 313.2 | CI of commit 193df5d |
+| lane: error bits unlike their data bit (dlev 0) | 0 | 0 | 0 | 0 | 0 | CI of commit 193df5d |
+| lane: eye window opens, ns; decisions a summer | settled; at least 127 | 10.74; 206 | 10.75; 206 | 10.75; 206 | 10.73; 206 | CI of commit 193df5d |
+| lane: eye height at the summer output, mV | at least 60 at slow | 59.5 | 47.5 (pending) | 54.9 | 62.6 | CI of commit 193df5d |
+| lane: eye width at the summer output, UI | at least 0.45 at slow | 0.866 | 0.762 | 0.791 | 0.807 | CI of commit 193df5d |
+| lane: h0 at the summer output / clocked threshold of dlev 48, mV |  | 45.6 / 47.5 | 40.4 / 43.2 | 41.1 / 44.2 | 46.7 / 50.5 | CI of commit 193df5d |
+| lane: h0 from the clocked threshold, % | own: at most 15 | 4.1 | 6.7 | 6.9 | 7.5 | CI of commit 193df5d |
+| lane: h1 left at the summer output, mV |  | 3.4 | -1.9 | -0.2 | 1.6 | CI of commit 193df5d |
+| model: eye height for the lane's bits, codes and instant, mV |  | 70.5 | 53.8 | 62.7 | 75.3 | CI of commit 193df5d |
+| model against transistors, eye height, % | at most 20 | 18.45 | 13.30 | 14.16 | 20.25 (pending) | CI of commit 193df5d |
+| lane: energy, pJ/bit | at most 12 at tt | 10.56 | 8.87 | 8.89 | 12.54 | CI of commit 193df5d |
+| lane: pad common mode against vterm, mV | within 50 | -0.08 | -0.12 | 0.00 | -0.06 | CI of commit 193df5d |
+| lane: latency found by the compare, UI |  | 47.1 | 48.9 | 48.8 | 45.8 | CI of commit 193df5d |
+| lane: CPU minutes of the transistor run (36.6 ns simulated), CML deck + CMOS deck |  | 42.5 + 5.5 | 40.6 + 4.9 | 45.9 + 4.9 | 48.4 + 5.4 | CI of commit 193df5d (one deck: 68.1, 61.8, 68.9 and 73.5 in the CI of commit 56a250c) |
 | lane, short channel: bits compared at the eight branches, errors; word bits, errors | | 424, 0; 16, 0 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: trained codes, VGA / att / CTLE / h1 | | 15 / 1 / 0 / 2 | | | | make lane-short, commit 61d9362 |
 | lane, short channel: eye height / width at the summer output | | 89.4 mV / 0.930 UI | | | | make lane-short, commit 61d9362 |
@@ -144,6 +144,8 @@ cocotb is installed from requirements.txt. scipy is listed too, because the mode
 
 ## Run time
 
-The clean-clone CI run of commit 56a250c on this machine (8 cores), with nothing else running, took 6931 s (115.5 minutes), within 4.5 minutes of CI's 120: 5821 s of spec benches and 1102 s of planted faults, with the lanes' transistor runs at 61.8 to 73.5 CPU minutes. It ended SIGNOFF OPEN with every failing item on the pending list, and pytest passed 421 tests. Everything in it ran about 2.2 times slower than in the run of commit ccd3600, the planted faults too, which run no lane and whose benches did not change, so the machine was slower. The run of commit ccd3600, also with nothing else running, took 3127 s (52.1 minutes): 2664 s of spec benches and 458 s of planted faults, with the lanes' transistor runs at 31.5 to 37.9 CPU minutes. The earlier run of commit 5740b7f, beside one other lane run for its first 20 minutes, took 4378 s (73.0 minutes): 3804 s of spec benches and 567 s of planted faults, with the lanes at 45.5 to 52.6 CPU minutes. The run of commit 951b5e6, beside a few other simulations of ours, took 5782 s (96.4 minutes): 5154 s of spec benches and 618 s for the three planted faults, which signoff runs one after the other once the spec benches are done. The four transistor lanes set the spec benches' time. They started their transistor runs 7 to 9 minutes in, after characterisation and training, and took 55.9 (slow) to 68.9 (fast) CPU minutes at 88 to 93% of a core; the fast lane ended 80 minutes in. The other benches shared the remaining four of signoff's eight slots and ended 6 minutes after it. Every command bench other than the lane now runs at nice 10, so that the characterisation's parallel decks give way to the lanes. The CI of commit 0532be8 passed in 6757 s (112.6 minutes) on the CI machine, and that of commit a6c127a did not end within the 120 minutes, before the priorities. The balanced thermal start did not make `dfe_timing` shorter: on this machine beside five to eight other runs the deck took 7.9 CPU minutes at tt and 11.2 at slow before it and 7.7 and 17.3 with it.
+The clean-clone CI run of commit 193df5d on this machine (8 cores), with nothing else running, reached signoff's verdict 5935 s (98.9 minutes) after it started: SIGNOFF OPEN with every failing item on the pending list, 5133 s of spec benches and 793 s of planted faults. Its `.ci/run` did not end, because pytest hung in `test_missing_ngspice_fails`: the characterisation's background decks renamed their status file with `mv`, which that test's PATH does not hold, so the wait never ended. Commit f87dab2 writes the status with the shell alone. On it, pytest passed 431 tests in 151 s, and a model bench at tt characterised and printed its figures.
 
-Where the lane's time goes: a profile of its first 12 ns (note "Lane run time: where the time goes") puts 47% of the CPU time in the CMOS back end (one tree branch, the error trees and the clock tree), 29% in the demux and c2c and 24% in the front end and DFE. All three take the same 1.2 ps steps, which the 16 Gb/s front end, the sources' breakpoints and the `trtol` of 1 that the word gearbox's XSPICE devices impose set; giving the deck ngspice's default `trtol` back saved 15% but moved the eye by 3 mV, so it was not kept (note "The lane's time step under the word gearbox"). The cut we plan runs the CMOS back end in a second deck from the c2c outputs; it is pending (`lane-run-time`), and the lane is still one deck, of 31.5 to 37.9 CPU minutes a corner in the CI run of commit ccd3600 but 38.6 to 44.6 in our lane runs beside other simulations, against the 40 aimed at.
+The four transistor lanes now run as two decks each (note "Lane run time: where the time goes"). In that run they took 45.5 (slow) to 53.8 (fast) CPU minutes a corner and ended 56 to 63 minutes in, against 61.8 to 73.5 CPU minutes and 75 to 84 minutes in the CI run of commit 56a250c, which took 115.5 minutes on this machine and did not end within 120 on the CI machine. The characterisation also runs more of its decks side by side (note "The model's characterisation", section "Decks side by side"). The planted faults took 793 s against 1102.
+
+The spec benches are now bounded by their total work, not by the lanes. signoff starts the benches of the locked rows first, in their order, and the error-latch bench and three corners of `dfe_timing` (15 to 26 minutes each) began 41 to 60 minutes in and set the end of the spec benches with `oplimit`. This machine ran every bench about 2.2 times slower in these runs than in the run of commit ccd3600, which took 52.1 minutes with the single-deck lanes at 31.5 to 37.9 CPU minutes.

@@ -15,7 +15,7 @@ We tried giving the analog deck its default back with `set xtrtol=7` before `run
 
 The looser step control moves the eye by 3 mV and takes `lane_h0_threshold` over its 15% bar at tt, for a saving of about 15% in CPU time. The deck keeps `trtol` at 1. The run was `signoff sim signoff/lane.toml lane --corner tt` on commit 0532be8 with the one line added, in its own worktree (build/lane-tt-x7).
 
-Taking the gearbox out of the transistor deck, with the tree outputs fed to the RTL afterwards, would give ngspice its default `trtol` of 7 in the same way, so it would move the figures just as much.
+Taking the gearbox out of the transistor deck, with the tree outputs fed to the RTL afterwards, would give ngspice its default `trtol` of 7 in the same way, so it would move the figures just as much. The two-deck lane (note "Lane run time: where the time goes") therefore sets `trtol` to 1 in its CML deck, which holds everything up to the c2c outputs, and lets the CMOS deck behind it run at 7.
 
 The short channel at tt was run on the same deck with trtol 7 (build/lane-short): 0 errors in 424 bits, 16 word bits without an error, a summer eye of 87.8 mV and 0.93 UI, h0 52.5 mV, 55 CPU minutes. It is not the product deck, so `make lane-short` still has to run on it.
 
