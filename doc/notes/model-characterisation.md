@@ -89,4 +89,4 @@ The target is the clocked threshold, so both channels settle at `att` 1 and the 
 
 The characterisation runs decks that need nothing from each other at the same time, one ngspice each: the clocked-threshold deck runs in a second tclsh (`tclsh model/characterise.tcl clocked ROOT FOLDER`) beside everything else, and the front-end sweep runs as three decks (the VGA codes at `att` 0, at `att` 1, and the CTLE codes), each starting from the reference codes. A model bench at tt with this (`signoff sim signoff/lane.toml model --corner tt --out build/lead/model-tt2`, commit after ef90768) printed the same figures and wrote byte-identical tables to those of the CI run of commit ef90768, and its characterisation took 6.7 minutes of wall time beside the CI's planted faults, against about 14 in that CI run.
 
-Since commit 5d68b70 more of it runs side by side. The VGA sweep is four decks (codes 0 to 31 and 32 to 63 at each `att`), the clock deck runs beside the two DFE decks, and the aperture, sensitivity and am-to-pm decks run together once the clock delay and the DFE load are known. The deck texts did not change. A model bench at tt (`signoff sim signoff/lane.toml model --corner tt --out build/char-par`) wrote tables byte-identical to those of the lane bench run just before the change (build/split-tt, same revision otherwise), and its characterisation took about 3.3 minutes of wall time against about 7.5 there, with one to three other simulations running beside each.
+Since commit 5d68b70 more of it runs side by side. The VGA sweep is four decks (codes 0 to 31 and 32 to 63 at each `att`), the clock deck runs beside the two DFE decks, and the aperture, sensitivity and am-to-pm decks run together once the clock delay and the DFE load are known. The deck texts did not change. A model bench at tt (`signoff sim signoff/lane.toml model --corner tt --out build/char-par`) wrote tables byte-identical to those of the lane bench run just before the change (build/split-tt, same revision otherwise), and its characterisation took about 3.3 minutes of wall time against about 7.5 there, with one to three other simulations running beside each. The first version renamed each background deck's status file with `mv`, which is not on the PATH of `test_missing_ngspice_fails`, so the wait for the status never ended and pytest hung in the clean-clone CI run of commit 193df5d. Commit f87dab2 writes the status with the shell's own `echo` and waits for a non-empty file, and the test passes again.
